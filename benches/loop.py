@@ -1,0 +1,136 @@
+"""Loop dynamics from transistor-measured Icp, Kvco and filter impedance."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from scripts import measure, pll
+from scripts.spice import Corner, Runner, SimulationError, measured
+from scripts.trim import trim
+
+KVCO_SPAN = 0.025
+
+PUMP_DECK = """* tulsyn pump current at {vout:g} V
+{header}
+.include {netlist}
+Vdd vdd 0 {vdd:g}
+Vss vss 0 0
+Ibias 0 ibias 10u
+Ven en 0 dc {vdd:g}
+Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias
+Rvco_load vdd ib_vco 10k
+Rctrl_load vdd ib_ctrl 10k
+
+* Steering inputs held from the PFD's levels
+Vup up 0 dc {up}
+Vupb upb 0 dc {upb}
+Vdn dn 0 dc {dn}
+Vdnb dnb 0 dc {dnb}
+Xcp up upb dn dnb out ib_cp vdd vss cp
+Vout out 0 dc {vout:g}
+.control
+set num_threads=1
+op
+print -i(vout)
+let iout = -i(vout)
+echo "pump_current = $&iout"
+.endc
+.end
+"""
+
+FILTER_DECK = """* tulsyn filter transimpedance at {vlock:g} V
+{header}
+.include {netlist}
+Vdd vdd 0 {vdd:g}
+Vss vss 0 0
+Ibias 0 ibias 10u
+Ven en 0 dc {vdd:g}
+Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias
+Rcp_load vdd ib_cp 10k
+Rvco_load vdd ib_vco 10k
+
+* Filter with the test gate off, loaded by the control follower
+Vtest_en test_en 0 dc 0
+Vtest vtest 0 dc {half:g}
+Xloop_filter vcp vctrl test_en vtest vdd vss loop_filter
+Xctrl_buf vctrl vtune vrep en ib_ctrl vdd vss ctrl_buf
+Cwire_vctrl vctrl 0 2f
+
+* DC bias through 1 TOhm, AC current from the pump
+Vhold hold 0 dc {vlock:g}
+Rhold hold vcp 1e12
+Ipump 0 vcp dc 0 ac 1
+.control
+set num_threads=1
+ac dec 40 10k 1g
+let zt = v(vctrl)
+let h = v(vctrl)/v(vcp)
+wrdata filter.txt real(zt) imag(zt) real(h) imag(h)
+.endc
+.end
+"""
+
+
+def pump_current(runner, corner, vout, direction):
+    vdd = corner.vdd
+    levels = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}[direction]
+    up, upb, dn, dnb = levels
+    deck = PUMP_DECK.format(header=corner.header_text(), netlist=corner.netlist, vdd=vdd, vout=vout,
+                            up=up, upb=upb, dn=dn, dnb=dnb)
+    name = f"pump_{direction}"
+    log = runner.run(name, deck, label="pump")
+    return measured(log, "pump_current")
+
+
+def main():
+    corner = Corner.from_env()
+    runner = Runner(corner.folder)
+
+    # Trim at 27 C and 1.8 V on the corner's process
+    trim_preamble = corner.preamble(vdd=1.8, temp=27)
+    result = trim(lambda code: pll.read_frequency(runner, trim_preamble, 1.8, code, 0.9, label="trim"))
+    print(f"trim: {result.summary()}")
+
+    # Locked control voltage and Kvco at the corner
+    preamble = corner.preamble()
+    locked, _, _ = pll.find_locked_voltage(runner, preamble, corner.vdd, result.code, "search")
+    if locked is None:
+        raise SimulationError("the VCO cannot reach 1 GHz within the control range")
+    f_low = pll.vco_frequency(runner, preamble, corner.vdd, result.code, locked - KVCO_SPAN, "kvco")
+    f_high = pll.vco_frequency(runner, preamble, corner.vdd, result.code, locked + KVCO_SPAN, "kvco")
+    kvco = measure.slope_per_volt(locked - KVCO_SPAN, f_low, locked + KVCO_SPAN, f_high)
+    print(f"loop: locked at {locked:.4f} V with band {result.code}, Kvco {kvco / 1e6:.2f} MHz/V")
+
+    # Pump current at the locked voltage
+    up = pump_current(runner, corner, locked, "up")
+    down = pump_current(runner, corner, locked, "dn")
+    if up <= 0 or down >= 0:
+        raise SimulationError(f"pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
+    icp = (up - down) / 2
+    print(f"loop: Icp up {up * 1e6:.2f} uA, down {-down * 1e6:.2f} uA")
+
+    # Filter transimpedance, loaded by the control follower
+    deck = FILTER_DECK.format(header=corner.header_text(), netlist=corner.netlist, vdd=corner.vdd,
+                              vlock=locked, half=corner.vdd / 2)
+    runner.run("filter", deck, label="filter")
+    freq, (z_real, z_imag, h_real, h_imag) = measure.read_wrdata(corner.folder / "filter.txt", 4)
+    transimpedance = z_real + 1j * z_imag
+    transfer = h_real + 1j * h_imag
+    margin, crossover = measure.loop_margins(freq, transimpedance, icp, kvco, pll.DIVIDE)
+    third_pole = measure.corner_frequency_hz(freq, transfer)
+
+    print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
+    print(f"locked_v = {locked:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.3f}")
+    print(f"kvco_ratio = {kvco / 100e6:.4f}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"bandwidth_mhz = {crossover / 1e6:.4f}")
+    print(f"third_pole_ratio = {third_pole / crossover:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,57 @@
+"""Locked control voltage across supply and temperature after trim."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts import pll
+from scripts.spice import Corner, Runner, SimulationError
+from scripts.trim import trim
+
+
+def main():
+    corner = Corner.from_env()
+    runner = Runner(corner.folder)
+
+    # Trim at 27 C and 1.8 V on the corner's process
+    trim_preamble = corner.preamble(vdd=1.8, temp=27)
+    result = trim(lambda code: pll.read_frequency(runner, trim_preamble, 1.8, code, 0.9, label="trim"))
+    print(f"trim: {result.summary()}")
+
+    # Worst trim residual: half the band step met by the search
+    readings = result.readings
+    steps = [abs(readings[code] / readings[code - 1] - 1) for code in readings if code - 1 in readings]
+    half_step = max(steps) / 2 if steps else 0.0
+    residual = readings[result.code] / pll.REF_HZ - 1
+
+    # Locked voltage at the row's supply and temperature
+    preamble = corner.preamble()
+    locked, volts, freqs = pll.find_locked_voltage(runner, preamble, corner.vdd, result.code, "search")
+    if locked is None:
+        raise SimulationError("the VCO cannot reach 1 GHz within the control range")
+    print(f"vctrl: band {result.code}, residual {residual * 100:+.2f}%, half step {half_step * 100:.2f}%")
+    print(f"locked_v = {locked:.4f}")
+
+    # Parts half a step off either way, on this part's tuning curve
+    samples = sorted(zip(volts, freqs))
+    for volt in (0.4, 0.6, 1.0, 1.2, 1.4):
+        if all(abs(volt - known) > 0.05 for known, _ in samples):
+            samples.append((volt, pll.vco_frequency(runner, preamble, corner.vdd, result.code, volt, "curve")))
+    samples.sort()
+    curve_v = [v for v, _ in samples]
+    curve_f = [f for _, f in samples]
+    worst = {}
+    for sign, label in ((1, "fast"), (-1, "slow")):
+        target = pll.VCO_HZ / (1 + sign * half_step - residual)
+        worst[label] = pll.interpolate_voltage(curve_v, curve_f, target)
+    print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
+    for label, volt in worst.items():
+        if volt is None:
+            print(f"vctrl: a part half a step {label} locks outside {curve_v[0]:.2f} to {curve_v[-1]:.2f} V")
+        else:
+            print(f"worst_{label}_v = {volt:.4f}")
+
+
+if __name__ == "__main__":
+    main()

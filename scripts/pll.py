@@ -1,0 +1,188 @@
+"""Whole-macro decks of tulsyn: test-mode readings and the locked run."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from scripts import measure
+from scripts.spice import SimulationError
+
+REF_HZ = 25e6
+DIVIDE = 40
+VCO_HZ = REF_HZ * DIVIDE
+REF_PERIOD = 1 / REF_HZ
+REF_DELAY = 2e-9
+EDGE = 1e-9
+
+
+def code_bits(code):
+    if not 0 <= code < 8:
+        raise ValueError(f"band code {code} is outside 0..7")
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+@dataclass
+class Stimulus:
+    """What the tester and the SoC apply to the macro's pins."""
+    band: int
+    vtest: float
+    test_en_fall: float = None
+
+    def lines(self, vdd):
+        bits = code_bits(self.band)
+        if self.test_en_fall is None:
+            test_en = f"dc {vdd:g}"
+        else:
+            fall = self.test_en_fall
+            test_en = f"pwl(0 {vdd:g} {fall:.4e} {vdd:g} {fall + EDGE:.4e} 0)"
+        high_time = REF_PERIOD / 2 - EDGE
+        return "\n".join([
+            "* Supplies and bias",
+            f"Vdd vdd 0 {vdd:g}",
+            "Vss vss 0 0",
+            "Ibias 0 ibias 10u",
+            "",
+            "* Reference through the crystal oscillator's output impedance",
+            f"Vref ref_src 0 pulse(0 {vdd:g} {REF_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {high_time:.4e} {REF_PERIOD:.4e})",
+            "Rref ref_src ref_clk 1k",
+            "",
+            "* Control pins from SoC registers",
+            f"Ven en_src 0 dc {vdd:g}",
+            "Ren en_src en 1k",
+            f"Vtest_en test_en_src 0 {test_en}",
+            "Rtest_en test_en_src test_en 1k",
+            *[f"Vband{bit} band{bit}_src 0 dc {vdd * value:g}\nRband{bit} band{bit}_src band{bit} 1k"
+              for bit, value in enumerate(bits)],
+            "",
+            "* Tester drive on the control node",
+            f"Vtest vtest_src 0 dc {self.vtest:g}",
+            "Rtest vtest_src vtest 50",
+            "",
+            "* Macro, coil and loads",
+            "Xpll vdd vss ref_clk ibias en band0 band1 band2 test_en vtest lp ln clk_out clk_out_b div_out tulsyn",
+            "Xcoil lp ln coil",
+            "Cclk_out clk_out 0 50f",
+            "Cclk_out_b clk_out_b 0 50f",
+            "Cdiv_out div_out 0 50f",
+        ])
+
+
+# Release sequencer state after en has been high for many reference cycles,
+# and a differential kick on the tank, so a run starts where the tester's
+# 15 us hold would have left the part instead of simulating that hold.
+START_STATE = """.ic v(lp)={tank_high} v(ln)={tank_low}
+{release_ic}"""
+
+RELEASE_IC = ""
+
+
+def start_state(vdd):
+    return START_STATE.format(tank_high=f"{0.5 * vdd + 0.2:g}", tank_low=f"{0.5 * vdd - 0.2:g}",
+                              release_ic=RELEASE_IC.format(vdd=vdd))
+
+
+def reading_deck(preamble, vdd, band, vtest, stop, node, name):
+    """Test mode: vctrl held at vtest, PFD held in reset, dividers running."""
+    stimulus = Stimulus(band=band, vtest=vtest)
+    return "\n".join([
+        f"* tulsyn test-mode reading, band {band}, vtest {vtest:g} V",
+        preamble,
+        stimulus.lines(vdd),
+        start_state(vdd),
+        ".options method=gear",
+        f".save v({node})",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4e} 0 20p",
+        f"wrdata {name}.txt v({node})",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_frequency(runner, preamble, vdd, band, vtest, node="div_out", settle=15e-9, periods=1,
+                   divide=DIVIDE, name=None, label="reading"):
+    """Frequency of `node` over whole periods after the band settles."""
+    period = divide / VCO_HZ
+    stop = settle + (periods + 1.3) * period
+    name = name or f"read_b{band}_{node}_{vtest:.4f}".replace(".", "p")
+    runner.run(name, reading_deck(preamble, vdd, band, vtest, stop, node, name), label=label)
+    time, (signal,) = measure.read_wrdata(runner.folder / f"{name}.txt", 1)
+    edges = measure.crossings(time, signal, vdd / 2)
+    edges = edges[edges > settle]
+    if edges.size < periods + 1:
+        raise SimulationError(f"{name}: {edges.size} edges of {node} after {settle * 1e9:.0f} ns, "
+                              f"{periods + 1} needed")
+    return measure.frequency_hz(edges[:periods + 1])
+
+
+def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
+    """Locked run: test_en falls, the release sequencer frees the loop."""
+    stimulus = Stimulus(band=band, vtest=vdd / 2, test_en_fall=test_en_fall)
+    return "\n".join([
+        f"* tulsyn whole loop, band {band}",
+        preamble,
+        stimulus.lines(vdd),
+        start_state(vdd),
+        ".options method=gear",
+        ".save v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4e} 0 20p",
+        f"wrdata {name}.txt v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def release_time(time, rst_div, vdd):
+    falls = measure.crossings(time, rst_div, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise SimulationError("the dividers were never released")
+    return float(falls[-1])
+
+
+def interpolate_voltage(volts, freqs, target):
+    """Control voltage at which a monotonic tuning curve reaches `target`."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError("the tuning curve is not rising with the control voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        return None
+    return float(np.interp(target, freqs, volts))
+
+
+def vco_frequency(runner, preamble, vdd, band, vtest, label):
+    """VCO frequency in test mode, from 30 periods of the divider's clock."""
+    return read_frequency(runner, preamble, vdd, band, vtest, node="xpll.clk_div", settle=15e-9,
+                          periods=30, divide=1, label=label)
+
+
+def find_locked_voltage(runner, preamble, vdd, band, label, start=0.9, kvco_guess=100e6,
+                        tolerance_hz=0.2e6, iterations=6, low=0.1, high=1.7):
+    """Control voltage at which the VCO runs at 1.000 GHz, by secant steps."""
+    volts = [start]
+    freqs = [vco_frequency(runner, preamble, vdd, band, start, label)]
+    slope = kvco_guess
+    for _ in range(iterations):
+        if abs(freqs[-1] - VCO_HZ) <= tolerance_hz:
+            return volts[-1], volts, freqs
+        step = (VCO_HZ - freqs[-1]) / slope
+        proposal = min(max(volts[-1] + step, low), high)
+        if proposal == volts[-1]:
+            return None, volts, freqs
+        volts.append(proposal)
+        freqs.append(vco_frequency(runner, preamble, vdd, band, proposal, label))
+        slope = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+        if slope <= 0:
+            raise SimulationError(f"the VCO's frequency falls with vctrl between {volts[-2]:.3f} "
+                                  f"and {volts[-1]:.3f} V")
+    if abs(freqs[-1] - VCO_HZ) <= tolerance_hz:
+        return volts[-1], volts, freqs
+    raise SimulationError(f"no 1 GHz control voltage found in {iterations} steps: "
+                          + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(volts, freqs)))

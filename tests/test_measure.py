@@ -1,0 +1,143 @@
+"""Waveform measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scripts import measure
+from scripts.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(freq, duration, step=1e-12, duty=0.5, vdd=1.8, phase=0.0):
+    time = np.arange(0.0, duration, step)
+    value = np.where(((time * freq + phase) % 1.0) < duty, vdd, 0.0)
+    return time, value
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(measure.crossings(time, signal, 0.5), [0.5, 2.5])
+    assert np.allclose(measure.crossings(time, signal, 0.5, rising=False), [1.5, 3.5])
+
+
+def test_frequency_of_known_clock():
+    time, value = square(25e6, 1e-6, step=10e-12)
+    edges = measure.crossings(time, value, 0.9)
+    assert measure.frequency_hz(edges) == pytest.approx(25e6, rel=1e-4)
+
+
+def test_frequency_needs_two_edges():
+    with pytest.raises(MeasurementError):
+        measure.frequency_hz([1e-9])
+
+
+def test_mean_error_sign_and_size():
+    # 100 ppm fast and 100 ppm slow: the sign follows the frequency
+    period = 40e-9
+    fast = np.arange(20) * period / (1 + 100e-6)
+    slow = np.arange(20) * period / (1 - 100e-6)
+    assert measure.mean_error_ppm(fast, 25e6) == pytest.approx(100, abs=0.5)
+    assert measure.mean_error_ppm(slow, 25e6) == pytest.approx(-100, abs=0.5)
+
+
+def test_mean_error_uses_last_ten_cycles():
+    period = 40e-9
+    early = list(np.arange(10) * period * 1.01)
+    late = [early[-1] + k * period for k in range(1, 11)]
+    assert measure.mean_error_ppm(early + late, 25e6) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.mean_error_ppm(late[:5], 25e6)
+
+
+def test_lock_time_of_settling_edges():
+    # Period error decays from 1% and crosses 100 ppm near cycle 46
+    period = 40e-9
+    errors = 0.01 * np.exp(-np.arange(80) / 10.0)
+    edges = np.concatenate([[0.0], np.cumsum(period * (1 + errors))])
+    _, window = measure.window_errors_ppm(edges, 25e6)
+    first_good = np.nonzero(np.abs(window) <= 100)[0][0]
+    locked = measure.lock_time(edges, 25e6)
+    assert locked == pytest.approx(edges[first_good + 10], rel=1e-9)
+    assert 1.5e-6 < locked < 2.5e-6
+
+
+def test_lock_time_none_when_not_locked():
+    edges = np.arange(30) * 40e-9 * 1.001
+    assert measure.lock_time(edges, 25e6) is None
+
+
+def test_power_of_known_current():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time, -2e-3)
+    assert measure.average_power_mw(time, current, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(3.6)
+    assert measure.average_power_mw(time, -current, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(3.6)
+    with pytest.raises(MeasurementError):
+        measure.average_power_mw(time, current, 1.8, 0.5e-6, 2e-6)
+
+
+def test_read_wrdata_good_and_garbled():
+    time, (a, b) = measure.read_wrdata(CASES / "wrdata_two_vectors.txt", 2)
+    assert np.allclose(time, [0.0, 1e-9, 2e-9])
+    assert np.allclose(b, [1.8, 0.9, 0.0])
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt", 2)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(CASES / "no_such_file.txt", 2)
+
+
+def reference_filter(freq):
+    # Third-order filter of the loop design: C1, R2+C2, R3/C3
+    c1, c2, r2, r3, c3 = 1.7e-12, 22e-12, 27e3, 54e3, 0.08e-12
+    s = 2j * np.pi * freq
+    z2 = r2 + 1 / (s * c2)
+    z3 = r3 + 1 / (s * c3)
+    z_in = 1 / (s * c1 + 1 / z2 + 1 / z3)
+    return z_in * (1 / (s * c3)) / z3
+
+
+def analytic_margin(freq, icp, kvco, divide):
+    gain = icp / (2 * np.pi) * reference_filter(freq) * 2 * np.pi * kvco / (2j * np.pi * freq) / divide
+    k = np.nonzero(np.abs(gain) < 1)[0][0]
+    return 180 + np.degrees(np.angle(gain[k])), freq[k]
+
+
+def test_loop_margins_of_reference_filter():
+    freq = np.logspace(4, 9, 2001)
+    zt = reference_filter(freq)
+    margin, ugf = measure.loop_margins(freq, zt, 100e-6, 100e6, 40)
+    expected_margin, expected_ugf = analytic_margin(freq, 100e-6, 100e6, 40)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert 0.7e6 < ugf < 1.3e6
+    # Doubling Icp must move the unity-gain frequency up
+    _, faster = measure.loop_margins(freq, zt, 200e-6, 100e6, 40)
+    assert faster > 1.5 * ugf
+
+
+def test_loop_margins_reject_bad_inputs():
+    freq = np.logspace(4, 9, 101)
+    with pytest.raises(MeasurementError):
+        measure.loop_margins(freq, reference_filter(freq)[:-1], 100e-6, 100e6, 40)
+    with pytest.raises(MeasurementError):
+        measure.loop_margins(freq, reference_filter(freq), -100e-6, 100e6, 40)
+
+
+def test_corner_frequency_of_rc():
+    freq = np.logspace(5, 9, 801)
+    pole = 1 / (2 * np.pi * 54e3 * 0.08e-12)
+    transfer = 1 / (1 + 1j * freq / pole)
+    assert measure.corner_frequency_hz(freq, transfer) == pytest.approx(pole, rel=0.01)
+    with pytest.raises(MeasurementError):
+        measure.corner_frequency_hz(freq, np.ones_like(freq))
+
+
+def test_slope_sign():
+    assert measure.slope_per_volt(0.875, 0.99e9, 0.925, 1.0e9) == pytest.approx(200e6)
+    assert measure.slope_per_volt(0.925, 1.0e9, 0.875, 0.99e9) == pytest.approx(200e6)
+    with pytest.raises(MeasurementError):
+        measure.slope_per_volt(0.9, float("nan"), 0.95, 1e9)
