@@ -39,7 +39,8 @@ test: pytest signoff pending
 
 # Trim and the whole loop at typical
 lock: setup
-	$(PYTHON) benches/lock.py --corner tt --plot doc/lock_tt.png
+	signoff sim signoff/tulsyn.toml lock --corner tt -j 1
+	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png doc/lock_tt.png
 
 clean:
 	rm -rf build/signoff build/lock

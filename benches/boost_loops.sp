@@ -32,7 +32,12 @@ xlegup ib_cp upcascode x out dummy up upb vdd vss cp_leg_up
 xlegdn ngate dncascode y out dummy dn dnb vdd vss cp_leg_dn
 xboostup vrefp x upboost ib_cp nbias vdd vss cp_boost_up
 xboostdn vrefn y dnboost ib_cp vdd vss cp_boost_dn
-xbuffer out dummy dummy ib_cp nbias vdd vss cp_buffer
+xbuffer out dummy dummy ib_cp vdd vss cp_buffer
+
+* Wire loads as in cp.sp
+cw_dummy dummy vss 10f
+cw_upcascode upcascode vss 5f
+cw_dncascode dncascode vss 5f
 
 * Double injection at each break
 vupinject upcascode upboost dc 0 ac 0
@@ -77,6 +82,8 @@ let dn_db = db(dn_t)
 let dn_phase = 180/pi*cph(dn_t)
 let up_dc_db = up_db[0]
 let dn_dc_db = dn_db[0]
+let up_dc_phase = up_phase[0]
+let dn_dc_phase = dn_phase[0]
 
 * Read unity gain and phase
 meas ac up_ugf when up_db=0 fall=1
@@ -84,20 +91,24 @@ meas ac up_cross find up_phase when up_db=0 fall=1
 meas ac dn_ugf when dn_db=0 fall=1
 meas ac dn_cross find dn_phase when dn_db=0 fall=1
 
-* Report the loops whose measures found their crossing
-if (up_ugf gt 0)
+* Report the loops that are negative feedback and found their crossing
+if (up_ugf gt 0) and (abs(up_dc_phase) lt 30)
   let up_pm = 180 + up_cross
   let up_mhz = up_ugf/1e6
   echo "up_phase_margin_deg = $&up_pm"
   echo "up_ugf_mhz = $&up_mhz"
   echo "up_dc_gain_db = $&up_dc_db"
+else
+  echo "error: UP booster loop lacks a unity crossing or has the wrong polarity"
 end
-if (dn_ugf gt 0)
+if (dn_ugf gt 0) and (abs(dn_dc_phase) lt 30)
   let dn_pm = 180 + dn_cross
   let dn_mhz = dn_ugf/1e6
   echo "dn_phase_margin_deg = $&dn_pm"
   echo "dn_ugf_mhz = $&dn_mhz"
   echo "dn_dc_gain_db = $&dn_dc_db"
+else
+  echo "error: DN booster loop lacks a unity crossing or has the wrong polarity"
 end
 .endc
 .end

@@ -33,36 +33,55 @@ vout out 0 0.9
 
 .control
 set num_threads=1
-save i(vout) i(vsupply)
+save i(vout) v(out) v(xcp.dummy)
 
 * Sweep UP alone
 dc vout 0.5 1.2 0.01
 let iup = i(vout)
+let upslip = abs(v(xcp.dummy) - v(out))
 
-* Sweep UP and DN together
-* The dummy buffer cannot hold a DC imbalance of 100 uA, so DN is measured against UP on rather than alone.
+* Sweep DN alone
+alterparam up_on=0
 alterparam dn_on=1
 reset
 dc vout 0.5 1.2 0.01
-let inet = i(vout)
+let idn = -i(vout)
+let dnslip = abs(v(xcp.dummy) - v(out))
 
 * Find the signed mismatch of largest magnitude
-let idn = dc1.iup - inet
-let mismatch = 200*inet/(dc1.iup + idn)
+let mismatch = 200*(dc1.iup - idn)/(dc1.iup + idn)
 let high = vecmax(mismatch)
 let low = vecmin(mismatch)
 let pick_low = abs(low) gt abs(high)
 let worst = pick_low*low + (1 - pick_low)*high
+
+* Read the currents at 0.5, 0.9 and 1.2 V
+let up_low = dc1.iup[0]*1e6
 let up_mid = dc1.iup[40]*1e6
+let up_high = dc1.iup[70]*1e6
+let dn_low = idn[0]*1e6
 let dn_mid = idn[40]*1e6
+let dn_high = idn[70]*1e6
 let least_up = vecmin(dc1.iup)
 let least_dn = vecmin(idn)
+
+* Find how far the dummy node strays from out
+let slip_mv = 1e3*vecmax(dc1.upslip)
+let dn_slip_mv = 1e3*vecmax(dnslip)
+if dn_slip_mv gt slip_mv
+  let slip_mv = dn_slip_mv
+end
 
 * Report only when both currents are present
 if (least_up gt 50e-6) and (least_dn gt 50e-6)
   echo "mismatch_pct = $&worst"
-  echo "up_ua = $&up_mid"
-  echo "dn_ua = $&dn_mid"
+  echo "up_0v5_ua = $&up_low"
+  echo "up_0v9_ua = $&up_mid"
+  echo "up_1v2_ua = $&up_high"
+  echo "dn_0v5_ua = $&dn_low"
+  echo "dn_0v9_ua = $&dn_mid"
+  echo "dn_1v2_ua = $&dn_high"
+  echo "dummy_slip_mv = $&slip_mv"
 else
   echo "error: pump current missing, up $&least_up dn $&least_dn"
 end

@@ -35,10 +35,10 @@ save i(vout) i(vsupply) v(up) v(dn)
 tran 5p 520n 0 10p
 
 * Time from each switch edge to 90% of the current
-meas tran up_edge when v(up)=0.9 rise=1
-meas tran up_arrive when i(vout)=90u rise=1
-meas tran dn_edge when v(dn)=0.9 rise=1
-meas tran dn_arrive when i(vout)=-90u fall=1
+meas tran up_edge when v(up)=0.9 rise=1 from=190n
+meas tran up_arrive when i(vout)=90u rise=1 from=190n
+meas tran dn_edge when v(dn)=0.9 rise=1 from=310n
+meas tran dn_arrive when i(vout)=-90u fall=1 from=310n
 let up_on_ps = (up_arrive - up_edge)*1e12
 let dn_on_ps = (dn_arrive - dn_edge)*1e12
 
@@ -56,6 +56,8 @@ let net_ua = net*1e6
 if (up_arrive gt up_edge) and (dn_arrive gt dn_edge)
   echo "up_turn_on_ps = $&up_on_ps"
   echo "dn_turn_on_ps = $&dn_on_ps"
+else
+  echo "error: a pump current did not reach 90 uA after its switch edge"
 end
 echo "off_leak_na = $&leak_na"
 echo "idle_supply_ua = $&idle_ua"

@@ -14,8 +14,7 @@ from scripts.trim import trim
 KVCO_SPAN = 0.025
 
 PUMP_DECK = """* tulsyn pump current at {vout:g} V
-{header}
-.include {netlist}
+{blocks}
 Vdd vdd 0 {vdd:g}
 Vss vss 0 0
 Ibias 0 ibias 10u
@@ -34,16 +33,15 @@ Vout out 0 dc {vout:g}
 .control
 set num_threads=1
 op
-print -i(vout)
-let iout = -i(vout)
+
+let iout = i(vout)
 echo "pump_current = $&iout"
 .endc
 .end
 """
 
 FILTER_DECK = """* tulsyn filter transimpedance at {vlock:g} V
-{header}
-.include {netlist}
+{blocks}
 Vdd vdd 0 {vdd:g}
 Vss vss 0 0
 Ibias 0 ibias 10u
@@ -78,7 +76,7 @@ def pump_current(runner, corner, vout, direction):
     vdd = corner.vdd
     levels = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}[direction]
     up, upb, dn, dnb = levels
-    deck = PUMP_DECK.format(header=corner.header_text(), netlist=corner.netlist, vdd=vdd, vout=vout,
+    deck = PUMP_DECK.format(blocks=corner.blocks(), vdd=vdd, vout=vout,
                             up=up, upb=upb, dn=dn, dnb=dnb)
     name = f"pump_{direction}"
     log = runner.run(name, deck, label="pump")
@@ -113,7 +111,7 @@ def main():
     print(f"loop: Icp up {up * 1e6:.2f} uA, down {-down * 1e6:.2f} uA")
 
     # Filter transimpedance, loaded by the control follower
-    deck = FILTER_DECK.format(header=corner.header_text(), netlist=corner.netlist, vdd=corner.vdd,
+    deck = FILTER_DECK.format(blocks=corner.blocks(), vdd=corner.vdd,
                               vlock=locked, half=corner.vdd / 2)
     runner.run("filter", deck, label="filter")
     freq, (z_real, z_imag, h_real, h_imag) = measure.read_wrdata(corner.folder / "filter.txt", 4)

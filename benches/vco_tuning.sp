@@ -41,7 +41,22 @@ save v(lp) v(ln) v(vdd)
 op
 set supply = "$&v(vdd)"
 setplot const
-let points = floor($supply/0.1 + 1e-6) + 1
+* Step 0.1 V outside the window and 0.05 V inside it
+let points = 19 + floor(($supply - 1.2)/0.1 + 1e-6) + 1
+let levels = vector(points)
+let n = 0
+while n < points
+  if n <= 5
+    let levels[n] = 0.1*n
+  else
+    if n <= 19
+      let levels[n] = 0.5 + 0.05*(n - 5)
+    else
+      let levels[n] = 1.2 + 0.1*(n - 19)
+    end
+  end
+  let n = n + 1
+end
 let freq0 = vector(points)
 let freq7 = vector(points)
 let failed = 0
@@ -51,7 +66,7 @@ foreach code 0 7
   alterparam band = $code
   let n = 0
   while n < points
-    let level = n*0.1
+    let level = levels[n]
     alterparam control = $&level
     reset
     tran 5p 45n 0 5p
@@ -100,7 +115,7 @@ foreach code 0 7
   let sign = 0
   let n = 0
   while n < points - 1
-    let k = (curve[n+1]-curve[n])/0.1
+    let k = (curve[n+1]-curve[n])/(levels[n+1]-levels[n])
     if abs(k) > 5
       let s = k/abs(k)
       if sign <> 0 & s <> sign
@@ -108,7 +123,7 @@ foreach code 0 7
       end
       let sign = s
     end
-    if n*0.1 > 0.45 & (n+1)*0.1 < 1.25
+    if levels[n] > 0.499 & levels[n+1] < 1.201
       if k < kmin
         let kmin = k
       end
@@ -123,8 +138,8 @@ end
 * Report the figures
 let ratio_min = kmin/100
 let ratio_max = kmax/100
-let f_band0 = freq0[9]
-let f_band7 = freq7[9]
+let f_band0 = freq0[13]
+let f_band7 = freq7[13]
 echo "kvco_sign_changes = $&changes"
 echo "kvco_min_ratio = $&ratio_min"
 echo "kvco_max_ratio = $&ratio_max"

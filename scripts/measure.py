@@ -75,6 +75,21 @@ def frequency_hz(edges):
     return (edges.size - 1) / span
 
 
+def first_whole_periods(rising, falling, periods=1):
+    """Edges of the earliest `periods` whole periods, from rising or from falling edges.
+
+    Returns None when neither train holds that many periods.
+    """
+    spans = []
+    for edges in (rising, falling):
+        edges = np.asarray(edges, dtype=float)
+        if edges.size >= periods + 1:
+            spans.append(edges[:periods + 1])
+    if not spans:
+        return None
+    return min(spans, key=lambda span: span[-1])
+
+
 def window_errors_ppm(edges, target_hz, cycles=10):
     """Error of each running mean over `cycles` periods, by the window's last edge."""
     edges = _finite_array(edges, "edges")

@@ -67,13 +67,21 @@ class Stimulus:
         ])
 
 
+# Trapezoidal steps of at most 20 ps hold a reading within 50 ppm of a 10 ps
+# run at half the CPU time, where gear at 20 ps reads 0.3 % slow. The
+# operating point goes straight to source stepping, because direct Newton and
+# gmin stepping always fail on the dynamic nodes and cost 8 s a run.
+SOLVER_OPTIONS = ".options method=trap noopiter gminsteps=0"
+MAX_STEP = "20p"
+
+
 # Release sequencer state after en has been high for many reference cycles,
 # and a differential kick on the tank, so a run starts where the tester's
 # 15 us hold would have left the part instead of simulating that hold.
 START_STATE = """.ic v(lp)={tank_high} v(ln)={tank_low}
 {release_ic}"""
 
-RELEASE_IC = ""
+RELEASE_IC = ".ic v(xpll.xrelease.ready)={vdd:g} v(xpll.xrelease.ready_b)=0"
 
 
 def start_state(vdd):
@@ -89,11 +97,11 @@ def reading_deck(preamble, vdd, band, vtest, stop, node, name):
         preamble,
         stimulus.lines(vdd),
         start_state(vdd),
-        ".options method=gear",
+        SOLVER_OPTIONS,
         f".save v({node})",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 20p",
+        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
         f"wrdata {name}.txt v({node})",
         ".endc",
         ".end",
@@ -101,20 +109,22 @@ def reading_deck(preamble, vdd, band, vtest, stop, node, name):
     ])
 
 
-def read_frequency(runner, preamble, vdd, band, vtest, node="div_out", settle=15e-9, periods=1,
+def read_frequency(runner, preamble, vdd, band, vtest, node="div_out", settle=10e-9, periods=1,
                    divide=DIVIDE, name=None, label="reading"):
-    """Frequency of `node` over whole periods after the band settles."""
+    """Frequency of `node` over its first whole periods after the band settles."""
     period = divide / VCO_HZ
-    stop = settle + (periods + 1.3) * period
+    # Allow a VCO 20 % slow at the lowest code
+    stop = settle + (periods + 0.55) * period * 1.2
     name = name or f"read_b{band}_{node}_{vtest:.4f}".replace(".", "p")
     runner.run(name, reading_deck(preamble, vdd, band, vtest, stop, node, name), label=label)
     time, (signal,) = measure.read_wrdata(runner.folder / f"{name}.txt", 1)
-    edges = measure.crossings(time, signal, vdd / 2)
-    edges = edges[edges > settle]
-    if edges.size < periods + 1:
-        raise SimulationError(f"{name}: {edges.size} edges of {node} after {settle * 1e9:.0f} ns, "
-                              f"{periods + 1} needed")
-    return measure.frequency_hz(edges[:periods + 1])
+    rising = measure.crossings(time, signal, vdd / 2)
+    falling = measure.crossings(time, signal, vdd / 2, rising=False)
+    span = measure.first_whole_periods(rising[rising > settle], falling[falling > settle], periods)
+    if span is None:
+        raise SimulationError(f"{name}: no {periods} whole periods of {node} between "
+                              f"{settle * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return measure.frequency_hz(span)
 
 
 def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
@@ -125,11 +135,11 @@ def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
         preamble,
         stimulus.lines(vdd),
         start_state(vdd),
-        ".options method=gear",
+        SOLVER_OPTIONS,
         ".save v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 20p",
+        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
         f"wrdata {name}.txt v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
         ".endc",
         ".end",

@@ -63,11 +63,18 @@ class Corner:
                 raise SimulationError("the header does not set vdd once")
         return text
 
-    def preamble(self, vdd=None, temp=None):
-        """Header, leaf cells and the top level, as the first lines of a deck."""
+    def blocks(self, vdd=None, temp=None):
+        """Header, leaf cells and the pump that groups some of them."""
         return "\n".join([
             self.header_text(vdd, temp),
             f".include {self.netlist}",
+            f".include {ROOT / 'spice' / 'cp.sp'}",
+        ])
+
+    def preamble(self, vdd=None, temp=None):
+        """Blocks and the top level, as the first lines of a deck."""
+        return "\n".join([
+            self.blocks(vdd, temp),
             f".include {ROOT / 'spice' / 'tulsyn.sp'}",
         ])
 

@@ -13,7 +13,13 @@ xboostup vrefp x upcascode ib nbias vdd vss cp_boost_up
 xboostdn vrefn y dncascode ib vdd vss cp_boost_dn
 
 * Hold the dummy node at out
-* The buffer handles about 20 uA at the ends of the range, so the dummy node drifts during long UP-only or DN-only pulses in acquisition. A railed UP booster then also moves the DN reference by a few percent until the pulses shorten.
-xbuffer out dummy dummy ib nbias vdd vss cp_buffer
+* The buffer carries a whole pump current while only UP or only DN is on, so its tails are sized for it.
+xbuffer out dummy dummy ib vdd vss cp_buffer
+
+* Estimated wire loads
+* Metal 2 at about 0.1 fF/um over the pump core. The loop benches repeat these values.
+cw_dummy dummy vss 10f
+cw_upcascode upcascode vss 5f
+cw_dncascode dncascode vss 5f
 
 .ends cp

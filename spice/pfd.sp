@@ -4,7 +4,7 @@
 * flop on ref with D tied high
 xmp_hold_up hold_up clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, opened by clear so the reset draws no current
 xmp_pre_up pre_up ref hold_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, a 20 ns low phase needs no more
-xmn_clear_up pre_up clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ discharges fast, part of the reset delay
+xmn_clear_up pre_up clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ discharges pre fast, trims the reset pulse at ss and -40 C
 xmp_set_up state_up pre_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls state high in the reset path
 xmn_clk_up state_up ref stack_up vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, fast clock-to-output
 xmn_pre_up stack_up pre_up vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, fast clock-to-output
@@ -24,7 +24,7 @@ xmn_upb upb mid_up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 * flop on div with D tied high
 xmp_hold_dn hold_dn clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, opened by clear so the reset draws no current
 xmp_pre_dn pre_dn div hold_dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, a 20 ns low phase needs no more
-xmn_clear_dn pre_dn clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ discharges fast, part of the reset delay
+xmn_clear_dn pre_dn clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ discharges pre fast, trims the reset pulse at ss and -40 C
 xmp_set_dn state_dn pre_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls state high in the reset path
 xmn_clk_dn state_dn div stack_dn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, fast clock-to-output
 xmn_pre_dn stack_dn pre_dn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, fast clock-to-output
@@ -44,10 +44,11 @@ xmn_dnb dnb mid_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 * detect both high
 xmp_both_up both_b mid_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static
 xmp_both_dn both_b mid_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static
-xmn_both_up both_b mid_up both_s vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ nand pull-down stack of two
-xmn_both_dn both_s mid_dn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ nand pull-down stack of two
+xmn_both_up both_b mid_up both_s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand pull-down stack of two, wide because a slow stack stretches the pulse most at ss and -40 C
+xmn_both_dn both_s mid_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand pull-down stack of two, as wide as its partner
 
 * delay the reset against the dead zone
+* No delay stage is placed here. The loop from both outputs high through clear and back already holds UP and DN together for 210 to 340 ps over the corners, well beyond the pump's turn-on, and any added stage would push the slow corner past 350 ps.
 
 * merge the external reset
 xmp_rst_b rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, small

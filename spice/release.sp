@@ -100,14 +100,15 @@ xmn_pfd_ready pfd_s1 ready pfd_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0
 xmn_pfd_t1 pfd_s2 t1_b pfd_s3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of four
 xmn_pfd_t2 pfd_s3 t2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of four, last to switch on release
 
-* assert rst_div unless running, and for one cycle after test
+* assert rst_div unless running, and from the fall of test_en to the release
+* The reset is asserted by test_en itself, so it lasts at least one full reference cycle whatever the phase of the fall. Only its release is synchronous.
 xmp_div_en rst_div en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up
 xmp_div_ready rst_div ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up
 xmp_div_t2 div_s4 t2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up stack of two
-xmp_div_t1 rst_div t1 div_s4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up stack of two
+xmp_div_test rst_div test_en div_s4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up stack of two
 xmn_div_en rst_div en div_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three, 12 reset gates of the dividers
 xmn_div_ready div_s1 ready div_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three
 xmn_div_t2 div_s2 t2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three, last to switch on release
-xmn_div_t1 div_s2 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds rst_div low during test
+xmn_div_test div_s2 test_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds rst_div low during test
 
 .ends release

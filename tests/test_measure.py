@@ -31,6 +31,18 @@ def test_frequency_of_known_clock():
     assert measure.frequency_hz(edges) == pytest.approx(25e6, rel=1e-4)
 
 
+def test_first_whole_period_takes_the_earlier_train():
+    rising = [30e-9, 70e-9, 110e-9]
+    falling = [10e-9, 50e-9, 90e-9]
+    assert list(measure.first_whole_periods(rising, falling)) == [10e-9, 50e-9]
+    assert list(measure.first_whole_periods(falling, rising)) == [10e-9, 50e-9]
+    assert list(measure.first_whole_periods(rising, falling, periods=2)) == [10e-9, 50e-9, 90e-9]
+
+
+def test_first_whole_period_missing():
+    assert measure.first_whole_periods([10e-9], [30e-9]) is None
+
+
 def test_frequency_needs_two_edges():
     with pytest.raises(MeasurementError):
         measure.frequency_hz([1e-9])
