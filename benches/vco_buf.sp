@@ -39,6 +39,17 @@ meas tran rise_n when v(clk_out_b)=$&half rise=1 td=28n
 meas tran fall_n when v(clk_out_b)=$&half fall=1 td=$&rise_n
 meas tran next_n when v(clk_out_b)=$&half rise=11 td=28n
 
+let duty_p = 100*(fall_p - rise_p)/((next_p - rise_p)/10)
+let duty_n = 100*(fall_n - rise_n)/((next_n - rise_n)/10)
+let period_ps = 1e12*(next_p - rise_p)/10
+echo "clk_out period $&period_ps ps"
+if abs(period_ps - 1000) gt 5
+  echo "error: the clock period reads wrong"
+  quit 1
+end
+echo "clk_out_duty_pct = $&duty_p"
+echo "clk_out_b_duty_pct = $&duty_n"
+
 * fundamental admittance of each input over the last 20 periods
 linearize v(lp) v(ln) v(tank_p) v(tank_n) v(cal) v(tank_cal)
 let omega = 2*pi*1e9
@@ -66,17 +77,10 @@ let is = 2*mean(current*sine)*length(time)/points
 let cal_ff = 1e15*(ic*vs - is*vc)/(omega*(vc*vc + vs*vs))
 echo "calibration capacitor reads $&cal_ff fF"
 
-* report
-let duty_p = 100*(fall_p - rise_p)/((next_p - rise_p)/10)
-let duty_n = 100*(fall_n - rise_n)/((next_n - rise_n)/10)
-let period_ps = 1e12*(next_p - rise_p)/10
-echo "clk_out period $&period_ps ps"
-if (cal_ff lt 35) or (cal_ff gt 80) or (abs(period_ps - 1000) gt 5)
-  echo "error: the calibration capacitor or the clock period reads wrong"
+if (cal_ff lt 35) or (cal_ff gt 80)
+  echo "error: the calibration capacitor reads wrong"
   quit 1
 end
-echo "clk_out_duty_pct = $&duty_p"
-echo "clk_out_b_duty_pct = $&duty_n"
 echo "tank_load_p_ff = $&load_p_ff"
 echo "tank_load_n_ff = $&load_n_ff"
 .endc

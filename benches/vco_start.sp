@@ -20,6 +20,10 @@ xdrive_b0 b0_b b0 vdd 0 driver
 xdrive_b1 b1_b b1 vdd 0 driver
 xdrive_b2 b2_b b2 vdd 0 driver
 
+* Kick one tank node as en rises
+* ngspice's devices are silent in transient, so a balanced tank would leave its metastable point only on rounding error. This fixed 1 uA, 1 ns pulse sets the start instead.
+ikick 0 lp pulse(0 1u 10n 100p 100p 1n 1)
+
 * VCO chain
 xctrl vctrl vtune vrep en ib_ctrl vdd 0 ctrl_buf
 xvco vtune vrep b0 b1 b2 en ib_vco lp ln vdd 0 vco

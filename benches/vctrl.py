@@ -42,8 +42,9 @@ def main():
     curve_v = [v for v, _ in samples]
     curve_f = [f for _, f in samples]
     worst = {}
+    # Scale this part's curve to one whose trimmed reading is half a step off
     for sign, label in ((1, "fast"), (-1, "slow")):
-        target = pll.VCO_HZ / (1 + sign * half_step - residual)
+        target = pll.VCO_HZ * (1 + residual) / (1 + sign * half_step)
         worst[label] = pll.interpolate_voltage(curve_v, curve_f, target)
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     for label, volt in worst.items():
