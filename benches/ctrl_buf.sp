@@ -1,4 +1,4 @@
-* Control follower
+* Control buffer
 .param vctrl=0.9
 
 * Supplies and bias
@@ -17,16 +17,40 @@ xcoil lp ln coil
 
 .control
 set num_threads=1
-save v(vtune) i(vcontrol) i(vdd_ctrl)
+save v(vctrl) v(vtune) v(vrep) i(vcontrol) i(vdd_ctrl)
 op
 let supply = -i(vdd_ctrl)*1e6
+let replica = v(vrep)
 echo "ctrl_supply_ua = $&supply"
-ac dec 40 100k 1g
+echo "ctrl_vrep_v = $&replica"
+
+* Sweep the input range for the offset
+dc vcontrol 0.5 1.2 0.01
+let offset = -1
+let error = abs(v(vtune)-v(vctrl))*1e3
+let offset = vecmax(error)
+if offset < 0 | length(error) < 71
+  echo "ctrl_buf: offset sweep incomplete"
+  quit 1
+end
+echo "ctrl_offset_mv = $&offset"
+let e1 = error[20]
+let e2 = error[40]
+let e3 = error[60]
+echo "e07 = $&e1"
+echo "e09 = $&e2"
+echo "e11 = $&e3"
+let ends = error[0]
+let ends_high = error[70]
+echo "ctrl_offset_low_mv = $&ends"
+echo "ctrl_offset_high_mv = $&ends_high"
+setplot op1
 
 * Read the input capacitance
+ac dec 40 100k 1g
 let admittance = -i(vcontrol)
 let capacitance = imag(admittance)/(2*pi*frequency)*1e15
-let cin = capacitance[0]
+let cin = capacitance[40]
 echo "ctrl_cin_ff = $&cin"
 
 * Find the output pole

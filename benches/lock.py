@@ -9,7 +9,6 @@ import numpy as np
 
 from scripts import measure, pll
 from scripts.spice import Corner, Runner
-from scripts.trim import trim
 
 RUN_AFTER_RELEASE = 3e-6
 TEST_EN_FALL = 30e-9
@@ -39,10 +38,7 @@ def main():
     corner = Corner.from_env()
     runner = Runner(corner.folder)
 
-    # Trim at 27 C and 1.8 V on the corner's process
-    trim_preamble = corner.preamble(vdd=1.8, temp=27)
-    result = trim(lambda code: pll.read_frequency(runner, trim_preamble, 1.8, code, 0.9, label="trim"))
-    print(f"trim: {result.summary()}")
+    result = pll.trim_part(runner, corner)
     if result.out_of_range:
         print("trim: the part is out of range; the lock run keeps the highest code")
 

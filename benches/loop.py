@@ -9,17 +9,18 @@ import numpy as np
 
 from scripts import measure, pll
 from scripts.spice import Corner, Runner, SimulationError, measured
-from scripts.trim import trim
 
 KVCO_SPAN = 0.025
 
-PUMP_DECK = """* tulsyn pump current at {vout:g} V
-{blocks}
-Vdd vdd 0 {vdd:g}
+SUPPLIES = """Vdd vdd 0 {vdd:g}
 Vss vss 0 0
 Ibias 0 ibias 10u
 Ven en 0 dc {vdd:g}
-Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias
+Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias"""
+
+PUMP_DECK = """* tulsyn pump current at {vout:g} V
+{blocks}
+{supplies}
 Rvco_load vdd ib_vco 10k
 Rctrl_load vdd ib_ctrl 10k
 
@@ -42,11 +43,7 @@ echo "pump_current = $&iout"
 
 FILTER_DECK = """* tulsyn filter transimpedance at {vlock:g} V
 {blocks}
-Vdd vdd 0 {vdd:g}
-Vss vss 0 0
-Ibias 0 ibias 10u
-Ven en 0 dc {vdd:g}
-Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias
+{supplies}
 Rcp_load vdd ib_cp 10k
 Rvco_load vdd ib_vco 10k
 
@@ -76,7 +73,7 @@ def pump_current(runner, corner, vout, direction):
     vdd = corner.vdd
     levels = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}[direction]
     up, upb, dn, dnb = levels
-    deck = PUMP_DECK.format(blocks=corner.blocks(), vdd=vdd, vout=vout,
+    deck = PUMP_DECK.format(blocks=corner.blocks(), supplies=SUPPLIES.format(vdd=vdd), vout=vout,
                             up=up, upb=upb, dn=dn, dnb=dnb)
     name = f"pump_{direction}"
     log = runner.run(name, deck, label="pump")
@@ -87,10 +84,7 @@ def main():
     corner = Corner.from_env()
     runner = Runner(corner.folder)
 
-    # Trim at 27 C and 1.8 V on the corner's process
-    trim_preamble = corner.preamble(vdd=1.8, temp=27)
-    result = trim(lambda code: pll.read_frequency(runner, trim_preamble, 1.8, code, 0.9, label="trim"))
-    print(f"trim: {result.summary()}")
+    result = pll.trim_part(runner, corner)
 
     # Locked control voltage and Kvco at the corner
     preamble = corner.preamble()
@@ -111,7 +105,7 @@ def main():
     print(f"loop: Icp up {up * 1e6:.2f} uA, down {-down * 1e6:.2f} uA")
 
     # Filter transimpedance, loaded by the control follower
-    deck = FILTER_DECK.format(blocks=corner.blocks(), vdd=corner.vdd,
+    deck = FILTER_DECK.format(blocks=corner.blocks(), supplies=SUPPLIES.format(vdd=corner.vdd),
                               vlock=locked, half=corner.vdd / 2)
     runner.run("filter", deck, label="filter")
     freq, (z_real, z_imag, h_real, h_imag) = measure.read_wrdata(corner.folder / "filter.txt", 4)

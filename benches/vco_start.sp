@@ -3,6 +3,7 @@
 
 * Supplies and bias
 vdd vdd 0 {vdd}
+vdd_vco vdd_vco 0 {vdd}
 ibias_vco ib_vco 0 10u
 ibias_ctrl ib_ctrl 0 10u
 
@@ -26,7 +27,7 @@ ikick 0 lp pulse(0 1u 10n 100p 100p 1n 1)
 
 * VCO chain
 xctrl vctrl vtune vrep en ib_ctrl vdd 0 ctrl_buf
-xvco vtune vrep b0 b1 b2 en ib_vco lp ln vdd 0 vco
+xvco vtune vrep b0 b1 b2 en ib_vco lp ln vdd_vco 0 vco
 xcoil lp ln coil
 xbuf lp ln clk_div clk_out clk_out_b vdd 0 vco_buf
 cload_p clk_out 0 50f
@@ -40,7 +41,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 .control
 set num_threads=1
-save v(lp) v(ln) v(en) i(vdd)
+save v(lp) v(ln) v(en) v(vdd) i(vdd) i(vdd_vco)
 tran 5p 400n 0 5p
 let swing = v(lp)-v(ln)
 
@@ -71,12 +72,18 @@ let lp_min = 0
 let supply = 0
 meas tran lp_max max v(lp) from=380n to=400n
 meas tran lp_min min v(lp) from=380n to=400n
+let core = 0
 meas tran supply avg i(vdd) from=380n to=400n
+meas tran core avg i(vdd_vco) from=380n to=400n
 let swing_side = (lp_max-lp_min)/2
 let common = (lp_max+lp_min)/2
-let current = -supply*1e3
+let current = -(supply+core)*1e3
+let core_current = -core*1e3
+let core_power = core_current*v(vdd)[0]
 echo "swing_side_v = $&swing_side"
 echo "tank_common_v = $&common"
 echo "supply_ma = $&current"
+echo "vco_ma = $&core_current"
+echo "vco_mw = $&core_power"
 .endc
 .end

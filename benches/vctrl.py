@@ -7,17 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import pll
 from scripts.spice import Corner, Runner, SimulationError
-from scripts.trim import trim
 
 
 def main():
     corner = Corner.from_env()
     runner = Runner(corner.folder)
 
-    # Trim at 27 C and 1.8 V on the corner's process
-    trim_preamble = corner.preamble(vdd=1.8, temp=27)
-    result = trim(lambda code: pll.read_frequency(runner, trim_preamble, 1.8, code, 0.9, label="trim"))
-    print(f"trim: {result.summary()}")
+    result = pll.trim_part(runner, corner)
 
     # Worst trim residual: half the band step met by the search
     readings = result.readings

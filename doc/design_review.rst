@@ -67,20 +67,24 @@ specification's limits.
      - degrades lock margin
      - The trim holds test_en for 15 us before its first reading. The gate is
        sized as an NMOS pass device at vdd/2, ss, -40 C.
-     - own row test_gate_settle (filter bench, 15 us hold from 0 V)
+     - own row test_gate_hold (filter bench, C2 charged through the gate
+       from 0 V for 15 us)
    * - R7
      - The simple equations drop the R3/C3 lag, so the margin is 55.5 deg at
        tt and 52 deg at ss_hot, failing when Kvco is 16% steep.
      - degrades margin
      - C3 near 0.08 pF with ``ctrl_buf``, and Kvco at the locked voltage kept
        within 0.65x to 1.45x of the sizing value.
-     - locked row phase_margin; own rows vco_kvco_window and loop_kvco
+     - locked row phase_margin; own rows vco_kvco_low, vco_kvco_high and
+       loop_kvco
    * - R8
      - Each trim costs 0.5 to 0.9 us of simulation and three benches trim
        again, so CI needs 200 to 230 core-minutes.
      - degrades margin
-     - Each reading starts the tank from an initial condition, settles 15 ns
-       and reads one div_out period.
+     - Each reading starts from the state that the 15 us hold leaves (tank
+       kicked, release count done), settles 10 ns and reads the first whole
+       div_out period. The whole-macro decks use trapezoidal steps of
+       20 ps and go straight to source stepping for the operating point.
      - CPU times recorded in the README's results
    * - S1
      - The dividers are held in reset while test_en = 1, so div_out gives
@@ -89,7 +93,8 @@ specification's limits.
      - test_en resets the PFD only. When test_en falls, the PFD stays reset,
        the dividers are reset for at least one reference cycle, and all three
        are freed together after a ref_clk edge.
-     - every trim reads div_out in test mode; own row release_phase
+     - every trim reads div_out in test mode; own rows release_test_count,
+       release_test_idle, release_reset and release_phase
    * - S2
      - At 65 MHz/V a part half a 3% step low plus 10 MHz of drift needs
        1.28 V, above the control range, while three exact process models
@@ -98,7 +103,7 @@ specification's limits.
      - Kvco of 85 MHz/V or more over 0.5 to 1.2 V, and a row that takes
        half the largest measured band step, both signs, on the measured
        tuning curve.
-     - own rows vco_kvco_window and vctrl_worst_residual
+     - own rows vco_kvco_low, vctrl_worst_fast and vctrl_worst_slow
    * - S3
      - No bench shows the stability of the pump's dummy-node buffer, which
        can ring without moving any locked row.

@@ -89,6 +89,21 @@ def start_state(vdd):
                               release_ic=RELEASE_IC.format(vdd=vdd))
 
 
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+
+
+def trim_part(runner, corner):
+    """The production trim at 27 C and 1.8 V on the corner's process."""
+    from scripts.trim import trim
+
+    preamble = corner.preamble(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    result = trim(lambda code: read_frequency(runner, preamble, TRIM_VDD, code, TRIM_VDD / 2,
+                                              label="trim"))
+    print(f"trim: {result.summary()}", flush=True)
+    return result
+
+
 def reading_deck(preamble, vdd, band, vtest, stop, node, name):
     """Test mode: vctrl held at vtest, PFD held in reset, dividers running."""
     stimulus = Stimulus(band=band, vtest=vtest)
