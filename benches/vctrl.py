@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import pll
+from scripts import measure, pll
 from scripts.spice import Corner, Runner, SimulationError
 
 
@@ -41,11 +41,12 @@ def main():
     # Scale this part's curve to one whose trimmed reading is half a step off
     for sign, label in ((1, "fast"), (-1, "slow")):
         target = pll.VCO_HZ * (1 + residual) / (1 + sign * half_step)
-        worst[label] = pll.interpolate_voltage(curve_v, curve_f, target)
+        worst[label] = measure.voltage_for_frequency(curve_v, curve_f, target)
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     for label, volt in worst.items():
         if volt is None:
-            print(f"vctrl: a part half a step {label} locks outside {curve_v[0]:.2f} to {curve_v[-1]:.2f} V")
+            print(f"vctrl: a part half a step {label} does not reach 1 GHz on the rising part of "
+                  f"the curve from {curve_v[0]:.2f} V, so worst_{label}_v has no value")
         else:
             print(f"worst_{label}_v = {volt:.4f}")
 

@@ -90,6 +90,27 @@ def first_whole_periods(rising, falling, periods=1):
     return min(spans, key=lambda span: span[-1])
 
 
+def voltage_for_frequency(volts, freqs, target):
+    """Control voltage at which a tuning curve first reaches `target`.
+
+    Only the rising part of the curve from its lowest voltage counts, so a
+    curve that folds over is read where the loop would lock from below.
+    Returns None when that part does not reach the target.
+    """
+    volts = _finite_array(volts, "control voltages")
+    freqs = _finite_array(freqs, "frequencies")
+    if volts.size != freqs.size or volts.size < 2:
+        raise MeasurementError("a tuning curve needs two points or more of equal length")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    falls = np.nonzero(np.diff(freqs) <= 0)[0]
+    end = falls[0] + 1 if falls.size else freqs.size
+    volts, freqs = volts[:end], freqs[:end]
+    if end < 2 or not freqs[0] <= target <= freqs[-1]:
+        return None
+    return float(np.interp(target, freqs, volts))
+
+
 def window_errors_ppm(edges, target_hz, cycles=10):
     """Error of each running mean over `cycles` periods, by the window's last edge."""
     edges = _finite_array(edges, "edges")

@@ -169,19 +169,6 @@ def release_time(time, rst_div, vdd):
     return float(falls[-1])
 
 
-def interpolate_voltage(volts, freqs, target):
-    """Control voltage at which a monotonic tuning curve reaches `target`."""
-    volts = np.asarray(volts, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    order = np.argsort(volts)
-    volts, freqs = volts[order], freqs[order]
-    if np.any(np.diff(freqs) <= 0):
-        raise SimulationError("the tuning curve is not rising with the control voltage")
-    if not freqs[0] <= target <= freqs[-1]:
-        return None
-    return float(np.interp(target, freqs, volts))
-
-
 def vco_frequency(runner, preamble, vdd, band, vtest, label):
     """VCO frequency in test mode, from 30 periods of the divider's clock."""
     return read_frequency(runner, preamble, vdd, band, vtest, node="xpll.clk_div", settle=15e-9,

@@ -153,3 +153,24 @@ def test_slope_sign():
     assert measure.slope_per_volt(0.925, 1.0e9, 0.875, 0.99e9) == pytest.approx(200e6)
     with pytest.raises(MeasurementError):
         measure.slope_per_volt(0.9, float("nan"), 0.95, 1e9)
+
+
+def test_voltage_for_frequency_interpolates():
+    volts = [0.5, 0.9, 1.3]
+    freqs = [0.96e9, 1.0e9, 1.04e9]
+    assert measure.voltage_for_frequency(volts, freqs, 1.02e9) == pytest.approx(1.1)
+    assert measure.voltage_for_frequency(volts[::-1], freqs[::-1], 0.98e9) == pytest.approx(0.7)
+
+
+def test_voltage_for_frequency_stops_at_the_fold():
+    volts = [0.4, 0.8, 1.2, 1.6]
+    freqs = [0.95e9, 0.99e9, 1.01e9, 1.00e9]
+    assert measure.voltage_for_frequency(volts, freqs, 1.005e9) == pytest.approx(1.1)
+    assert measure.voltage_for_frequency(volts, freqs, 1.02e9) is None
+
+
+def test_voltage_for_frequency_garbled():
+    with pytest.raises(MeasurementError):
+        measure.voltage_for_frequency([0.5, float("nan")], [1e9, 1.1e9], 1e9)
+    with pytest.raises(MeasurementError):
+        measure.voltage_for_frequency([0.5], [1e9], 1e9)
