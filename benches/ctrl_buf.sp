@@ -11,18 +11,22 @@ ibias_ctrl ib_ctrl 0 10u
 vcontrol vctrl 0 dc {vctrl} ac 1
 
 * Load vtune with the real varactors
-xctrl vctrl vtune vrep vdd ib_ctrl vdd_ctrl 0 ctrl_buf
-xvco vtune vrep 0 0 0 vdd ib_vco lp ln vdd 0 vco
+xctrl vctrl vtune vrep_lo vrep vrep_hi vdd ib_ctrl vdd_ctrl 0 ctrl_buf
+xvco vtune vrep_lo vrep vrep_hi 0 0 0 vdd ib_vco lp ln vdd 0 vco
 xcoil lp ln coil
 
 .control
 set num_threads=1
-save v(vctrl) v(vtune) v(vrep) i(vcontrol) i(vdd_ctrl)
+save v(vctrl) v(vtune) v(vrep_lo) v(vrep) v(vrep_hi) i(vcontrol) i(vdd_ctrl)
 op
 let supply = -i(vdd_ctrl)*1e6
+let replica_lo = v(vrep_lo)
 let replica = v(vrep)
+let replica_hi = v(vrep_hi)
 echo "ctrl_supply_ua = $&supply"
+echo "ctrl_vrep_lo_v = $&replica_lo"
 echo "ctrl_vrep_v = $&replica"
+echo "ctrl_vrep_hi_v = $&replica_hi"
 
 * Sweep the input range for the offset
 dc vcontrol 0.5 1.2 0.01
@@ -63,8 +67,8 @@ if corner <= 0
   quit 1
 end
 let pole = corner/1e6
-let follower_gain = low
+let buffer_gain = low
 echo "ctrl_pole_mhz = $&pole"
-echo "ctrl_gain = $&follower_gain"
+echo "ctrl_gain = $&buffer_gain"
 .endc
 .end

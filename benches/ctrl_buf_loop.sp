@@ -20,11 +20,11 @@ vinject inject 0 dc 0 ac 1
 cinject inject feedback 1
 
 * Load vtune with the real varactors
-* A second control buffer sets vrep, as in the product, and drives its own VCO.
-xvco vtune vrep 0 0 0 vdd ib_vco lp ln vdd 0 vco
+* A second control buffer sets the three gate biases, as in the product, and drives its own VCO.
+xvco vtune vrep_lo vrep vrep_hi 0 0 0 vdd ib_vco lp ln vdd 0 vco
 xcoil lp ln coil
-xref vctrl vtune_ref vrep vdd ib_ref vdd 0 ctrl_buf
-xvco_ref vtune_ref vrep 0 0 0 vdd ib_vco_ref lp_ref ln_ref vdd 0 vco
+xref vctrl vtune_ref vrep_lo vrep vrep_hi vdd ib_ref vdd 0 ctrl_buf
+xvco_ref vtune_ref vrep_lo vrep vrep_hi 0 0 0 vdd ib_vco_ref lp_ref ln_ref vdd 0 vco
 xcoil_ref lp_ref ln_ref coil
 
 .control

@@ -13,7 +13,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xdriveoff vdd test_off vdd vss driver
 xdriveon vss test_on vdd vss driver
 
-* Impedance seen by the pump, follower input as 30 fF
+* Impedance seen by the pump, control buffer input as 30 fF, above the 13 fF it measures
 xfilter vcp vctrl test_off vtest vdd vss loop_filter
 cfollower vctrl 0 30f
 iprobe 0 vcp dc 0 ac 1

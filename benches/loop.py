@@ -47,11 +47,11 @@ FILTER_DECK = """* tulsyn filter transimpedance at {vlock:g} V
 Rcp_load vdd ib_cp 10k
 Rvco_load vdd ib_vco 10k
 
-* Filter with the test gate off, loaded by the control follower
+* Filter with the test gate off, loaded by the control buffer
 Vtest_en test_en 0 dc 0
 Vtest vtest 0 dc {half:g}
 Xloop_filter vcp vctrl test_en vtest vdd vss loop_filter
-Xctrl_buf vctrl vtune vrep en ib_ctrl vdd vss ctrl_buf
+Xctrl_buf vctrl vtune vrep_lo vrep vrep_hi en ib_ctrl vdd vss ctrl_buf
 Cwire_vctrl vctrl 0 2f
 
 * DC bias through 1 TOhm, AC current from the pump
@@ -104,7 +104,7 @@ def main():
     icp = (up - down) / 2
     print(f"loop: Icp up {up * 1e6:.2f} uA, down {-down * 1e6:.2f} uA")
 
-    # Filter transimpedance, loaded by the control follower
+    # Filter transimpedance, loaded by the control buffer
     deck = FILTER_DECK.format(blocks=corner.blocks(), supplies=SUPPLIES.format(vdd=corner.vdd),
                               vlock=locked, half=corner.vdd / 2)
     runner.run("filter", deck, label="filter")

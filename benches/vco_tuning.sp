@@ -19,8 +19,8 @@ xdrive_b1 b1_b b1 vdd 0 driver
 xdrive_b2 b2_b b2 vdd 0 driver
 
 * VCO chain, enabled throughout
-xctrl vctrl vtune vrep vdd ib_ctrl vdd 0 ctrl_buf
-xvco vtune vrep b0 b1 b2 vdd ib_vco lp ln vdd 0 vco
+xctrl vctrl vtune vrep_lo vrep vrep_hi vdd ib_ctrl vdd 0 ctrl_buf
+xvco vtune vrep_lo vrep vrep_hi b0 b1 b2 vdd ib_vco lp ln vdd 0 vco
 xcoil lp ln coil
 xbuf lp ln clk_div clk_out clk_out_b vdd 0 vco_buf
 cload_p clk_out 0 50f
@@ -32,8 +32,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends driver
 
-* Kick the tank so each point starts oscillating
-.ic v(lp)=1.0 v(ln)=0.3
+* Kick the tank at the start of each run
+* A current pulse starts the swing near its final size. An initial condition across the coil would instead hold 0.14 A in it at the operating point and stall the time step.
+ikick 0 lp pulse(0 1m 0 100p 100p 500p 1)
 
 .control
 set num_threads=1
@@ -62,13 +63,21 @@ let freq7 = vector(points)
 let failed = 0
 
 * Sweep vctrl in both end bands
+* The sources are altered in place, because alterparam with reset would parse the model library again at every point.
 foreach code 0 7
-  alterparam band = $code
+  if $code = 0
+    alter vb0 dc = $supply
+    alter vb1 dc = $supply
+    alter vb2 dc = $supply
+  else
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+  end
   let n = 0
   while n < points
     let level = levels[n]
-    alterparam control = $&level
-    reset
+    alter vcontrol dc = $&level
     tran 5p 45n 0 5p
     let swing = v(lp)-v(ln)
     let first = 0

@@ -76,17 +76,18 @@ MAX_STEP = "20p"
 
 
 # Release sequencer state after en has been high for many reference cycles,
-# and a differential kick on the tank, so a run starts where the tester's
-# 15 us hold would have left the part instead of simulating that hold.
-START_STATE = """.ic v(lp)={tank_high} v(ln)={tank_low}
+# and a current kick on one tank node, so a run starts where the tester's
+# 15 us hold would have left the part instead of simulating that hold. An
+# initial condition across the tank would instead charge the varactors'
+# coupling capacitors off their bias and pull the frequency for 100 ns.
+START_STATE = """Ikick 0 lp pulse(0 2m 0 100p 100p 500p 1)
 {release_ic}"""
 
 RELEASE_IC = ".ic v(xpll.xrelease.ready)={vdd:g} v(xpll.xrelease.ready_b)=0"
 
 
 def start_state(vdd):
-    return START_STATE.format(tank_high=f"{0.5 * vdd + 0.2:g}", tank_low=f"{0.5 * vdd - 0.2:g}",
-                              release_ic=RELEASE_IC.format(vdd=vdd))
+    return START_STATE.format(release_ic=RELEASE_IC.format(vdd=vdd))
 
 
 TRIM_VDD = 1.8

@@ -2,16 +2,17 @@
 .subckt loop_filter vcp vctrl test_en vtest vdd vss
 
 * Integrate the pump current
+* The plan's values (C1 1.7 pF, R2 27 kOhm, C2 22 pF) are for 100 MHz/V. The measured Kvco at the locked voltage of the typical part is 89.3 MHz/V (loop bench, tt), so the capacitors are scaled by 0.893 and R2 by 1/0.893, which keeps the loop's gain and zero where the plan put them.
 * The test gate adds about 0.15 pF of junction to this node.
-xc1 vcp vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ 1.55 pF, 1.7 pF with the test gate
+xc1 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9 $ 1.37 pF, 1.52 pF with the test gate
 
 * Add the zero
-xr2 vcp zero vss sky130_fd_pr__res_high_po w=0.69 l=56 $ 27 kOhm
-xc2 zero vss sky130_fd_pr__cap_mim_m3_1 w=104.7 l=104.7 $ 22 pF
+xr2 vcp zero vss sky130_fd_pr__res_high_po w=0.69 l=62.7 $ 30.2 kOhm
+xc2 zero vss sky130_fd_pr__cap_mim_m3_1 w=98.9 l=98.9 $ 19.6 pF
 
 * Add the third pole
 xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=0.69 l=113 $ 54 kOhm
-* The follower input adds about 30 fF to this node.
+* The control buffer's input adds about 13 fF to this node (ctrl_buf bench, tt).
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
 
 * Pass vtest in test mode

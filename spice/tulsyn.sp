@@ -10,12 +10,12 @@ Xpfd ref div_out rst_pfd up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb vcp ib_cp vdd vss cp
 Xbias ibias en ib_cp ib_vco ib_ctrl vdd vss bias
 
-* Filter and control follower
+* Filter and control buffer
 Xloop_filter vcp vctrl test_en vtest vdd vss loop_filter
-Xctrl_buf vctrl vtune vrep en ib_ctrl vdd vss ctrl_buf
+Xctrl_buf vctrl vtune vrep_lo vrep vrep_hi en ib_ctrl vdd vss ctrl_buf
 
 * Oscillator and clock outputs
-Xvco vtune vrep band0 band1 band2 en ib_vco lp ln vdd vss vco
+Xvco vtune vrep_lo vrep vrep_hi band0 band1 band2 en ib_vco lp ln vdd vss vco
 Xvco_buf lp ln clk_div clk_out clk_out_b vdd vss vco_buf
 
 * Feedback divider
@@ -34,7 +34,9 @@ Cw_dnb dnb vss 3f
 Cw_vcp vcp vss 5f
 Cw_vctrl vctrl vss 2f
 Cw_vtune vtune vss 15f
+Cw_vrep_lo vrep_lo vss 10f
 Cw_vrep vrep vss 10f
+Cw_vrep_hi vrep_hi vss 10f
 Cw_lp lp vss 20f
 Cw_ln ln vss 20f
 Cw_clk_div clk_div vss 10f

@@ -1,44 +1,63 @@
 * LC oscillator
-.subckt vco vtune vrep b0 b1 b2 en ib lp ln vdd vss
+.subckt vco vtune vrep_lo vrep vrep_hi b0 b1 b2 en ib lp ln vdd vss
 
 * Mirror the bias into the tail
-xmp_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1/180 of the tail, which loses 15% to its low drain voltage
-xmp_tail top ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=16 ad=21.75 as=24.47 pd=154.64 ps=173.97 $ 1.5 mA at 0.25 V overdrive, short so that 10 uA charges its gate in 20 ns
+xmp_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.25 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ 1/210 of the tail, which loses about a third to its low drain voltage, for 1.5 mA at tt
+xmp_tail top ib vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd=210.9 ps=232 $ wide for about 0.2 V of saturation at 1.5 mA, short so that 10 uA charges its gate in 30 ns
 
 * Turn the tail off
 xmp_off ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the mirror gate at vdd
 
 * Cancel the tank loss
-xmp_pair_p lp ln top vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 2x the NMOS, about 8 mS at 0.75 mA
-xmp_pair_n ln lp top vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ same as the p side
-xmn_pair_p lp ln vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 10 mS at 0.75 mA, with the PMOS a loop gain of 3 at code 0
-xmn_pair_n ln lp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the p side
+* Both pairs are low-threshold and the PMOS wells sit on their sources, so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at ss, 1.71 V, -40 C and leaves the tail saturated.
+xmp_pair_p lp ln top top sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=210.9 ps=232 $ about 5 mS at 0.75 mA, the shortest low-threshold PMOS
+xmp_pair_n ln lp top top sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=210.9 ps=232 $ same as the p side
+xmn_pair_p lp ln vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ about 10 mS at 0.75 mA, with the PMOS a loop gain of 3 at code 0
+xmn_pair_n ln lp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ same as the p side
 
 * Centre the bands on 1 GHz
-xcap_fixed lp ln sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF differential centres code 3 on 1 GHz
+xcap_fixed lp ln sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF differential puts 1 GHz between codes 3 and 4
 
 * Tune from vtune
-xcap_couple_p lp var_p sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ 11 pF, 5x the varactor's accumulated C
-xcap_couple_n ln var_n sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ same as the p side
-xres_gate_p var_p vrep vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ 4 kOhm, 50 ns with the coupling cap for start-up, 7% of the tank loss
-xres_gate_n var_n vrep vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ same as the p side
-* Repeat each varactor eight times, because the model's body resistance does not scale with width and one wide device has a Q of 7.
-xmp_var_p0 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ 1/8 of 2.2 pF accumulated for 100 MHz/V
-xmp_var_p1 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p2 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p3 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p4 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p5 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p6 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_p7 vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
-xmp_var_n0 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n1 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n2 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n3 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n4 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n5 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n6 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
-xmp_var_n7 vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the p side
+* The varactors are in three groups whose gate biases (vrep_lo, vrep and vrep_hi from ctrl_buf's replicas) sit about 0.33 V apart. Their steep regions then lie side by side across 0.5 to 1.2 V, so Kvco stays near flat across the window.
+* Each group couples to the tank through its own capacitor of 5x its accumulated C and takes its gate bias through its own resistor.
+* Only the well is tuned. Source and drain sit on vss, so the holes that an inversion layer needs are drained away and the capacitance keeps falling as vtune rises to vdd. With source and drain on vtune the swing's troughs invert above vtune = 1.5 V and the frequency turns down.
+* Repeat each varactor, because the model's body resistance does not scale with width and one wide device has a Q of 7.
+* Group lo: lowest bias, steep near vtune = 0.5 V
+xcap_couple_lo_p lp var_lo_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 5x the group's accumulated C
+xres_gate_lo_p var_lo_p vrep_lo vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kOhm, 50 ns with the group's capacitance; the three groups put 3.3 kOhm a side across the tank, about 7% of its loss
+xmp_var_lo_p0 vss var_lo_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ 1/9 of the side's varactor, 9 in all for about 100 MHz/V at 1 GHz
+xmp_var_lo_p1 vss var_lo_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_lo_p2 vss var_lo_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xcap_couple_lo_n ln var_lo_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as the p side
+xres_gate_lo_n var_lo_n vrep_lo vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ same as the p side
+xmp_var_lo_n0 vss var_lo_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_lo_n1 vss var_lo_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_lo_n2 vss var_lo_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+
+* Group mid: steep near vtune = 0.85 V
+xcap_couple_mid_p lp var_mid_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 5x the group's accumulated C
+xres_gate_mid_p var_mid_p vrep vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kOhm, 50 ns with the group's capacitance; the three groups put 3.3 kOhm a side across the tank, about 7% of its loss
+xmp_var_mid_p0 vss var_mid_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_mid_p1 vss var_mid_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_mid_p2 vss var_mid_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xcap_couple_mid_n ln var_mid_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as the p side
+xres_gate_mid_n var_mid_n vrep vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ same as the p side
+xmp_var_mid_n0 vss var_mid_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_mid_n1 vss var_mid_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_mid_n2 vss var_mid_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+
+* Group hi: highest bias, steep near vtune = 1.2 V
+xcap_couple_hi_p lp var_hi_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 5x the group's accumulated C
+xres_gate_hi_p var_hi_p vrep_hi vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kOhm, 50 ns with the group's capacitance; the three groups put 3.3 kOhm a side across the tank, about 7% of its loss
+xmp_var_hi_p0 vss var_hi_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_hi_p1 vss var_hi_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_hi_p2 vss var_hi_p vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xcap_couple_hi_n ln var_hi_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as the p side
+xres_gate_hi_n var_hi_n vrep_hi vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ same as the p side
+xmp_var_hi_n0 vss var_hi_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_hi_n1 vss var_hi_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
+xmp_var_hi_n2 vss var_hi_n vss vtune sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 $ as the first
 
 * Invert the band bits
 xmn_inv0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive

@@ -32,18 +32,32 @@ The divider reset after test_en fell was asserted through the first synchronisin
 
 ## VCO start-up at ss_cold
 
-The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner.
+The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner. Both pairs are now low-threshold devices (nfet_01v8_lvt, and pfet_01v8_lvt with its well on the common source), so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at that corner, and the tail (200 um, 0.25 um long) keeps about 0.2 V to stay saturated. The VCO now starts in 65 ns at ss_cold in band 0 (`signoff sim signoff/tulsyn.toml vco_start --corner ss_cold --at band=0`). The start bench needs a kick, because ngspice's devices make no noise in a transient and a balanced tank stays at its metastable point; a fixed 1 uA, 1 ns current pulse on one tank node as en rises stands in for that noise.
 
 ## Level shift of the control follower
 
-The first control follower was a PMOS source follower with a level shift of 0.36 V at tt and 0.6 V at ss_cold. At ss_cold its output reaches the 1.71 V rail above vctrl = 0.95 V, so the 0.5 to 1.2 V input range is lost. Any single-device follower fails one end of the range.
+The first control follower was a PMOS source follower with a level shift of 0.36 V at tt and 0.6 V at ss_cold. At ss_cold its output reaches the 1.71 V rail above vctrl = 0.95 V, so the 0.5 to 1.2 V input range is lost. Any single-device follower fails one end of the range. ctrl_buf is now a unity-gain buffer with complementary input pairs (NMOS for the top of the range, PMOS for the bottom), whose output stage drives the varactor wells. Its offset is under 11 mV over 0.5 to 1.2 V and its loop has about 87 deg of phase margin at tt (benches ctrl_buf and ctrl_buf_loop). vrep comes from a one-eighth replica of the same buffer that follows a fixed fraction of vdd, so the buffer's offset and drift appear in both vtune and vrep and cancel in the varactors' bias.
 
 ## Kvco of the first VCO
 
 The first VCO had 57 MHz/V at the locked voltage at tt (band 3, 0.92 V), so the loop's unity-gain frequency was 0.61 MHz against the 1 MHz that the filter is sized for, and the lock rang for 3 us. Over 0.5 to 1.2 V the least Kvco was about 50 MHz/V in band 0, and band 7 had about twice the Kvco of band 0, because Kvco grows with the cube of the frequency when a fixed varactor tunes a smaller total capacitance.
+
+The varactors are now in three groups whose gate biases sit about 0.33 V apart (0.46, 0.64 and 0.82 vdd, each from a replica buffer in ctrl_buf), so the steep parts of their C-V curves lie side by side across 0.5 to 1.2 V. The own rows vco_kvco_low (0.85 or more) and vco_kvco_high (1.45 or less) span both end bands, and three attempts did not meet both at once:
+
+| Attempt | Varactors a side | Least Kvco ratio, 0.5 to 1.2 V, bands 0 and 7 (tt) | Greatest |
+|---|---|---|---|
+| one bias, source and drain on vss | 8 | 0.49 | 1.41 |
+| three biases | 15 | 1.14 | 2.27 |
+| three biases | 9 | 0.60 | 1.30 |
+
+Within one band the three-bias curve varies by about 1.25x over the window, and band 7 has about 1.7x the Kvco of band 0 at the same voltage (vco_tuning at tt), because the fixed varactor tunes a total capacitance that is smaller by (1129/911)^2. The two rows allow 1.45 / 0.85 = 1.7x in all, so a fixed varactor with a 21 % band range cannot meet both; it would take varactor units switched with the band code. The design keeps 9 varactors a side, which puts about 100 MHz/V at the 1 GHz bands, where the loop is sized, and leaves vco_kvco_low unmet on the pending list.
 
 ## Bench faults
 
 - The divider bench's measure of the fifth falling edge asked for an edge that never came, so its duty figure was never found.
 - ngspice's control-section vectors are lost when `tran` or `linearize` opens a new plot, so loops that count across runs keep their counts in shell variables.
 - `signoff sim --at vdd=1.71,temp=85` reads as a list of vdd values; two `--at` options are needed.
+
+## Gate bias of the varactor groups
+
+The first three-group VCO took its two outer gate biases from resistor ladders inside the VCO (150 to 300 kOhm). A test-mode reading at code 3 (tt) then drifted from 1005.9 MHz at 10 ns to 1000.8 MHz at 110 ns, and the trim read 1.5 % above the band bench. Two causes added up. The whole-macro decks started the tank from an initial condition of 1.1 V and 0.7 V, which charged the coupling capacitors away from their bias, and the ladder taps, at 60 to 75 kOhm, recharge them with a time constant near 0.8 us. The decks now start the tank with a 2 mA, 0.5 ns current kick from its operating point, and each gate bias comes from a replica buffer of its own in ctrl_buf, so it settles with the 10 kOhm gate resistor and its group's capacitance (about 50 ns).
