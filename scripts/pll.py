@@ -68,10 +68,14 @@ class Stimulus:
 
 
 # Trapezoidal steps of at most 20 ps hold a reading within 50 ppm of a 10 ps
-# run at half the CPU time, where gear at 20 ps reads 0.3 % slow. The
-# operating point goes straight to source stepping, because direct Newton and
-# gmin stepping always fail on the dynamic nodes and cost 8 s a run.
-SOLVER_OPTIONS = ".options method=trap noopiter gminsteps=0"
+# run at half the CPU time, where gear at 20 ps reads 0.3 % slow. A 1 GOhm
+# shunt from every node to ground lets gmin stepping find the operating
+# point at every corner; without it direct Newton, gmin and source stepping
+# all fail at some corner, and ngspice's fallback, a 10 us transient
+# operating point of the whole macro, runs for hours. The shunt leaks about
+# 1 nA a node, which by estimate moves the loop's static phase by about 1 ps and the
+# dynamic nodes of the dividers by under 1 % in a reference cycle.
+SOLVER_OPTIONS = ".options method=trap rshunt=1e9"
 MAX_STEP = "20p"
 
 

@@ -4,7 +4,7 @@ Each entry is a design failure met while building tulsyn, with its cause and the
 
 ## Operating point of the whole macro
 
-The first whole-macro decks spent 8 s of CPU on every operating point, before the transient started. ngspice's direct Newton and both kinds of gmin stepping failed and only source stepping converged. The cause is the dynamic nodes of the TSPC flip-flops and of the release sequencer, which float while ref_clk is low and have no DC path. The decks now go straight to source stepping (`noopiter gminsteps=0`), which converges in about 1.5 s, and the release sequencer's state is set with `.ic` on `ready` and `ready_b`.
+The first whole-macro decks spent 8 s of CPU on every operating point, before the transient started. ngspice's direct Newton and both kinds of gmin stepping failed and only source stepping converged. The cause is the dynamic nodes of the TSPC flip-flops and of the release sequencer, which float while ref_clk is low and have no DC path. The decks now go straight to source stepping (`noopiter gminsteps=0`), which converges in about 1.5 s, and the release sequencer's state is set with `.ic` on `ready` and `ready_b`. That shortcut failed at other corners: at tt, -40 C, 1.71 V and at ss, 27 C, 1.8 V source stepping did not converge, ngspice fell back to a transient operating point (10 us of the whole macro by default), and one 50 ns reading ran for 20 minutes of CPU before it was stopped. ngspice's whole sequence (direct Newton, gmin stepping, source stepping) failed as well at ss, 27 C. The decks now keep that whole sequence and add a 1 GOhm shunt from every node to ground (`rshunt=1e9`), with which dynamic gmin stepping converged at all five settings tried (tt at 27 C and -40 C, ss at 85 C and -40 C, ff at -40 C) in 10 to 12 s a run. The shunt leaks about 1 nA a node; by estimate the loop's static phase moves by about 1 ps and a divider's dynamic node by under 1 % in a reference cycle.
 
 ## Integration method and the trim reading
 
