@@ -10,8 +10,6 @@ import numpy as np
 from scripts import measure, pll
 from scripts.spice import Corner, Runner, SimulationError, measured
 
-KVCO_SPAN = 0.025
-
 SUPPLIES = """Vdd vdd 0 {vdd:g}
 Vss vss 0 0
 Ibias 0 ibias 10u
@@ -86,14 +84,14 @@ def main():
 
     result = pll.trim_part(runner, corner)
 
-    # Locked control voltage and Kvco at the corner
+    # Locked control voltage and Kvco at the corner, from the tuning curve
     preamble = corner.preamble()
-    locked, _, _ = pll.find_locked_voltage(runner, preamble, corner.vdd, result.code, "search")
+    levels, freqs = pll.tuning_curve(runner, preamble, corner.vdd, result.code, "curve")
+    locked = measure.voltage_for_frequency(levels, freqs, pll.VCO_HZ)
     if locked is None:
-        raise SimulationError("the VCO cannot reach 1 GHz within the control range")
-    f_low = pll.vco_frequency(runner, preamble, corner.vdd, result.code, locked - KVCO_SPAN, "kvco")
-    f_high = pll.vco_frequency(runner, preamble, corner.vdd, result.code, locked + KVCO_SPAN, "kvco")
-    kvco = measure.slope_per_volt(locked - KVCO_SPAN, f_low, locked + KVCO_SPAN, f_high)
+        raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "
+                              f"from {levels[0]:g} to {levels[-1]:g} V")
+    kvco = measure.slope_at(levels, freqs, locked)
     print(f"loop: locked at {locked:.4f} V with band {result.code}, Kvco {kvco / 1e6:.2f} MHz/V")
 
     # Pump current at the locked voltage

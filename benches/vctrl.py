@@ -21,22 +21,16 @@ def main():
     half_step = max(steps) / 2 if steps else 0.0
     residual = readings[result.code] / pll.REF_HZ - 1
 
-    # Locked voltage at the row's supply and temperature
+    # Locked voltage at the row's supply and temperature, from the tuning curve
     preamble = corner.preamble()
-    locked, volts, freqs = pll.find_locked_voltage(runner, preamble, corner.vdd, result.code, "search")
+    curve_v, curve_f = pll.tuning_curve(runner, preamble, corner.vdd, result.code, "curve")
+    locked = measure.voltage_for_frequency(curve_v, curve_f, pll.VCO_HZ)
     if locked is None:
-        raise SimulationError("the VCO cannot reach 1 GHz within the control range")
+        raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "
+                              f"from {curve_v[0]:g} to {curve_v[-1]:g} V")
     print(f"vctrl: band {result.code}, residual {residual * 100:+.2f}%, half step {half_step * 100:.2f}%")
     print(f"locked_v = {locked:.4f}")
 
-    # Parts half a step off either way, on this part's tuning curve
-    samples = sorted(zip(volts, freqs))
-    for volt in (0.4, 0.6, 1.0, 1.2, 1.4):
-        if all(abs(volt - known) > 0.05 for known, _ in samples):
-            samples.append((volt, pll.vco_frequency(runner, preamble, corner.vdd, result.code, volt, "curve")))
-    samples.sort()
-    curve_v = [v for v, _ in samples]
-    curve_f = [f for _, f in samples]
     worst = {}
     # Scale this part's curve to one whose trimmed reading is half a step off
     for sign, label in ((1, "fast"), (-1, "slow")):

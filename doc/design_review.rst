@@ -81,10 +81,12 @@ specification's limits.
      - Each trim costs 0.5 to 0.9 us of simulation and three benches trim
        again, so CI needs 200 to 230 core-minutes.
      - degrades margin
-     - Each reading starts from the state that the 15 us hold leaves (tank
-       kicked, release count done), settles 10 ns and reads the first whole
-       div_out period. The whole-macro decks use trapezoidal steps of
-       20 ps and go straight to source stepping for the operating point.
+     - A trim is one test-mode run: it starts from the state that the 15 us
+       hold leaves (tank kicked, release count done), settles 200 ns, then
+       steps the code upward, settling each code 10 ns and reading one whole
+       div_out period. The whole-macro decks use trapezoidal steps of 20 ps.
+       A trim costs about 3 core-minutes, three times the plan's one
+       core-minute (see the README's results).
      - CPU times recorded in the README's results
    * - S1
      - The dividers are held in reset while test_en = 1, so div_out gives
@@ -100,10 +102,16 @@ specification's limits.
        1.28 V, above the control range, while three exact process models
        each have one lucky trim residual.
      - degrades range
-     - Kvco of 85 MHz/V or more over 0.5 to 1.2 V, and a row that takes
-       half the largest measured band step, both signs, on the measured
-       tuning curve.
-     - own rows vco_kvco_low, vctrl_worst_fast and vctrl_worst_slow
+     - Varactors in three groups with gate biases 0.33 V apart, which
+       flattens Kvco across 0.5 to 1.2 V (band 0 within about 1.25x), and
+       a bench that takes half the largest measured band step, both signs,
+       on the part's measured tuning curve at each supply and temperature.
+       The 85 MHz/V floor across both end bands is not met: band 7 has
+       about 1.7x the Kvco of band 0, and the two own Kvco rows leave
+       1.7x in all (see the design notes).
+     - own rows vctrl_worst_fast and vctrl_worst_slow (three processes, four
+       supply and temperature settings); own rows vco_kvco_low and
+       vco_kvco_high, unmet and on the pending list
    * - S3
      - No bench shows the stability of the pump's dummy-node buffer, which
        can ring without moving any locked row.
@@ -111,4 +119,7 @@ specification's limits.
      - The buffer is a subcircuit of its own whose loop is opened in a bench
        at both ends of the control range.
      - own row cp_buffer_stability (60 deg or more at 0.5 and 1.2 V, every
-       corner)
+       corner), loaded by the dummy switches and an estimated wire; the
+       extracted dummy node comes with the pump's layout, which is on the
+       pending list (cp_layout). The control buffer, an amplifier in
+       feedback too, has own row ctrl_buf_stability.

@@ -173,6 +173,21 @@ def slope_per_volt(x_low, f_low, x_high, f_high):
     return (f_high - f_low) / (x_high - x_low)
 
 
+def slope_at(volts, freqs, x):
+    """Gain (Kvco) at `x` from the parabola through the three nearest points of a curve."""
+    volts = _finite_array(volts, "control voltages")
+    freqs = _finite_array(freqs, "frequencies")
+    if volts.size != freqs.size or volts.size < 3:
+        raise MeasurementError("a slope needs three points or more of equal length")
+    if x is None or not math.isfinite(x) or not volts.min() <= x <= volts.max():
+        raise MeasurementError("the point lies outside the curve")
+    nearest = np.sort(np.argsort(np.abs(volts - x))[:3])
+    if np.unique(volts[nearest]).size < 3:
+        raise MeasurementError("the curve repeats a control voltage")
+    a, b, _ = np.polyfit(volts[nearest], freqs[nearest], 2)
+    return float(2 * a * x + b)
+
+
 def open_loop(freq_hz, transimpedance, icp_a, kvco_hz_per_v, divide):
     """Open-loop gain of the charge-pump loop at each frequency.
 

@@ -21,20 +21,41 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
+def pwl(points):
+    """A piecewise-linear source that holds each level until the next step."""
+    text = [f"0 {points[0][1]:g}"]
+    for (_, before), (start, after) in zip(points, points[1:]):
+        if after != before:
+            text.append(f"{start:.4e} {before:g} {start + EDGE:.4e} {after:g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
 @dataclass
 class Stimulus:
-    """What the tester and the SoC apply to the macro's pins."""
-    band: int
-    vtest: float
+    """What the tester and the SoC apply to the macro's pins.
+
+    `steps` lists (start time, band code, vtest) for a tester that steps the
+    band code or the control voltage within one run; without it the band and
+    vtest hold their values.
+    """
+    band: int = 0
+    vtest: float = 0.9
     test_en_fall: float = None
+    steps: list = None
 
     def lines(self, vdd):
-        bits = code_bits(self.band)
+        steps = self.steps or [(0.0, self.band, self.vtest)]
         if self.test_en_fall is None:
             test_en = f"dc {vdd:g}"
         else:
             fall = self.test_en_fall
             test_en = f"pwl(0 {vdd:g} {fall:.4e} {vdd:g} {fall + EDGE:.4e} 0)"
+        bands = [
+            f"Vband{bit} band{bit}_src 0 "
+            + pwl([(start, vdd * code_bits(code)[bit]) for start, code, _ in steps])
+            + f"\nRband{bit} band{bit}_src band{bit} 1k"
+            for bit in range(3)]
+        vtest = pwl([(start, level) for start, _, level in steps])
         high_time = REF_PERIOD / 2 - EDGE
         return "\n".join([
             "* Supplies and bias",
@@ -51,11 +72,10 @@ class Stimulus:
             "Ren en_src en 1k",
             f"Vtest_en test_en_src 0 {test_en}",
             "Rtest_en test_en_src test_en 1k",
-            *[f"Vband{bit} band{bit}_src 0 dc {vdd * value:g}\nRband{bit} band{bit}_src band{bit} 1k"
-              for bit, value in enumerate(bits)],
+            *bands,
             "",
             "* Tester drive on the control node",
-            f"Vtest vtest_src 0 dc {self.vtest:g}",
+            f"Vtest vtest_src 0 {vtest}",
             "Rtest vtest_src vtest 50",
             "",
             "* Macro, coil and loads",
@@ -97,23 +117,42 @@ def start_state(vdd):
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 
+# A run starts from the operating point with the tank at rest. When the tank
+# starts, the varactors' swing moves the mean of their AC-coupled gates, and
+# the gate resistors and replicas restore it over a few hundred ns; a reading
+# taken at 15 ns is 1 % fast, one taken at 200 ns about 0.1 %. An opened band
+# switch takes about 40 ns to settle its bias. The tester's
+# 15 us hold has long finished that, so each run first settles for
+# FIRST_SETTLE and then steps through its readings.
+FIRST_SETTLE = 200e-9
+CODE_SETTLE = 40e-9
+LEVEL_SETTLE = 8e-9
+CURVE_LEVELS = tuple(round(0.3 + 0.1 * step, 3) for step in range(13))
+CURVE_PERIODS = 20
+
 
 def trim_part(runner, corner):
-    """The production trim at 27 C and 1.8 V on the corner's process."""
+    """The production trim at 27 C and 1.8 V on the corner's process.
+
+    The simulated tester reads every code in one run, stepping upward as the
+    procedure does, and the procedure takes the readings it asks for.
+    """
     from scripts.trim import trim
 
     preamble = corner.preamble(vdd=TRIM_VDD, temp=TRIM_TEMP)
-    result = trim(lambda code: read_frequency(runner, preamble, TRIM_VDD, code, TRIM_VDD / 2,
-                                              label="trim"))
+    steps = [(code, TRIM_VDD / 2) for code in range(8)]
+    readings = staircase(runner, preamble, TRIM_VDD, steps, "div_out", DIVIDE, 1, CODE_SETTLE,
+                         "trim", "trim")
+    result = trim(lambda code: readings[code])
     print(f"trim: {result.summary()}", flush=True)
     return result
 
 
-def reading_deck(preamble, vdd, band, vtest, stop, node, name):
+def staircase_deck(preamble, vdd, schedule, stop, node, name):
     """Test mode: vctrl held at vtest, PFD held in reset, dividers running."""
-    stimulus = Stimulus(band=band, vtest=vtest)
+    stimulus = Stimulus(steps=schedule)
     return "\n".join([
-        f"* tulsyn test-mode reading, band {band}, vtest {vtest:g} V",
+        f"* tulsyn test-mode readings, {len(schedule)} steps",
         preamble,
         stimulus.lines(vdd),
         start_state(vdd),
@@ -129,22 +168,35 @@ def reading_deck(preamble, vdd, band, vtest, stop, node, name):
     ])
 
 
-def read_frequency(runner, preamble, vdd, band, vtest, node="div_out", settle=10e-9, periods=1,
-                   divide=DIVIDE, name=None, label="reading"):
-    """Frequency of `node` over its first whole periods after the band settles."""
+def staircase(runner, preamble, vdd, steps, node, divide, periods, settle, name, label):
+    """Frequency of `node` at each (band, vtest) step of one test-mode run.
+
+    Each step settles (FIRST_SETTLE for the first) and is read over its first
+    whole `periods` periods, from rising or from falling edges.
+    """
     period = divide / VCO_HZ
-    # Allow a VCO 20 % slow at the lowest code
-    stop = settle + (periods + 0.55) * period * 1.2
-    name = name or f"read_b{band}_{node}_{vtest:.4f}".replace(".", "p")
-    runner.run(name, reading_deck(preamble, vdd, band, vtest, stop, node, name), label=label)
+    # Allow a VCO 20 % slow
+    window = (periods + 0.55) * period * 1.2
+    schedule, reads = [], []
+    start = 0.0
+    for index, (band, vtest) in enumerate(steps):
+        schedule.append((start, band, vtest))
+        begin = start + (FIRST_SETTLE if index == 0 else settle)
+        reads.append((begin, begin + window))
+        start = begin + window
+    runner.run(name, staircase_deck(preamble, vdd, schedule, start, node, name), label=label)
     time, (signal,) = measure.read_wrdata(runner.folder / f"{name}.txt", 1)
     rising = measure.crossings(time, signal, vdd / 2)
     falling = measure.crossings(time, signal, vdd / 2, rising=False)
-    span = measure.first_whole_periods(rising[rising > settle], falling[falling > settle], periods)
-    if span is None:
-        raise SimulationError(f"{name}: no {periods} whole periods of {node} between "
-                              f"{settle * 1e9:.0f} and {stop * 1e9:.0f} ns")
-    return measure.frequency_hz(span)
+    freqs = []
+    for (band, vtest), (begin, end) in zip(steps, reads):
+        inside = lambda edges: edges[(edges > begin) & (edges <= end)]
+        span = measure.first_whole_periods(inside(rising), inside(falling), periods)
+        if span is None:
+            raise SimulationError(f"{name}: no {periods} whole periods of {node} at band {band}, "
+                                  f"vtest {vtest:g} V between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+        freqs.append(measure.frequency_hz(span))
+    return freqs
 
 
 def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
@@ -174,32 +226,9 @@ def release_time(time, rst_div, vdd):
     return float(falls[-1])
 
 
-def vco_frequency(runner, preamble, vdd, band, vtest, label):
-    """VCO frequency in test mode, from 30 periods of the divider's clock."""
-    return read_frequency(runner, preamble, vdd, band, vtest, node="xpll.clk_div", settle=15e-9,
-                          periods=30, divide=1, label=label)
-
-
-def find_locked_voltage(runner, preamble, vdd, band, label, start=0.9, kvco_guess=100e6,
-                        tolerance_hz=0.2e6, iterations=6, low=0.1, high=1.7):
-    """Control voltage at which the VCO runs at 1.000 GHz, by secant steps."""
-    volts = [start]
-    freqs = [vco_frequency(runner, preamble, vdd, band, start, label)]
-    slope = kvco_guess
-    for _ in range(iterations):
-        if abs(freqs[-1] - VCO_HZ) <= tolerance_hz:
-            return volts[-1], volts, freqs
-        step = (VCO_HZ - freqs[-1]) / slope
-        proposal = min(max(volts[-1] + step, low), high)
-        if proposal == volts[-1]:
-            return None, volts, freqs
-        volts.append(proposal)
-        freqs.append(vco_frequency(runner, preamble, vdd, band, proposal, label))
-        slope = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
-        if slope <= 0:
-            raise SimulationError(f"the VCO's frequency falls with vctrl between {volts[-2]:.3f} "
-                                  f"and {volts[-1]:.3f} V")
-    if abs(freqs[-1] - VCO_HZ) <= tolerance_hz:
-        return volts[-1], volts, freqs
-    raise SimulationError(f"no 1 GHz control voltage found in {iterations} steps: "
-                          + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(volts, freqs)))
+def tuning_curve(runner, preamble, vdd, band, label, levels=CURVE_LEVELS):
+    """VCO frequency against vtest in one band, from the divider's clock."""
+    steps = [(band, level) for level in levels]
+    freqs = staircase(runner, preamble, vdd, steps, "xpll.clk_div", 1, CURVE_PERIODS, LEVEL_SETTLE,
+                      f"curve_b{band}", label)
+    return list(levels), freqs

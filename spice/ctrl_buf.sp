@@ -16,15 +16,15 @@ xres_divider_b reference_hi reference vss sky130_fd_pr__res_high_po w=0.35 l=20 
 xres_divider_c reference reference_lo vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ puts the middle tap at 0.64 vdd
 xres_divider_d reference_lo divider_low vss sky130_fd_pr__res_high_po w=0.35 l=50.2 $ puts reference_lo at 0.46 vdd, 0.72 of the middle tap
 
-* Follow each tap in a replica of one eighth
+* Follow each tap in a replica of one half
 * Each replica copies the main buffer's current density, so its offset and drift match those of vtune.
-* A replica drives its group's gate resistors with an output impedance far below them, so the gate bias settles with the gate resistor and coupling capacitor alone.
-xreplica_lo reference_lo vrep_lo vrep_lo ib ngate vdd vss ctrl_amp units=1
-xreplica reference vrep vrep ib ngate vdd vss ctrl_amp units=1
-xreplica_hi reference_hi vrep_hi vrep_hi ib ngate vdd vss ctrl_amp units=1
-xcap_replica_lo vrep_lo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, an eighth of the varactor load, so the replica settles like the main buffer
-xcap_replica vrep vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as the lowest tap
-xcap_replica_hi vrep_hi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as the lowest tap
+* When the tank starts, the varactors' swing draws charge through the gate resistors. Half the main buffer's size lets a replica restore its tap in about 100 ns, where one eighth took 400 ns.
+xreplica_lo reference_lo vrep_lo vrep_lo ib ngate vdd vss ctrl_amp units=4
+xreplica reference vrep vrep ib ngate vdd vss ctrl_amp units=4
+xreplica_hi reference_hi vrep_hi vrep_hi ib ngate vdd vss ctrl_amp units=4
+xcap_replica_lo vrep_lo vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ 1.5 pF, half the varactor wells' load on the main buffer, so the replica has the main buffer's current to load capacitance
+xcap_replica vrep vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ as the lowest tap
+xcap_replica_hi vrep_hi vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ as the lowest tap
 
 .ends ctrl_buf
 

@@ -69,21 +69,21 @@ xmp_inv2 bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * Switch the band capacitors
 * A set bit opens its switch and removes its capacitor pair, so the code raises the frequency.
-* The open switch's nodes are pulled up to the bit through resistors to keep its junctions reverse biased.
+* The open switch's nodes are pulled up to the bit through resistors to keep its junctions reverse biased. Each resistor scales against its capacitor, so every bit settles in about 40 ns after its switch opens; a closed switch shorts its resistors, so they load the tank only in the upper bands.
 xcap_bank0_p lp bank0_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, a 3% step
 xcap_bank0_n ln bank0_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same as the p side
 xmn_bank0 bank0_p bb0 bank0_n vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 12 Ohm on keeps the bank's Q near 60
-xres_bank0_p bank0_p b0 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kOhm, far above the capacitor's reactance
+xres_bank0_p bank0_p b0 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kOhm, far above the capacitor's reactance; with 0.45 pF it biases an opened switch in 9 ns
 xres_bank0_n bank0_n b0 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ same as the p side
 xcap_bank1_p lp bank1_p sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 2x bit 0
 xcap_bank1_n ln bank1_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ same as the p side
 xmn_bank1 bank1_p bb1 bank1_n vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ 2x bit 0
-xres_bank1_p bank1_p b1 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ as bit 0
-xres_bank1_n bank1_n b1 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ as bit 0
+xres_bank1_p bank1_p b1 vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, half of bit 0's for the same 9 ns with twice the capacitor
+xres_bank1_n bank1_n b1 vss sky130_fd_pr__res_high_po w=0.35 l=11 $ same as the p side
 xcap_bank2_p lp bank2_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4x bit 0
 xcap_bank2_n ln bank2_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as the p side
 xmn_bank2 bank2_p bb2 bank2_n vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42 $ 4x bit 0
-xres_bank2_p bank2_p b2 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ as bit 0
-xres_bank2_n bank2_n b2 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ as bit 0
+xres_bank2_p bank2_p b2 vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kOhm, a quarter of bit 0's for the same 9 ns with four times the capacitor
+xres_bank2_n bank2_n b2 vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ same as the p side
 
 .ends vco

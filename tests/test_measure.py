@@ -174,3 +174,21 @@ def test_voltage_for_frequency_garbled():
         measure.voltage_for_frequency([0.5, float("nan")], [1e9, 1.1e9], 1e9)
     with pytest.raises(MeasurementError):
         measure.voltage_for_frequency([0.5], [1e9], 1e9)
+
+
+def test_slope_at_of_a_parabola():
+    volts = np.linspace(0.3, 1.5, 13)
+    freqs = 9e8 + 1e8 * volts - 2e7 * volts ** 2
+    assert measure.slope_at(volts, freqs, 0.93) == pytest.approx(1e8 - 4e7 * 0.93, rel=1e-9)
+    # Catch a sign or a factor of two
+    assert measure.slope_at(volts, -freqs, 0.93) < 0
+    assert measure.slope_at(volts, 2 * freqs, 0.93) == pytest.approx(2 * (1e8 - 4e7 * 0.93), rel=1e-9)
+
+
+def test_slope_at_rejects_bad_inputs():
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at([0.5, 0.6], [1e9, 1.01e9], 0.55)
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at([0.5, 0.6, 0.7], [1e9, float("nan"), 1.02e9], 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at([0.5, 0.6, 0.7], [1e9, 1.01e9, 1.02e9], 0.9)

@@ -46,7 +46,7 @@ These two commands do all the set-up on a fresh machine (a Python environment in
 
 `scripts/trim.py` is the production procedure, and every bench that trims calls it. With en = 1 and test_en = 1 the tester drives vtest to vdd/2 and holds it for 15 us before the first reading, because C2 charges through R2 and R3. The band code starts at 0 and steps upward. At each code the divided frequency on div_out is read over one full period after the band settles. The first code above 25 MHz ends the search, and the nearer of it and the code before is kept (code 0 if it is already above). If no code reaches 25 MHz, code 7 is kept and the part is reported out of range.
 
-In simulation the 15 us hold is not run. Each reading starts from the state that the hold leaves: every filter node at vdd/2, the release sequencer's 8-cycle count done, and a small differential kick on the tank.
+In simulation the 15 us hold is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 10 ns and reading one whole div_out period; the procedure takes the readings it asks for.
 
 ## Repository
 

@@ -61,3 +61,13 @@ Within one band the three-bias curve varies by about 1.25x over the window, and 
 ## Gate bias of the varactor groups
 
 The first three-group VCO took its two outer gate biases from resistor ladders inside the VCO (150 to 300 kOhm). A test-mode reading at code 3 (tt) then drifted from 1005.9 MHz at 10 ns to 1000.8 MHz at 110 ns, and the trim read 1.5 % above the band bench. Two causes added up. The whole-macro decks started the tank from an initial condition of 1.1 V and 0.7 V, which charged the coupling capacitors away from their bias, and the ladder taps, at 60 to 75 kOhm, recharge them with a time constant near 0.8 us. The decks now start the tank with a 2 mA, 0.5 ns current kick from its operating point, and each gate bias comes from a replica buffer of its own in ctrl_buf, so it settles with the 10 kOhm gate resistor and its group's capacitance (about 50 ns).
+
+## Test-mode readings read fast
+
+With every bias in place, the loop bench still put the locked control voltage at 1.04 V (tt) while the whole loop locked at 1.16 V, and the gap was 0.12 to 0.15 V at all four corners. A 1.5 us test-mode run at code 3 and vtest = 0.9 V (tt) showed why: it read 986.8 MHz at 15 ns, 981.6 MHz at 100 ns and settled at 976.2 MHz after 400 ns. When the tank starts, the varactors' swing moves the mean of their AC-coupled gates, and the one-eighth replicas (15 uA tails) and 10 kOhm gate resistors took about 400 ns to restore it. Every reading that started 10 to 15 ns after the kick was up to 1 % fast, so the trim chose a code one step low at tt, and the loop and vctrl benches put the locked voltage 0.12 V low.
+
+Two changes fixed it. The replicas are now half the main buffer's size (60 uA tails, 1.5 pF), which restores the taps in about 100 ns at a cost of 0.2 mA. The whole-macro readings now run as a tester does: one test-mode run settles for 200 ns and then steps through its readings, the band code upward for the trim (each code settled 10 ns and read over one div_out period) and vtest from 0.3 to 1.5 V for the tuning curve (each level settled 8 ns and read over 20 VCO periods). A reading at 200 ns is within about 0.1 % of the settled frequency. The locked voltage and Kvco now come from that curve. Halving the gate resistors as well would settle the gates twice as fast, but it added 7 % to the tank's loss and stretched the start-up at ss_cold in band 0 from 67 ns to 167 ns, so the resistors stayed at 10 kOhm.
+
+## Band switches settled slowly after opening
+
+Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % above code 3, while the band bench (each code from its own operating point) has a 2.9 % step there. Going from code 3 to 4 opens bit 2's switch, whose nodes are then pulled up to the bit through the 20 kOhm bias resistors against the 1.8 pF bank capacitor, a time constant of 36 ns; a reading 10 ns after the step saw the switch still near 0 V. Each bit's resistor now scales against its capacitor (20, 10 and 5 kOhm for bits 0, 1 and 2), so every bit settles with about 9 ns, and the trim settles each code for 40 ns. A closed switch shorts its resistors, so the lower values load the tank only in the upper bands, where the start-up has the most margin.
