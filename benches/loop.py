@@ -85,12 +85,7 @@ def main():
     result = pll.trim_part(runner, corner)
 
     # Locked control voltage and Kvco at the corner, from the tuning curve
-    preamble = corner.preamble()
-    levels, freqs = pll.tuning_curve(runner, preamble, corner.vdd, result.code, "curve")
-    locked = measure.voltage_for_frequency(levels, freqs, pll.VCO_HZ)
-    if locked is None:
-        raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "
-                              f"from {levels[0]:g} to {levels[-1]:g} V")
+    levels, freqs, locked = pll.locked_curve(runner, corner, result.code)
     kvco = measure.slope_at(levels, freqs, locked)
     print(f"loop: locked at {locked:.4f} V with band {result.code}, Kvco {kvco / 1e6:.2f} MHz/V")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import measure, pll
-from scripts.spice import Corner, Runner, SimulationError
+from scripts.spice import Corner, Runner
 
 
 def main():
@@ -22,12 +22,7 @@ def main():
     residual = readings[result.code] / pll.REF_HZ - 1
 
     # Locked voltage at the row's supply and temperature, from the tuning curve
-    preamble = corner.preamble()
-    curve_v, curve_f = pll.tuning_curve(runner, preamble, corner.vdd, result.code, "curve")
-    locked = measure.voltage_for_frequency(curve_v, curve_f, pll.VCO_HZ)
-    if locked is None:
-        raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "
-                              f"from {curve_v[0]:g} to {curve_v[-1]:g} V")
+    curve_v, curve_f, locked = pll.locked_curve(runner, corner, result.code)
     print(f"vctrl: band {result.code}, residual {residual * 100:+.2f}%, half step {half_step * 100:.2f}%")
     print(f"locked_v = {locked:.4f}")
 

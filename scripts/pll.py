@@ -232,3 +232,13 @@ def tuning_curve(runner, preamble, vdd, band, label, levels=CURVE_LEVELS):
     freqs = staircase(runner, preamble, vdd, steps, "xpll.clk_div", 1, CURVE_PERIODS, LEVEL_SETTLE,
                       f"curve_b{band}", label)
     return list(levels), freqs
+
+
+def locked_curve(runner, corner, band, label="curve"):
+    """Tuning curve at the corner and the control voltage at which it reaches 1 GHz."""
+    levels, freqs = tuning_curve(runner, corner.preamble(), corner.vdd, band, label)
+    locked = measure.voltage_for_frequency(levels, freqs, VCO_HZ)
+    if locked is None:
+        raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "
+                              f"from {levels[0]:g} to {levels[-1]:g} V")
+    return levels, freqs, locked

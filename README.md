@@ -43,7 +43,86 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run of 2026-12-23 on commit 90fdcc3 (`signoff run signoff/tulsyn.toml`, the README's test command), on transistor schematics with estimated wire loads; nothing is extracted yet. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. The verdict of that run is SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+
+### Rows of the specification
+
+| Row | Limit | Worst figure (span) | Where | View | State |
+|---|---|---|---|---|---|
+| lock_typical | 100 ppm or less | -2.3 ppm | tt | schematic | met |
+| lock | 100 ppm or less | -20.2 ppm (-20.2 to 3.2) | ss_cold | schematic | met |
+| lock_time_stretch (stretch) | 2 us or less | 2.08 us (1.64 to 2.08) | ss_cold | schematic | unmet at ss_cold |
+| locked_power | 9 mW or less | 5.55 mW | tt | schematic | met |
+| phase_margin | 50 deg or more | 52.0 deg (52.0 to 57.8) | ss_hot | schematic | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.03 MHz | tt | schematic | met |
+| third_pole | 5 or more | 15.8 (15.8 to 70.4) | ss_hot | schematic | met |
+| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -3.45 % (-3.45 to 3.26) | ss_hot | schematic (the row asks for extracted layout; the pump is not drawn yet) | met on the schematic |
+| boost_up_stability | 60 deg or more | 80.9 deg (80.9 to 86.8) | ff_cold, 1.2 V | schematic | met |
+| boost_dn_stability | 60 deg or more | 77.3 deg (77.3 to 87.5) | ff_cold, 1.2 V | schematic | met |
+| vctrl_range | 0.5 to 1.2 V | 1.145 V (0.782 to 1.145) | ff_cold, 85 C, 1.89 V | schematic | met |
+| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
+| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
+| ref_spur, ref_spur_stretch, model_lock_time | | | | | not built yet (loop model) |
+| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | not built yet (control logic) |
+
+### Own rows
+
+| Row | Limit | Worst figure (span) | Where | State |
+|---|---|---|---|---|
+| cp_buffer_stability | 60 deg or more | 73.4 deg (73.4 to 87.4) | ff_cold, 1.2 V | met |
+| test_gate_hold | 5 mV or less | 4.14 mV (0.47 to 4.14) | ss_cold | met |
+| vco_monotonic | no sign change of Kvco, 0 V to vdd | 0 | all corners | met |
+| vco_kvco_low | 0.85 or more of 100 MHz/V, 0.5 to 1.2 V, bands 0 and 7 | 0.45 (0.45 to 0.57) | ss_hot | unmet, pending |
+| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | unmet, pending |
+| loop_kvco | 0.65 to 1.45 at the locked voltage | 0.88 (0.88 to 0.99) | ff_cold | met |
+| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | met |
+| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | met |
+| ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | met |
+| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.666 V (0.666 to 0.855) | ss_hot, -40 C, 1.71 V | met |
+| vctrl_worst_slow | 0.5 to 1.2 V | 1.210 V (0.976 to 1.210) | ss_hot, 85 C, 1.89 V | unmet, pending |
+| pfd_reset | 200 to 350 ps | 201.8 ps (201.8 to 339.6) | ff_cold | met |
+| release_phase | -2 to 2 ns | 1.49 ns (-0.04 to 1.49) | ss_cold | met |
+| release_reset | 40 ns or more | 48.6 ns (48.6 to 78.8) | ss_cold | met |
+| release_test_count | 2 or more div_out edges in test mode | 2 (2 to 3) | tt | met |
+| release_test_idle | no PFD pulse in test mode | 0 | all | met |
+| release_enable | 8 reference cycles | 8 | all | met |
+| div5_lockup | no stuck start state | 0 of 16 | ss_hot | met |
+| vco_buf_duty | 45 to 55 % | 49.6 % (49.6 to 50.0) | ff_cold | met |
+| vco_buf_load | 50 fF or less | 3.1 fF (0.1 to 3.1) | ff_cold | met; the figure is well below the 9 fF that the buffer's coupling capacitors suggest, and the measure is not yet checked against a second method |
+
+### Operating point of the typical part
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trimmed band code | 4 | 5 | 5 | 2 |
+| locked control voltage, 27 C, 1.8 V (loop bench) | 0.875 V | 0.843 V | 0.827 V | 1.076 V |
+| Kvco at that voltage | 94.4 MHz/V | 99.5 MHz/V | 88.4 MHz/V | 88.3 MHz/V |
+| Icp (UP, DN) | 99.7, 99.8 uA | 100.6, 100.7 uA | 98.0, 98.1 uA | 98.4, 98.6 uA |
+| unity-gain frequency | 1.03 MHz | 1.17 MHz | 1.01 MHz | 0.86 MHz |
+| lock time (10-cycle mean within 100 ppm) | 1.84 us | 2.00 us | 2.08 us | 1.64 us |
+| locked power | 5.55 mW | 5.51 mW | 4.82 mW | 5.15 mW |
+
+`doc/lock_tt.png` (written by `make lock`) shows vctrl and the 10-cycle frequency error of the typical part against time.
+
+### Cost
+
+| Run | CPU of one core at tt |
+|---|---|
+| one trim (one test-mode run: 200 ns settle, then 8 codes) | 351 s |
+| the 3 us whole-loop run after release | 1284 s |
+| lock bench (trim and whole loop) | 1641 s (27 min) |
+| loop bench (trim, tuning curve, pump, filter) | 598 s |
+| vctrl bench, one supply and temperature setting | 822 s on average |
+| cp_match, 30 samples | 363 s |
+| release, 4 phases | 571 s |
+| vco_tuning | 447 s |
+| vco_start, 2 bands | 127 s |
+| pfd, 3 offsets | 20 s |
+| boost_loops, cp_buffer, ctrl_buf, ctrl_buf_loop, ctrl_buf_replica_loop, filter_ac, vco_buf | 5 s or less each |
+| CI (`.ci/run`, 8 cores, apt and pip included) | CIWALL |
+
+The command benches print their own CPU time; the deck benches' times are the span from writing the deck to the log's last line, read from the run folders of the same run with 8 runs sharing 8 cores. The plan asked for a trim under one core-minute and trim plus the whole loop under 20; the trim takes about 6 core-minutes and the lock bench 27, because the trim now settles the varactors' gate bias for 200 ns and each code for 40 ns (design notes).
 
 ## Using it
 

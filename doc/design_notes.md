@@ -32,7 +32,7 @@ The divider reset after test_en fell was asserted through the first synchronisin
 
 ## VCO start-up at ss_cold
 
-The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner. Both pairs are now low-threshold devices (nfet_01v8_lvt, and pfet_01v8_lvt with its well on the common source), so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at that corner, and the tail (200 um, 0.25 um long) keeps about 0.2 V to stay saturated. The VCO now starts in 65 ns at ss_cold in band 0 (`signoff sim signoff/tulsyn.toml vco_start --corner ss_cold --at band=0`). The start bench needs a kick, because ngspice's devices make no noise in a transient and a balanced tank stays at its metastable point; a fixed 1 uA, 1 ns current pulse on one tank node as en rises stands in for that noise.
+The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner. Both pairs are now low-threshold devices (nfet_01v8_lvt, and pfet_01v8_lvt with its well on the common source), so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at that corner, and the tail (200 um, 0.25 um long) keeps about 0.2 V to stay saturated. The VCO then started in 65 ns at ss_cold in band 0 (`signoff sim signoff/tulsyn.toml vco_start --corner ss_cold --at band=0`). With the half-size gate-bias replicas (below) the swing reaches 90 % of its final size in 164 ns there (CI run); what slows it was not isolated, and the limit is 200 ns. The start bench needs a kick, because ngspice's devices make no noise in a transient and a balanced tank stays at its metastable point; a fixed 1 uA, 1 ns current pulse on one tank node as en rises stands in for that noise.
 
 ## Level shift of the control follower
 
@@ -48,7 +48,7 @@ The varactors are now in three groups whose gate biases sit about 0.33 V apart (
 |---|---|---|---|
 | one bias, source and drain on vss | 8 | 0.49 | 1.41 |
 | three biases | 15 | 1.14 | 2.27 |
-| three biases | 9 | 0.60 | 1.30 |
+| three biases | 9 | 0.57 | 1.32 |
 
 Within one band the three-bias curve varies by about 1.25x over the window, and band 7 has about 1.7x the Kvco of band 0 at the same voltage (vco_tuning at tt), because the fixed varactor tunes a total capacitance that is smaller by (1129/911)^2. The two rows allow 1.45 / 0.85 = 1.7x in all, so a fixed varactor with a 21 % band range cannot meet both; it would take varactor units switched with the band code. The design keeps 9 varactors a side, which puts about 100 MHz/V at the 1 GHz bands, where the loop is sized, and leaves vco_kvco_low unmet on the pending list.
 
