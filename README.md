@@ -103,7 +103,7 @@ Every figure below comes from the CI run of 2026-12-23 on commit 90fdcc3 (`signo
 | lock time (10-cycle mean within 100 ppm) | 1.84 us | 2.00 us | 2.08 us | 1.64 us |
 | locked power | 5.55 mW | 5.51 mW | 4.82 mW | 5.15 mW |
 
-`doc/lock_tt.png` (written by `make lock`) shows vctrl and the 10-cycle frequency error of the typical part against time.
+`doc/lock_tt.png` is the lock bench's plot at tt: vctrl and the 10-cycle frequency error of the typical part against time. `make lock` runs the same bench and writes the same plot.
 
 ### Cost
 
@@ -120,7 +120,7 @@ Every figure below comes from the CI run of 2026-12-23 on commit 90fdcc3 (`signo
 | vco_start, 2 bands | 127 s |
 | pfd, 3 offsets | 20 s |
 | boost_loops, cp_buffer, ctrl_buf, ctrl_buf_loop, ctrl_buf_replica_loop, filter_ac, vco_buf | 5 s or less each |
-| CI (`.ci/run`, 8 cores, apt and pip included) | CIWALL |
+| CI (`.ci/run`, 8 cores, apt and pip included) | 3401 s (57 min), over the 30-minute aim and inside the 120-minute limit |
 
 The command benches print their own CPU time; the deck benches' times are the span from writing the deck to the log's last line, read from the run folders of the same run with 8 runs sharing 8 cores. The plan asked for a trim under one core-minute and trim plus the whole loop under 20; the trim takes about 6 core-minutes and the lock bench 27, because the trim now settles the varactors' gate bias for 200 ns and each code for 40 ns (design notes).
 

@@ -66,7 +66,7 @@ The first three-group VCO took its two outer gate biases from resistor ladders i
 
 With every bias in place, the loop bench still put the locked control voltage at 1.04 V (tt) while the whole loop locked at 1.16 V, and the gap was 0.12 to 0.15 V at all four corners. A 1.5 us test-mode run at code 3 and vtest = 0.9 V (tt) showed why: it read 986.8 MHz at 15 ns, 981.6 MHz at 100 ns and settled at 976.2 MHz after 400 ns. When the tank starts, the varactors' swing moves the mean of their AC-coupled gates, and the one-eighth replicas (15 uA tails) and 10 kOhm gate resistors took about 400 ns to restore it. Every reading that started 10 to 15 ns after the kick was up to 1 % fast, so the trim chose a code one step low at tt, and the loop and vctrl benches put the locked voltage 0.12 V low.
 
-Two changes fixed it. The replicas are now half the main buffer's size (60 uA tails, 1.5 pF), which restores the taps in about 100 ns at a cost of 0.2 mA. The whole-macro readings now run as a tester does: one test-mode run settles for 200 ns and then steps through its readings, the band code upward for the trim (each code settled 10 ns and read over one div_out period) and vtest from 0.3 to 1.5 V for the tuning curve (each level settled 8 ns and read over 20 VCO periods). A reading at 200 ns is within about 0.1 % of the settled frequency. The locked voltage and Kvco now come from that curve. Halving the gate resistors as well would settle the gates twice as fast, but it added 7 % to the tank's loss and stretched the start-up at ss_cold in band 0 from 67 ns to 167 ns, so the resistors stayed at 10 kOhm.
+Two changes fixed it. The replicas are now half the main buffer's size (60 uA tails, 1.5 pF), which restores the taps in about 100 ns at a cost of 0.2 mA. The whole-macro readings now run as a tester does: one test-mode run settles for 200 ns and then steps through its readings, the band code upward for the trim (each code settled 10 ns and read over one div_out period) and vtest from 0.3 to 1.5 V for the tuning curve (each level settled 8 ns and read over 20 VCO periods). A reading at 200 ns is within about 0.1 % of the settled frequency. The locked voltage and Kvco now come from that curve. At tt the loop bench now puts the locked voltage at 0.875 V and the whole loop settles near 0.84 V (CI run), a gap of about 35 mV or 0.3 % of frequency that the readings do not yet explain. Halving the gate resistors as well would settle the gates twice as fast, but it added 7 % to the tank's loss and stretched the start-up at ss_cold in band 0 from 67 ns to 167 ns, so the resistors stayed at 10 kOhm.
 
 ## Band switches settled slowly after opening
 
