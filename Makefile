@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot
 
 all: test
 
@@ -26,7 +26,7 @@ pytest: setup
 	$(PYTHON) -m pytest
 
 # Every configuration in signoff/, whole
-signoff: setup
+signoff: setup layout
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -44,6 +44,39 @@ test: pytest signoff pending
 lock: setup
 	-signoff sim signoff/tulsyn.toml lock --corner tt -j 1
 	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png doc/lock_tt.png
+
+# Charge pump layout
+# Magic exits 0 even when the script stops on an error, so the old GDS is removed first
+# and the target fails unless a new one was written.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -f build/layout/cp.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp.tcl </dev/null
+	test -s build/layout/cp.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# Crossing corners, run by hand and never by CI
+# Every group runs even when the one before it missed a row, and the target
+# fails at the end if any row was missed or any run failed.
+CROSSINGS := signoff sim crossings/crossings.toml --schematic -j 3
+
+.PHONY: crossings
+crossings: setup
+	@status=0; \
+	echo "crossings: ff_hot, dynamic nodes"; \
+	$(CROSSINGS) divider release pfd vco_buf vco_start cp_switching boost_loops cp_buffer ctrl_buf ctrl_buf_loop ctrl_buf_replica_loop filter_ac \
+	  --corner ff_hot --out build/crossings/ff_hot || status=1; \
+	echo "crossings: ff_rc_high and ss_rc_low, filter and pump against the loop gain"; \
+	$(CROSSINGS) filter_ac cp_match boost_loops cp_buffer ctrl_buf_loop loop \
+	  --corner ff_rc_high,ss_rc_low --samples 10 --out build/crossings/passives || status=1; \
+	echo "crossings: sf and fs, complementary pairs"; \
+	$(CROSSINGS) vco_start vco_tuning vco_bands cp_match ctrl_buf ctrl_buf_loop boost_loops cp_buffer pfd \
+	  --corner sf,fs --samples 10 --out build/crossings/skew || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build/signoff build/lock

@@ -34,10 +34,14 @@ xboostup vrefp x upboost ib_cp nbias vdd vss cp_boost_up
 xboostdn vrefn y dnboost ib_cp vdd vss cp_boost_dn
 xbuffer out dummy dummy ib_cp vdd vss cp_buffer
 
-* Wire loads as in cp.sp
-cw_dummy dummy vss 10f
-cw_upcascode upcascode vss 5f
-cw_dncascode dncascode vss 5f
+* Extracted wire loads
+* The leaf cells stay on the schematic, because the loops are broken between them. These are the
+* wiring capacitances of the drawn pump on the nets between the cells (signoff extract, tt).
+cw_dummy dummy vss 144f
+cw_upcascode upcascode vss 95f
+cw_dncascode dncascode vss 97f
+cw_x x vss 93f
+cw_y y vss 76f
 
 * Double injection at each break
 vupinject upcascode upboost dc 0 ac 0

@@ -1,5 +1,4 @@
 * Charge pump UP and DN current match
-.include $ROOT/spice/cp.sp
 
 .param up_on=1 dn_on=0
 

@@ -1,5 +1,4 @@
 * Charge pump switching, supply current and leakage
-.include $ROOT/spice/cp.sp
 
 * Supplies and the SoC reference
 vsupply vdd 0 {vdd}

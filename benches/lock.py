@@ -60,11 +60,15 @@ def main():
     window_ends, errors = measure.window_errors_ppm(edges, pll.REF_HZ)
     plot(corner.folder, time, vctrl, window_ends, errors, release, f"tulsyn lock, {corner.name}, band {result.code}")
 
+    # Mean control voltage over the last 10 reference cycles, for the tuning curve's locked voltage
+    last = (time >= end - 10 * pll.REF_PERIOD) & (time <= end)
+    final_vctrl = float(np.trapezoid(vctrl[last], time[last]) / (time[last][-1] - time[last][0]))
     print(f"lock: released at {release * 1e9:.2f} ns, vctrl at the end {np.interp(end, time, vctrl):.4f} V")
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     print(f"freq_error_ppm = {error:.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"band_code = {result.code}")
+    print(f"final_vctrl_v = {final_vctrl:.4f}")
     if locked_after is None:
         print("lock: the 10-cycle mean is still outside 100 ppm at the end of the run, so no lock time")
     else:

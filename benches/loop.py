@@ -43,23 +43,31 @@ FILTER_DECK = """* tulsyn filter transimpedance at {vlock:g} V
 {blocks}
 {supplies}
 Rcp_load vdd ib_cp 10k
-Rvco_load vdd ib_vco 10k
 
-* Filter with the test gate off, loaded by the control buffer
+* Filter with the test gate off, loaded by the control buffer and the varactors
 Vtest_en test_en 0 dc 0
 Vtest vtest 0 dc {half:g}
 Xloop_filter vcp vctrl test_en vtest vdd vss loop_filter
 Xctrl_buf vctrl vtune vrep_lo vrep vrep_hi en ib_ctrl vdd vss ctrl_buf
 Cwire_vctrl vctrl 0 2f
+Cwire_vtune vtune 0 15f
+Vband0 band0 0 dc {band0:g}
+Vband1 band1 0 dc {band1:g}
+Vband2 band2 0 dc {band2:g}
+Xvco vtune vrep_lo vrep vrep_hi band0 band1 band2 en ib_vco lp ln vdd vss vco
+Xcoil lp ln coil
 
-* DC bias through 1 TOhm, AC current from the pump
+* DC bias through an inductor, AC current from the pump
+* A resistor of 1 TOhm let picoamperes of junction leakage pull vcp to 50 mV at 85 C,
+* where the control buffer's input lags more; the inductor holds vcp exactly at DC
+* and is above 60 GOhm from 10 kHz up.
 Vhold hold 0 dc {vlock:g}
-Rhold hold vcp 1e12
+Lhold hold vcp 1e6
 Ipump 0 vcp dc 0 ac 1
 .control
 set num_threads=1
 ac dec 40 10k 1g
-let zt = v(vctrl)
+let zt = v(vtune)
 let h = v(vctrl)/v(vcp)
 wrdata filter.txt real(zt) imag(zt) real(h) imag(h)
 .endc
@@ -98,8 +106,10 @@ def main():
     print(f"loop: Icp up {up * 1e6:.2f} uA, down {-down * 1e6:.2f} uA")
 
     # Filter transimpedance, loaded by the control buffer
+    bits = pll.code_bits(result.code)
     deck = FILTER_DECK.format(blocks=corner.blocks(), supplies=SUPPLIES.format(vdd=corner.vdd),
-                              vlock=locked, half=corner.vdd / 2)
+                              vlock=locked, half=corner.vdd / 2,
+                              band0=corner.vdd * bits[0], band1=corner.vdd * bits[1], band2=corner.vdd * bits[2])
     runner.run("filter", deck, label="filter")
     freq, (z_real, z_imag, h_real, h_imag) = measure.read_wrdata(corner.folder / "filter.txt", 4)
     transimpedance = z_real + 1j * z_imag

@@ -1,5 +1,4 @@
 * PFD reset pulse into the charge pump
-.include $ROOT/spice/cp.sp
 .param offset=0.1 period=40
 .param edge=1n
 

@@ -1,5 +1,4 @@
 * Release of the PFD and dividers after enable and after test
-.include $ROOT/spice/cp.sp
 .param phase=11
 .param freq=1e9 swing=0.3 common=0.75 tank_delay=0
 

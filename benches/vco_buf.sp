@@ -1,5 +1,7 @@
 * VCO buffer duty cycle and tank load
-.param freq=1e9 swing=0.3 common=0.75
+* drive of one tank node as the VCO runs it: vco_start at tt, band 4 (the trimmed code) reads
+* 0.42 V a side around 0.45 V; the load is a large-signal one and grows with the swing
+.param freq=1e9 swing=0.42 common=0.45
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -8,13 +10,17 @@ vground vss 0 0
 * tank stand-in
 vtank_p tank_p 0 sin({common} {swing} {freq} 0 0 0)
 vtank_n tank_n 0 sin({common} {swing} {freq} 0 0 180)
-rtank_p tank_p lp 250
-rtank_n tank_n ln 250
+* the current is read by an ammeter, not from the few millivolts across the 250 Ohm
+rtank_p tank_p lp_r 250
+vsense_p lp_r lp 0
+rtank_n tank_n ln_r 250
+vsense_n ln_r ln 0
 
-* known capacitor on the same source, to check the admittance arithmetic
-vcal tank_cal 0 sin({common} {swing} {freq} 0 0 0)
-rcal tank_cal cal 250
-xcal cal vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* known kit capacitor on the same source, read the same way and against an .ac reading of itself
+vcal tank_cal 0 sin({common} {swing} {freq} 0 0 0) ac 1
+rcal tank_cal cal_r 250
+vsense_cal cal_r cal 0
+xcal cal vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * buffer with its pins and the running dividers as loads
 xbuffer lp ln clk_div clk_out clk_out_b vdd vss vco_buf
@@ -27,7 +33,7 @@ cpin div_out vss 32f
 
 .control
 set num_threads=1
-save v(vdd) v(lp) v(ln) v(tank_p) v(tank_n) v(cal) v(tank_cal) v(clk_out) v(clk_out_b)
+save v(vdd) v(lp) v(ln) v(cal) v(clk_out) v(clk_out_b) i(vsense_p) i(vsense_n) i(vsense_cal) i(vcal)
 tran 5p 40n 0 10p
 let half = v(vdd)[0]/2
 
@@ -51,33 +57,39 @@ echo "clk_out_duty_pct = $&duty_p"
 echo "clk_out_b_duty_pct = $&duty_n"
 
 * fundamental admittance of each input over the last 20 periods
-linearize v(lp) v(ln) v(tank_p) v(tank_n) v(cal) v(tank_cal)
+linearize v(lp) v(ln) v(cal) i(vsense_p) i(vsense_n) i(vsense_cal)
 let omega = 2*pi*1e9
 let window = time ge 20n
 let points = mean(window)*length(window)
 let cosine = cos(omega*time)*window
 let sine = sin(omega*time)*window
-let current = (v(tank_p) - v(lp))/250
 let vc = 2*mean(v(lp)*cosine)*length(time)/points
 let vs = 2*mean(v(lp)*sine)*length(time)/points
-let ic = 2*mean(current*cosine)*length(time)/points
-let is = 2*mean(current*sine)*length(time)/points
+let ic = 2*mean(i(vsense_p)*cosine)*length(time)/points
+let is = 2*mean(i(vsense_p)*sine)*length(time)/points
 let load_p_ff = 1e15*(ic*vs - is*vc)/(omega*(vc*vc + vs*vs))
-let current = (v(tank_n) - v(ln))/250
 let vc = 2*mean(v(ln)*cosine)*length(time)/points
 let vs = 2*mean(v(ln)*sine)*length(time)/points
-let ic = 2*mean(current*cosine)*length(time)/points
-let is = 2*mean(current*sine)*length(time)/points
+let ic = 2*mean(i(vsense_n)*cosine)*length(time)/points
+let is = 2*mean(i(vsense_n)*sine)*length(time)/points
 let load_n_ff = 1e15*(ic*vs - is*vc)/(omega*(vc*vc + vs*vs))
-let current = (v(tank_cal) - v(cal))/250
 let vc = 2*mean(v(cal)*cosine)*length(time)/points
 let vs = 2*mean(v(cal)*sine)*length(time)/points
-let ic = 2*mean(current*cosine)*length(time)/points
-let is = 2*mean(current*sine)*length(time)/points
+let ic = 2*mean(i(vsense_cal)*cosine)*length(time)/points
+let is = 2*mean(i(vsense_cal)*sine)*length(time)/points
 let cal_ff = 1e15*(ic*vs - is*vc)/(omega*(vc*vc + vs*vs))
-echo "calibration capacitor reads $&cal_ff fF"
+set cal_tran = "$&cal_ff"
+set load_p = "$&load_p_ff"
+set load_n = "$&load_n_ff"
 
-if (cal_ff lt 35) or (cal_ff gt 80)
+* the same kit capacitor small-signal at 1 GHz: the transient reading must agree within 2 %
+ac lin 1 1e9 1e9
+let cal_kit_ff = 1e15*imag(-i(vcal))/(2*pi*1e9)
+let cal_ff = $cal_tran
+let load_p_ff = $load_p
+let load_n_ff = $load_n
+echo "calibration capacitor reads $&cal_ff fF, the kit's model $&cal_kit_ff fF"
+if abs(cal_ff/cal_kit_ff - 1) gt 0.02
   echo "error: the calibration capacitor reads wrong"
   quit 1
 end

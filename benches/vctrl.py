@@ -21,16 +21,18 @@ def main():
     half_step = max(steps) / 2 if steps else 0.0
     residual = readings[result.code] / pll.REF_HZ - 1
 
+    # Scale this part's curve to one whose trimmed reading is half a step off
+    targets = {label: pll.VCO_HZ * (1 + residual) / (1 + sign * half_step)
+               for sign, label in ((1, "fast"), (-1, "slow"))}
+
     # Locked voltage at the row's supply and temperature, from the tuning curve
-    curve_v, curve_f, locked = pll.locked_curve(runner, corner, result.code)
+    curve_v, curve_f, locked = pll.locked_curve(runner, corner, result.code,
+                                                highest_hz=max(pll.VCO_HZ, *targets.values()))
     print(f"vctrl: band {result.code}, residual {residual * 100:+.2f}%, half step {half_step * 100:.2f}%")
     print(f"locked_v = {locked:.4f}")
 
-    worst = {}
-    # Scale this part's curve to one whose trimmed reading is half a step off
-    for sign, label in ((1, "fast"), (-1, "slow")):
-        target = pll.VCO_HZ * (1 + residual) / (1 + sign * half_step)
-        worst[label] = measure.voltage_for_frequency(curve_v, curve_f, target)
+    worst = {label: measure.voltage_for_frequency(curve_v, curve_f, target)
+             for label, target in targets.items()}
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     for label, volt in worst.items():
         if volt is None:

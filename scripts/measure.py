@@ -108,7 +108,11 @@ def voltage_for_frequency(volts, freqs, target):
     volts, freqs = volts[:end], freqs[:end]
     if end < 2 or not freqs[0] <= target <= freqs[-1]:
         return None
-    return float(np.interp(target, freqs, volts))
+    if end == 2:
+        return float(np.interp(target, freqs, volts))
+    # Follow the curve's bend between points that lie 0.2 V apart
+    from scipy.interpolate import PchipInterpolator
+    return float(PchipInterpolator(freqs, volts)(target))
 
 
 def window_errors_ppm(edges, target_hz, cycles=10):

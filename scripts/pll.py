@@ -126,41 +126,115 @@ TRIM_TEMP = 27
 # FIRST_SETTLE and then steps through its readings.
 FIRST_SETTLE = 200e-9
 CODE_SETTLE = 40e-9
-LEVEL_SETTLE = 8e-9
-CURVE_LEVELS = tuple(round(0.3 + 0.1 * step, 3) for step in range(13))
+
+# A step of vtune moves the varactors' AC-coupled gates with it, and the
+# 10 kOhm gate resistors take them back to their bias with a time constant of
+# about 50 ns. A staircase that settles each level for 8 ns reads about 30 mV
+# behind a static curve, so each level settles for 200 ns. Wide levels with
+# long settling cost less than fine ones for the same error (under 1 mV).
+CURVE_LEVELS = tuple(round(0.4 + 0.2 * step, 3) for step in range(6))
+LEVEL_SETTLE = 200e-9
 CURVE_PERIODS = 20
+
+# The simulated tester stops a little above its threshold, so the readings
+# that the procedure takes afterwards from the whole waveform, by its own
+# edges, are above the threshold too.
+STOP_MARGIN = 1e-3
 
 
 def trim_part(runner, corner):
     """The production trim at 27 C and 1.8 V on the corner's process.
 
-    The simulated tester reads every code in one run, stepping upward as the
-    procedure does, and the procedure takes the readings it asks for.
+    The simulated tester steps the band code upward in one run and stops
+    after the first code that reads above 25 MHz, as the procedure does; the
+    procedure then takes the readings it asks for.
     """
-    from scripts.trim import trim
+    from scripts.trim import TARGET_HZ, TrimError, trim
 
     preamble = corner.preamble(vdd=TRIM_VDD, temp=TRIM_TEMP)
     steps = [(code, TRIM_VDD / 2) for code in range(8)]
     readings = staircase(runner, preamble, TRIM_VDD, steps, "div_out", DIVIDE, 1, CODE_SETTLE,
-                         "trim", "trim")
-    result = trim(lambda code: readings[code])
+                         "trim", "trim", stop_above=TARGET_HZ)
+
+    def read(code):
+        if code >= len(readings):
+            raise TrimError(f"code {code}: the simulated tester stopped after code {len(readings) - 1}")
+        return readings[code]
+
+    result = trim(read)
     print(f"trim: {result.summary()}", flush=True)
     return result
 
 
-def staircase_deck(preamble, vdd, schedule, stop, node, name):
+STOP_MEASURES = ("rise_first", "rise_last", "fall_first", "fall_last")
+
+
+def stop_control(node, vdd, reads, periods, stop_above, beyond):
+    """Control lines that end the run `beyond` readings after one above `stop_above`.
+
+    Each reading window is a breakpoint. At each, ngspice reads the frequency
+    of `node` as the procedure does, from the rising or the falling edges
+    whose whole periods end first in the window, and either resumes or ends
+    the run, keeping what it simulated.
+    """
+    lines = [f"let half = {vdd / 2:g}", "let going = 1", "let left = -1",
+             f"stop when time > {reads[0][1]:.6e}",
+             f"tran 5p {reads[-1][1]:.6e} 0 {MAX_STEP}"]
+    for index, (begin, end) in enumerate(reads):
+        lines += ["if going"]
+        for edge in ("rise", "fall"):
+            lines += [
+                f"  let {edge}_first = 0",
+                f"  let {edge}_last = 0",
+                f"  meas tran {edge}_first when v({node})=$&half {edge}=1 td={begin:.6e}",
+                f"  meas tran {edge}_last when v({node})=$&half {edge}={periods + 1} td={begin:.6e}",
+                f"  let {edge}_ok = ({edge}_first gt 0) and ({edge}_last gt {edge}_first)"
+                f" and ({edge}_last le {end:.6e})",
+            ]
+        lines += [
+            "  let span = 0",
+            "  if rise_ok",
+            "    let span = rise_last - rise_first",
+            "  end",
+            "  if fall_ok and ((rise_ok eq 0) or (fall_last lt rise_last))",
+            "    let span = fall_last - fall_first",
+            "  end",
+            "  if left gt 0",
+            "    let left = left - 1",
+            "  end",
+            "  if (left lt 0) and (span gt 0)",
+            f"    if {periods}/span gt {stop_above * (1 + STOP_MARGIN):.8e}",
+            f"      let left = {beyond}",
+            "    end",
+            "  end",
+            "  if left eq 0",
+            "    let going = 0",
+            "  end",
+        ]
+        if index + 1 < len(reads):
+            lines += [
+                "  if going",
+                "    delete all",
+                f"    stop when time > {reads[index + 1][1]:.6e}",
+                "    resume",
+                "  end",
+            ]
+        lines.append("end")
+    return lines
+
+
+def staircase_deck(preamble, vdd, schedule, node, name, control):
     """Test mode: vctrl held at vtest, PFD held in reset, dividers running."""
-    stimulus = Stimulus(steps=schedule)
     return "\n".join([
         f"* tulsyn test-mode readings, {len(schedule)} steps",
         preamble,
-        stimulus.lines(vdd),
+        Stimulus(steps=schedule).lines(vdd),
         start_state(vdd),
         SOLVER_OPTIONS,
         f".save v({node})",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
+        *control,
         f"wrdata {name}.txt v({node})",
         ".endc",
         ".end",
@@ -168,11 +242,15 @@ def staircase_deck(preamble, vdd, schedule, stop, node, name):
     ])
 
 
-def staircase(runner, preamble, vdd, steps, node, divide, periods, settle, name, label):
+def staircase(runner, preamble, vdd, steps, node, divide, periods, settle, name, label,
+              stop_above=None, beyond=0):
     """Frequency of `node` at each (band, vtest) step of one test-mode run.
 
     Each step settles (FIRST_SETTLE for the first) and is read over its first
-    whole `periods` periods, from rising or from falling edges.
+    whole `periods` periods, from rising or from falling edges. With
+    `stop_above` (a frequency of the VCO divided by `divide`) the run ends
+    `beyond` steps after the first reading above it, and only the steps
+    simulated are returned.
     """
     period = divide / VCO_HZ
     # Allow a VCO 20 % slow
@@ -184,12 +262,22 @@ def staircase(runner, preamble, vdd, steps, node, divide, periods, settle, name,
         begin = start + (FIRST_SETTLE if index == 0 else settle)
         reads.append((begin, begin + window))
         start = begin + window
-    runner.run(name, staircase_deck(preamble, vdd, schedule, start, node, name), label=label)
+    if stop_above is None:
+        control = [f"tran 5p {start:.6e} 0 {MAX_STEP}"]
+    else:
+        control = stop_control(node, vdd, reads, periods, stop_above, beyond)
+    runner.run(name, staircase_deck(preamble, vdd, schedule, node, name, control), label=label,
+               may_fail=STOP_MEASURES if stop_above is not None else ())
     time, (signal,) = measure.read_wrdata(runner.folder / f"{name}.txt", 1)
     rising = measure.crossings(time, signal, vdd / 2)
     falling = measure.crossings(time, signal, vdd / 2, rising=False)
     freqs = []
     for (band, vtest), (begin, end) in zip(steps, reads):
+        if end > time[-1]:
+            if stop_above is None or not freqs:
+                raise SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.1f} ns, "
+                                      f"before the reading at band {band}, vtest {vtest:g} V")
+            break
         inside = lambda edges: edges[(edges > begin) & (edges <= end)]
         span = measure.first_whole_periods(inside(rising), inside(falling), periods)
         if span is None:
@@ -226,17 +314,23 @@ def release_time(time, rst_div, vdd):
     return float(falls[-1])
 
 
-def tuning_curve(runner, preamble, vdd, band, label, levels=CURVE_LEVELS):
-    """VCO frequency against vtest in one band, from the divider's clock."""
+def tuning_curve(runner, preamble, vdd, band, label, highest_hz, levels=CURVE_LEVELS):
+    """VCO frequency against vtest in one band, from the divider's clock.
+
+    The levels rise, and the run ends one level after the first reading above
+    `highest_hz`, the highest frequency that the bench reads on the curve.
+    """
     steps = [(band, level) for level in levels]
     freqs = staircase(runner, preamble, vdd, steps, "xpll.clk_div", 1, CURVE_PERIODS, LEVEL_SETTLE,
-                      f"curve_b{band}", label)
-    return list(levels), freqs
+                      f"curve_b{band}", label, stop_above=highest_hz, beyond=1)
+    return list(levels[:len(freqs)]), freqs
 
 
-def locked_curve(runner, corner, band, label="curve"):
+def locked_curve(runner, corner, band, label="curve", highest_hz=VCO_HZ):
     """Tuning curve at the corner and the control voltage at which it reaches 1 GHz."""
-    levels, freqs = tuning_curve(runner, corner.preamble(), corner.vdd, band, label)
+    levels, freqs = tuning_curve(runner, corner.preamble(), corner.vdd, band, label, highest_hz)
+    print("curve: " + ", ".join(f"{level:.2f} V {hz / 1e6:.2f} MHz" for level, hz in zip(levels, freqs)),
+          flush=True)
     locked = measure.voltage_for_frequency(levels, freqs, VCO_HZ)
     if locked is None:
         raise SimulationError("the VCO cannot reach 1 GHz on the rising part of its curve "

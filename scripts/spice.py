@@ -64,11 +64,10 @@ class Corner:
         return text
 
     def blocks(self, vdd=None, temp=None):
-        """Header, leaf cells and the pump that groups some of them."""
+        """Header and the cells, the extracted pump among them."""
         return "\n".join([
             self.header_text(vdd, temp),
             f".include {self.netlist}",
-            f".include {ROOT / 'spice' / 'cp.sp'}",
         ])
 
     def preamble(self, vdd=None, temp=None):
@@ -88,7 +87,8 @@ class Runner:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu_seconds = {}
 
-    def run(self, name, deck, label=None):
+    def run(self, name, deck, label=None, may_fail=()):
+        """Run one deck; `may_fail` names measures that a search expects to miss."""
         deck_path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
         deck_path.write_text(deck)
@@ -104,7 +104,10 @@ class Runner:
         log = log_path.read_text(errors="replace") if log_path.exists() else ""
         if result.returncode != 0:
             raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}); see {log_path}")
+        expected = re.compile(r"^Error: measure\s+(" + "|".join(map(re.escape, may_fail)) + r")\s") if may_fail else None
         for line in log.splitlines():
+            if expected and expected.match(line.strip()):
+                continue
             if re.search(r"\berror\b|fatal|singular matrix|timestep too small", line, re.IGNORECASE):
                 raise SimulationError(f"ngspice reported '{line.strip()}' in {log_path}")
         print(f"{name}: {cpu:.1f} s CPU, {time.monotonic() - started:.1f} s wall", flush=True)

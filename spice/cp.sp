@@ -16,10 +16,4 @@ xboostdn vrefn y dncascode ib vdd vss cp_boost_dn
 * The buffer carries a whole pump current while only UP or only DN is on, so its tails are sized for it.
 xbuffer out dummy dummy ib vdd vss cp_buffer
 
-* Estimated wire loads
-* Metal 2 at about 0.1 fF/um over the pump core. The loop benches repeat these values.
-cw_dummy dummy vss 10f
-cw_upcascode upcascode vss 5f
-cw_dncascode dncascode vss 5f
-
 .ends cp

@@ -11,8 +11,10 @@ xcopycascode ngate upcascode copyx vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.
 
 * Turn it into the DN gate
 xdiodecascode ngate dncascode ny vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ DN cascode, so that ny follows y
-xdiode1 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ unit of the DN source, 200 um2 in all
-xdiode2 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ unit of the DN source, 200 um2 in all
+xdiode1 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of the DN source, 400 um2 in all at 4 uA per square
+xdiode2 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of the DN source, 400 um2 in all at 4 uA per square
+xdiode3 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of the DN source, 400 um2 in all at 4 uA per square
+xdiode4 ny ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of the DN source, 400 um2 in all at 4 uA per square
 
 * Bias the amplifier tails
 xtailsource nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA

@@ -1,9 +1,11 @@
 * Charge pump DN leg
 .subckt cp_leg_dn ngate cascode y out dummy dn dnb vdd vss
 
-* Mirror the reference, two units
-xsource1 y ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ half of the 200 um2 mirror area
-xsource2 y ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ half of the 200 um2 mirror area
+* Mirror the reference, four units
+xsource1 y ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a quarter of the 400 um2 mirror area
+xsource2 y ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a quarter of the 400 um2 mirror area
+xsource3 y ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a quarter of the 400 um2 mirror area
+xsource4 y ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a quarter of the 400 um2 mirror area
 
 * Cascode the source
 xcascode steer cascode y vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.12 V of saturation at 100 uA

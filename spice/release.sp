@@ -7,10 +7,10 @@ xmn_en_b en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * count eight reference cycles from en
 xmp_d_1 s1_1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_1 x_1 ref s1_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two
+xmp_clk1_1 x_1 ref s1_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_1 x_1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmp_rst_1 pr_1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 25 MHz needs no more
-xmp_clk2_1 y_1 ref pr_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two
+xmp_clk2_1 y_1 ref pr_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_rst_1 y_1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of y low, minimum
 xmn_x_1 y_1 x_1 ev_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_1 ev_1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
@@ -19,10 +19,10 @@ xmn_clk3_1 q1 ref dn_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmn_y_1 dn_1 y_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 
 xmp_d_2 s1_2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_2 x_2 q1 s1_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two
+xmp_clk1_2 x_2 q1 s1_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_2 x_2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmp_rst_2 pr_2 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 25 MHz needs no more
-xmp_clk2_2 y_2 q1 pr_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two
+xmp_clk2_2 y_2 q1 pr_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_rst_2 y_2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of y low, minimum
 xmn_x_2 y_2 x_2 ev_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_2 ev_2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
@@ -31,10 +31,10 @@ xmn_clk3_2 q2 q1 dn_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmn_y_2 dn_2 y_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 
 xmp_d_3 s1_3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_3 x_3 q2 s1_3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two
+xmp_clk1_3 x_3 q2 s1_3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_3 x_3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmp_rst_3 pr_3 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 25 MHz needs no more
-xmp_clk2_3 y_3 q2 pr_3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two
+xmp_clk2_3 y_3 q2 pr_3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_rst_3 y_3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of y low, minimum
 xmn_x_3 y_3 x_3 ev_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_3 ev_3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
@@ -53,11 +53,11 @@ xmn_term3 term q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * hold ready once set
 xmp_ready_s1 ready_s1 ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, 25 MHz needs no more
 xmp_ready_s2 ready_s2 term ready_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three
-xmp_clk1_r x_r ref ready_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three
+xmp_clk1_r x_r ref ready_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_ready_held x_r ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmn_ready_term x_r term vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmp_rst_r pr_r en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 25 MHz needs no more
-xmp_clk2_r y_r ref pr_r vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two
+xmp_clk2_r y_r ref pr_r vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_rst_r y_r en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of y low, minimum
 xmn_x_r y_r x_r ev_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_r ev_r ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
@@ -69,9 +69,9 @@ xmn_ready ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * synchronize test_en
 xmp_d_t1 s1_t1 test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_t1 x_t1 ref s1_t1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two
+xmp_clk1_t1 x_t1 ref s1_t1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_t1 x_t1 test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmp_clk2_t1 y_t1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges y, 25 MHz needs no more
+xmp_clk2_t1 y_t1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges y, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_x_t1 y_t1 x_t1 ev_t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_t1 ev_t1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmp_y_t1 t1_b y_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives a few gates
@@ -81,9 +81,9 @@ xmp_t1 t1 t1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xmn_t1 t1 t1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 xmp_d_t2 s1_t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_t2 x_t2 ref s1_t2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two
+xmp_clk1_t2 x_t2 ref s1_t2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_t2 x_t2 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmp_clk2_t2 y_t2 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges y, 25 MHz needs no more
+xmp_clk2_t2 y_t2 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges y, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_x_t2 y_t2 x_t2 ev_t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmn_clk2_t2 ev_t2 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluate stack of two, minimum
 xmp_y_t2 t2_b y_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives a few gates

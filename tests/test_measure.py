@@ -165,8 +165,18 @@ def test_voltage_for_frequency_interpolates():
 def test_voltage_for_frequency_stops_at_the_fold():
     volts = [0.4, 0.8, 1.2, 1.6]
     freqs = [0.95e9, 0.99e9, 1.01e9, 1.00e9]
-    assert measure.voltage_for_frequency(volts, freqs, 1.005e9) == pytest.approx(1.1)
+    assert 1.0 < measure.voltage_for_frequency(volts, freqs, 1.005e9) < 1.2
     assert measure.voltage_for_frequency(volts, freqs, 1.02e9) is None
+
+
+def test_voltage_for_frequency_follows_the_bend():
+    # A curve whose Kvco rises from 80 to 120 MHz/V over 0.4 to 1.4 V, read every 0.2 V
+    volts = np.round(np.arange(0.4, 1.41, 0.2), 3)
+    curve = lambda v: 0.9e9 + 80e6 * (v - 0.4) + 20e6 * (v - 0.4) ** 2
+    exact = 0.4 + (-80e6 + np.sqrt(80e6 ** 2 + 4 * 20e6 * 0.05e9)) / (2 * 20e6)
+    found = measure.voltage_for_frequency(volts, curve(volts), 0.95e9)
+    assert found == pytest.approx(exact, abs=1e-3)
+    assert abs(float(np.interp(0.95e9, curve(volts), volts)) - exact) > abs(found - exact)
 
 
 def test_voltage_for_frequency_garbled():

@@ -1,0 +1,185 @@
+* PFD gain into the real pump: net charge per reference cycle against a small phase offset
+* offset in ps, div_out late is positive (UP first); fine is the largest step in ps near the measured edges
+.param offset=10 edge=1n fine=2
+* last edge of each input: the measured run ends with DN held on, the offset-0 run with UP held on
+.param last_ref=0 last_div=1
+
+* supplies and the real bias block, its other outputs loaded as in cp_match
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iref vdd ibias 10u
+xbias ibias vdd ib_cp ib_vco ib_ctrl vdd vss bias
+xvcoload ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xctrlload ib_ctrl ib_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* reference through its source impedance, rising at 10, 50, 90, 130 (measured) and 170 ns (held);
+* the edges are listed so that the last one of either input can be left out
+vref ref_src 0 pwl(0 0 10n 0 {10n+edge} {vdd} 30n {vdd} {30n+edge} 0
++ 50n 0 {50n+edge} {vdd} 70n {vdd} {70n+edge} 0
++ 90n 0 {90n+edge} {vdd} 110n {vdd} {110n+edge} 0
++ 130n 0 {130n+edge} {vdd} 150n {vdd} {150n+edge} 0
++ 170n 0 {170n+edge} {vdd*last_ref})
+rref ref_src ref_clk 1k
+xref_buf ref_clk ref vdd vss ref_buf
+cw_ref ref vss 8f
+
+* divider output stand-in, a copy of div8's output stage size
+vdiv div_src 0 pwl(0 0 {10n+offset*1p} 0 {10n+edge+offset*1p} {vdd} {30n+offset*1p} {vdd} {30n+edge+offset*1p} 0
++ {50n+offset*1p} 0 {50n+edge+offset*1p} {vdd} {70n+offset*1p} {vdd} {70n+edge+offset*1p} 0
++ {90n+offset*1p} 0 {90n+edge+offset*1p} {vdd} {110n+offset*1p} {vdd} {110n+edge+offset*1p} 0
++ {130n+offset*1p} 0 {130n+edge+offset*1p} {vdd} {150n+offset*1p} {vdd} {150n+edge+offset*1p} 0
++ {170n+offset*1p} 0 {170n+edge+offset*1p} {vdd*last_div})
+rdiv div_src div_clk 1k
+xdiv_drive div_clk div_out vdd vss ref_buf
+cw_div div_out vss 12f
+cpin div_out vss 20f
+
+* reset held at power-up, then released for good
+vrst rst_src 0 pwl(0 0 5n 0 6n {vdd})
+xmp_rst rst rst_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_rst rst rst_src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_rst rst vss 6f
+
+* detector and pump, the pump's output held at vdd/2 by the ammeter vout
+xpfd ref div_out rst up upb dn dnb vdd vss pfd
+cw_up up vss 3f
+cw_upb upb vss 3f
+cw_dn dn vss 3f
+cw_dnb dnb vss 3f
+xcp up upb dn dnb out ib_cp vdd vss cp
+vout out 0 {vdd/2}
+
+* step limit near the edges of cycles 3 and 4: a breakpoint every {fine} ps for 3 ns, off the whole
+* picoseconds of the input edges; no corner of one pulse meets the next pulse's start
+vtick3 tick3 0 pulse(0 1m 89.8003n {fine*1p} {fine*1p} {fine*1p} {4*fine*1p} {750/fine})
+rtick3 tick3 0 1meg
+vtick4 tick4 0 pulse(0 1m 129.8003n {fine*1p} {fine*1p} {fine*1p} {4*fine*1p} {750/fine})
+rtick4 tick4 0 1meg
+
+.control
+set num_threads=1
+save i(vout) v(up) v(dn) v(ref_src) v(div_src) v(ref) v(div_out) v(vdd)
+
+* Each run reads the 4th cycle (edges at 130 ns) over exactly one reference period, 120 to 160 ns,
+* and the 3rd cycle the same way to show the inner nodes are settled, then the held current.
+* A failed meas keeps its old value, so every figure starts from a value no event can give.
+
+* run 1: the offset; the last reference edge is left out, so DN is held on from 170 ns
+* A 20 ps largest step stopped ngspice-45 with 'timestep too small' at the 90 ns edge at offset 30 ps.
+tran 10p 190n 0 10p
+let half = v(vdd)[0]/2
+let t_end = time[length(time)-1]
+let t_ref = 0
+let t_div = 0
+let t_refin = 0
+let t_divin = 0
+let t_up = 0
+let t_dn = 0
+let q = 1
+let q3 = 1
+let i_held = 0
+meas tran t_ref when v(ref_src)=$&half rise=4
+meas tran t_div when v(div_src)=$&half rise=4
+meas tran t_refin when v(ref)=$&half rise=4
+meas tran t_divin when v(div_out)=$&half rise=4
+meas tran t_up when v(up)=$&half rise=1 td=125n
+meas tran t_dn when v(dn)=$&half rise=1 td=125n
+meas tran q integ i(vout) from=120n to=160n
+meas tran q3 integ i(vout) from=80n to=120n
+meas tran i_held avg i(vout) from=180n to=190n
+let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
+if not found
+  echo "error: run 1 stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
+  quit 1
+end
+if abs(q - q3) gt 0.05f
+  echo "error: run 1 not settled, cycle 3 gives $&q3 C and cycle 4 $&q C"
+  quit 1
+end
+if i_held gt -50u
+  echo "error: run 1 held no DN current, $&i_held A"
+  quit 1
+end
+let offset_s = t_div - t_ref
+set q_off = "$&q"
+set i_dn = "$&i_held"
+set offset_s = "$&offset_s"
+
+* run 2: offset 0; the last divider edge is left out, so UP is held on from 170 ns
+alterparam offset=0
+alterparam last_ref=1
+alterparam last_div=0
+reset
+tran 10p 190n 0 10p
+let half = v(vdd)[0]/2
+let t_end = time[length(time)-1]
+let t_ref = 0
+let t_div = 0
+let t_refin = 0
+let t_divin = 0
+let t_up = 0
+let t_dn = 0
+let q = 1
+let q3 = 1
+let i_held = 0
+meas tran t_ref when v(ref_src)=$&half rise=4
+meas tran t_div when v(div_src)=$&half rise=4
+meas tran t_refin when v(ref)=$&half rise=4
+meas tran t_divin when v(div_out)=$&half rise=4
+meas tran t_up when v(up)=$&half rise=1 td=125n
+meas tran t_dn when v(dn)=$&half rise=1 td=125n
+meas tran q integ i(vout) from=120n to=160n
+meas tran q3 integ i(vout) from=80n to=120n
+meas tran i_held avg i(vout) from=180n to=190n
+let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
+if not found
+  echo "error: run 2 stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
+  quit 1
+end
+if abs(t_div - t_ref) gt 0.01p
+  echo "error: run 2 is not at offset 0"
+  quit 1
+end
+if abs(q - q3) gt 0.05f
+  echo "error: run 2 not settled, cycle 3 gives $&q3 C and cycle 4 $&q C"
+  quit 1
+end
+if i_held lt 50u
+  echo "error: run 2 held no UP current, $&i_held A"
+  quit 1
+end
+
+* Icp is the mean of the held UP and DN currents
+let q_zero = q
+let q_off = $q_off
+let offset_s = $offset_s
+let i_up = i_held
+let i_dn = -$i_dn
+let icp = (i_up + i_dn)/2
+let offset_ps = 1e12*offset_s
+let q_off_fc = 1e15*q_off
+let q_zero_fc = 1e15*q_zero
+let icp_up_ua = 1e6*i_up
+let icp_dn_ua = 1e6*i_dn
+echo "offset_applied_ps = $&offset_ps"
+echo "q_offset_fc = $&q_off_fc"
+echo "q_zero_fc = $&q_zero_fc"
+echo "icp_up_ua = $&icp_up_ua"
+echo "icp_dn_ua = $&icp_dn_ua"
+
+* static offset; input_skew_ps is how much later div_out crosses vdd/2 at the PFD than ref does at
+* offset 0, because div_out carries the pin and its wire (32 fF) and ref its wire alone (8 fF)
+let pfd_offset_ps = 1e12*q_zero/icp
+let input_skew_ps = 1e12*(t_divin - t_refin)
+echo "pfd_offset_ps = $&pfd_offset_ps"
+echo "input_skew_ps = $&input_skew_ps"
+
+* incremental gain, undefined at offset 0
+if abs(offset_s) gt 0.5p
+  let pfd_gain = (q_off - q_zero)/(icp*offset_s)
+  echo "pfd_gain = $&pfd_gain"
+else
+  echo "no pfd_gain at offset 0, where the incremental gain is 0/0"
+end
+.endc
+.end

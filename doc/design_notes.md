@@ -71,3 +71,33 @@ Two changes fixed it. The replicas are now half the main buffer's size (60 uA ta
 ## Band switches settled slowly after opening
 
 Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % above code 3, while the band bench (each code from its own operating point) has a 2.9 % step there. Going from code 3 to 4 opens bit 2's switch, whose nodes are then pulled up to the bit through the 20 kOhm bias resistors against the 1.8 pF bank capacitor, a time constant of 36 ns; a reading 10 ns after the step saw the switch still near 0 V. Each bit's resistor now scales against its capacitor (20, 10 and 5 kOhm for bits 0, 1 and 2), so every bit settles with about 9 ns, and the trim settles each code for 40 ns. A closed switch shorts its resistors, so the lower values load the tank only in the upper bands, where the start-up has the most margin.
+
+## The tuning curve read behind the static curve
+
+The loop bench put the locked control voltage at 0.875 V (tt) while the whole loop settled at 0.841 V. The tuning curve was a staircase of 13 levels from 0.3 to 1.5 V, each settled for 8 ns and read over 20 VCO periods. A step of vtune moves the varactors' AC-coupled gates with it, and the 10 kOhm gate resistors take them back to their bias with a time constant of about 50 ns, so a fast staircase reads the frequency of a lower voltage than it applies. The same band at tt read 0.875 V rising, 0.813 V falling, and 0.842 V with 150 ns of settling at each level, against 0.841 V in the whole loop. Each level now settles for 200 ns, the levels lie 0.2 V apart from 0.4 V and the staircase ends one level after the highest frequency that its bench reads, and the locked voltage is read from a monotone cubic (PCHIP) through the points. The loop bench then reads 0.8443 V at tt.
+
+The same gate recovery acts in the closed loop. For a fast change of vtune only about four fifths of the static Kvco acts until the gates recover, which is a lag of about 3 deg at 1 MHz that the loop bench's static Kvco does not count. The transistor lock run includes it.
+
+## The filter bench held the pump node through 1 TOhm
+
+The loop bench biased the pump node for its AC run through 1 TOhm. At 85 C picoamperes of junction leakage pulled vcp and vctrl to 53 mV, where the control buffer's input lags more, and the filter's vctrl/vcp transfer read -3.04 deg at 1 MHz (ss_hot) against -1.41 deg with the buffer removed. That was the unexplained third-pole loss at ss_hot. The node is now held by its DC source through a 1 MH inductor, which sets the operating point exactly and is open at every frequency of the run, and the transimpedance is taken to vtune with the VCO's varactors on it, so the control buffer's pole is counted.
+
+## Filter sized with a wrong root
+
+The first resize for 60 deg at 1.05 MHz gave 0.66 MHz in the loop bench. The sizing script solved for C1 in farads with a root finder whose absolute tolerance (2e-12) was larger than the answer, so it stopped at its first guess. With C1 in pF the sizing holds, and the bench reads within about 3 % of the script's crossover.
+
+## Pump mismatch to 3 %
+
+cp_mismatch was -3.45 % at ss_hot on the schematic (mean -0.34 %, sigma 1.04 %, 30 samples). The DN diode and DN source are now four units of w=25, l=4 each (400 um2, 4 uA per square) in place of two units of w=50, l=2 (200 um2). The 30-sample bounds at ss_hot became -2.79 to 2.24 % (sigma 0.84 %) on the schematic, and the largest over the four corners was 2.79 %. Four units of w=50, l=2 (400 um2 at 2 uA per square) gave -2.84 to 2.36 %, because the lower current density raises gm/Id and gives back part of the area's gain. The headroom at 0.5 V is unchanged: the DN current at 0.5 V stays within 0.4 % of its value at 0.9 V.
+
+## Drawing the pump
+
+- The PMOS group's guard-ring n-well was drawn 0.6 um wide, under the 0.84 um minimum (nwell.1). It is now 0.9 um and 2.5 um from the rows, which keeps the 1.27 um well spacing to the amplifier-tail wells inside it.
+- The first track above each MIM capacitor was 0.95 um from its metal 3 bottom plate, against 1.2 um (capm.2b) and 1.34 um (Magic's capm.11). The channel above a capacitor now starts 1.4 um higher.
+- With the vertical spines in alphabetical order, dnb ran beside dncascode for the height of the cell and coupled 12.7 fF into it, and dn coupled 18.5 fF into the DN steer node. The switch drives now sit outermost with vdd and vss next to them, which gives 2.9 fF and 8.6 fF.
+- With the reference (w=19) drawn as two fingers of 9.5 um, the extracted pump gave 98.25 uA at tt against 99.69 uA on the schematic, because the model's width dependence differs between 9.5 um and the sources' 25 um fingers. Drawn as one 19 um finger it gives 101.4 uA. UP and DN still agree within 0.1 %.
+- Magic exits 0 even when its script stops on an error, so `make layout` removes the old GDS first and fails unless a new one is written.
+
+## Wiring of the drawn pump
+
+The extracted pump carries 144 fF on the dummy node, 95 and 97 fF on the cascode gates and 93 and 76 fF on x and y, against the 5 to 10 fF that the schematic estimated, mostly from the spines that run the height of the cell. The benches that keep the leaf cells on the schematic (boost_loops, cp_buffer) now load those nets with the extracted values. The boosters' inner nodes also carry 27 to 61 fF, which the leaf cells cannot take without a change to the LVS reference. One run with those loads added inside copies of the booster cells gave 74.5 deg (UP), 74.8 deg (DN) and 77.2 deg (dummy buffer) at worst over the four corners and both ends of the range, against 60 deg (`signoff sim signoff/tulsyn.toml boost_loops cp_buffer`, on a work copy).
