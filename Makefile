@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement
 
 all: test
 
@@ -45,6 +45,11 @@ lock: setup
 	-signoff sim signoff/tulsyn.toml lock --corner tt -j 1
 	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png doc/lock_tt.png
 
+# Curve against the whole loop
+# Reads the loop and lock benches of the last `make test` at every corner.
+agreement: setup
+	$(PYTHON) scripts/agreement.py
+
 # Charge pump layout
 # Magic exits 0 even when the script stops on an error, so the old GDS is removed first
 # and the target fails unless a new one was written.
@@ -62,6 +67,8 @@ layout-plot: layout
 # Crossing corners, run by hand and never by CI
 # Every group runs even when the one before it missed a row, and the target
 # fails at the end if any row was missed or any run failed.
+# The pump's mismatch runs alone, because --samples repeats every bench of a
+# call for each sample, the 10-minute loop bench included.
 CROSSINGS := signoff sim crossings/crossings.toml --schematic -j 3
 
 .PHONY: crossings
@@ -71,11 +78,13 @@ crossings: setup
 	$(CROSSINGS) divider release pfd vco_buf vco_start cp_switching boost_loops cp_buffer ctrl_buf ctrl_buf_loop ctrl_buf_replica_loop filter_ac \
 	  --corner ff_hot --out build/crossings/ff_hot || status=1; \
 	echo "crossings: ff_rc_high and ss_rc_low, filter and pump against the loop gain"; \
-	$(CROSSINGS) filter_ac cp_match boost_loops cp_buffer ctrl_buf_loop loop \
-	  --corner ff_rc_high,ss_rc_low --samples 10 --out build/crossings/passives || status=1; \
+	$(CROSSINGS) filter_ac boost_loops cp_buffer ctrl_buf_loop loop \
+	  --corner ff_rc_high,ss_rc_low --out build/crossings/passives || status=1; \
 	echo "crossings: sf and fs, complementary pairs"; \
-	$(CROSSINGS) vco_start vco_tuning vco_bands cp_match ctrl_buf ctrl_buf_loop boost_loops cp_buffer pfd \
-	  --corner sf,fs --samples 10 --out build/crossings/skew || status=1; \
+	$(CROSSINGS) vco_start vco_tuning vco_bands ctrl_buf ctrl_buf_loop boost_loops cp_buffer pfd \
+	  --corner sf,fs --out build/crossings/skew || status=1; \
+	echo "crossings: pump mismatch, 10 samples"; \
+	$(CROSSINGS) cp_match --corner ff_rc_high,ss_rc_low,sf,fs --samples 10 --out build/crossings/cp_match || status=1; \
 	exit $$status
 
 clean:

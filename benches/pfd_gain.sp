@@ -23,7 +23,7 @@ rref ref_src ref_clk 1k
 xref_buf ref_clk ref vdd vss ref_buf
 cw_ref ref vss 8f
 
-* divider output stand-in, a copy of div8's output stage size
+* divider output stand-in, driven like the reference
 vdiv div_src 0 pwl(0 0 {10n+offset*1p} 0 {10n+edge+offset*1p} {vdd} {30n+offset*1p} {vdd} {30n+edge+offset*1p} 0
 + {50n+offset*1p} 0 {50n+edge+offset*1p} {vdd} {70n+offset*1p} {vdd} {70n+edge+offset*1p} 0
 + {90n+offset*1p} 0 {90n+edge+offset*1p} {vdd} {110n+offset*1p} {vdd} {110n+edge+offset*1p} 0
@@ -31,8 +31,9 @@ vdiv div_src 0 pwl(0 0 {10n+offset*1p} 0 {10n+edge+offset*1p} {vdd} {30n+offset*
 + {170n+offset*1p} 0 {170n+edge+offset*1p} {vdd*last_div})
 rdiv div_src div_clk 1k
 xdiv_drive div_clk div_out vdd vss ref_buf
-cw_div div_out vss 12f
-cpin div_out vss 20f
+* Load both PFD inputs alike, so that the offset is the PFD's and the pump's own. In the macro
+* div_out also carries its pin, which only shifts the locked phase.
+cw_div div_out vss 8f
 
 * reset held at power-up, then released for good
 vrst rst_src 0 pwl(0 0 5n 0 6n {vdd})

@@ -119,7 +119,106 @@ specification's limits.
      - The buffer is a subcircuit of its own whose loop is opened in a bench
        at both ends of the control range.
      - own row cp_buffer_stability (60 deg or more at 0.5 and 1.2 V, every
-       corner), loaded by the dummy switches and an estimated wire; the
-       extracted dummy node comes with the pump's layout, which is on the
-       pending list (cp_layout). The control buffer, an amplifier in
-       feedback too, has own row ctrl_buf_stability.
+       corner), loaded by the dummy switches and the extracted wiring of
+       the drawn pump (R16). The control buffer, an amplifier in feedback
+       too, has own row ctrl_buf_stability.
+
+Review of the whole loop
+------------------------
+
+The netlists, benches and CI run of the whole loop on transistors were read
+and that CI was rerun on a clean clone. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Phase margin 52.0 deg at ss_hot, where the filter's vctrl/vcp
+       transfer lagged 3.1 deg at 1 MHz against 1.3 deg at tt. The margin
+       was taken to vctrl, so the control buffer's pole was left out, and
+       the filter was sized for about 58 deg at tt.
+     - degrades margin
+     - The cause was the bench: a 1 TOhm bias let picoamperes of leakage
+       pull vcp to 53 mV at 85 C. vcp is now held through an inductor,
+       the transimpedance is taken to vtune with the varactors on it, and
+       the filter is sized for 60 deg at 1.05 MHz at tt (C2/C1 = 20,
+       R3 = 27 kOhm).
+     - locked rows phase_margin, bandwidth_typical and third_pole at every
+       corner
+   * - R10
+     - The loop bench put the locked voltage 35 mV above the whole loop's
+       final vctrl at tt.
+     - degrades every row read from the curve
+     - The staircase settled each level for 8 ns while the varactors'
+       AC-coupled gates recover with about 50 ns, so it read behind the
+       static curve. Levels now settle 200 ns, 0.2 V apart, read through a
+       monotone cubic.
+     - ``make agreement`` on the last CI run: the loop bench's locked_v
+       against the lock bench's final_vctrl_v at every corner, within
+       10 mV
+   * - R11
+     - No bench showed that the pump delivers charge in proportion to a
+       small phase error.
+     - degrades spur, unshown
+     - Own bench pfd_gain: the real PFD into the drawn pump, net charge per
+       reference cycle at -100 to 100 ps, with both PFD inputs driven and
+       loaded alike.
+     - own rows pfd_gain (0.8 to 1.2) and pfd_offset (within 25 ps) at
+       every corner; pfd_gain is unmet on the drawn pump and stands on the
+       pending list
+   * - R12
+     - vco_buf_load read 3.1 fF where the coupling capacitors suggested
+       9 fF, unchecked.
+     - wrong figure, possibly
+     - An .ac admittance at the operating point, an ammeter reading and a
+       finer transient agree with the transient method. The input stage is
+       about 3.7 fF with Miller, and the self-bias resistor seen through
+       the inverter's gain cancels most of it. The bench now drives the
+       VCO's measured swing (0.42 V around 0.45 V) and checks a kit MIM
+       against its own .ac value within 2 %.
+     - own row vco_buf_load
+   * - R13
+     - CI took 57 minutes, with a trim in 20 bench runs each reading all
+       eight codes.
+     - degrades margin
+     - The simulated tester stops after the first code above 25 MHz, and
+       the tuning curve ends one level after the highest frequency its
+       bench reads.
+     - CPU per bench, CI's CPU and wall time in the README
+   * - R14
+     - The crossings were not run.
+     - unknown
+     - ``make crossings`` runs each block's shortest bench at ff, 85 C,
+       1.71 V, at ff with high and ss with low passives, and at sf and fs.
+     - doc/corners.md
+   * - R15
+     - cp_mismatch read -3.45 % at ss_hot on the schematic.
+     - degrades margin
+     - The DN diode and source are 400 um2 each at 4 uA per square, which
+       gave 2.79 % at worst on the schematic.
+     - locked row cp_mismatch, 30 samples at every corner, on the drawn
+       pump's extraction
+   * - R16
+     - boost_loops and cp_buffer break loops inside the pump, which the
+       flat extracted cell does not allow.
+     - blocks those rows on the drawn pump
+     - Both benches keep the leaf cells on the schematic and load the nets
+       between them with the drawn pump's extracted wiring (dummy 144 fF,
+       cascode gates 95 and 97 fF, x 93 fF, y 76 fF). A run with the
+       boosters' inner nodes loaded too gave 74.5 deg at worst.
+     - locked rows boost_up_stability and boost_dn_stability, own row
+       cp_buffer_stability
+   * - R19
+     - Sized for 60 deg at 1.00 MHz the zero falls to about 242 kHz, and a
+       part half a band step off at ss_hot ends near -105 ppm.
+     - blocks lock of real parts at ss_hot
+     - Sized at 1.05 MHz, the zero is at 236 kHz by the sizing script;
+       the parasitic poles left no higher zero for 60 deg.
+     - the loop model's record of the worst-residual start at ss_hot, not
+       built yet (loop_model on the pending list)

@@ -331,13 +331,24 @@ foreach {row_name groups} $rows {
     }
 }
 
-# Order the spines of nets that span rows
+# Order the spines and tracks
 # The switch drives sit outermost and the rails next to them, so that no switch drive runs
-# beside an analog net for the height of the cell.
-set spine_nets {}
+# beside an analog net for the height of the cell. The dummy node swings while only one
+# current is on, so it runs between vdd and vss, away from the bias lines that it would
+# otherwise kick (ib, nbias and dncascode took 11 to 21 fF from it).
 set switch_nets {up upb dn dnb}
-foreach net [concat $switch_nets vdd vss [lsort [dict keys $net_rows]]] {
-    if {[llength [dict get $net_rows $net]] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+set shielded_nets {vdd dummy vss}
+proc net_order {nets} {
+    global switch_nets shielded_nets
+    set ordered {}
+    foreach net [concat $switch_nets $shielded_nets [lsort $nets]] {
+        if {$net in $nets && $net ni $ordered} {lappend ordered $net}
+    }
+    return $ordered
+}
+set spine_nets {}
+foreach net [net_order [dict keys $net_rows]] {
+    if {[llength [dict get $net_rows $net]] > 1} {lappend spine_nets $net}
 }
 set spine_left 0.0
 set ring_margin 2.5
@@ -397,7 +408,7 @@ foreach {row_name groups} $rows {
         set net [lindex $pin 0]
         if {[lsearch $row_nets $net] < 0} {lappend row_nets $net}
     }
-    set row_nets [lsort $row_nets]
+    set row_nets [net_order $row_nets]
     set track_y [expr {$row_top + 1.0}]
     foreach net $row_nets {
         set track($row_name,$net) $track_y

@@ -101,3 +101,22 @@ cp_mismatch was -3.45 % at ss_hot on the schematic (mean -0.34 %, sigma 1.04 %, 
 ## Wiring of the drawn pump
 
 The extracted pump carries 144 fF on the dummy node, 95 and 97 fF on the cascode gates and 93 and 76 fF on x and y, against the 5 to 10 fF that the schematic estimated, mostly from the spines that run the height of the cell. The benches that keep the leaf cells on the schematic (boost_loops, cp_buffer) now load those nets with the extracted values. The boosters' inner nodes also carry 27 to 61 fF, which the leaf cells cannot take without a change to the LVS reference. One run with those loads added inside copies of the booster cells gave 74.5 deg (UP), 74.8 deg (DN) and 77.2 deg (dummy buffer) at worst over the four corners and both ends of the range, against 60 deg (`signoff sim signoff/tulsyn.toml boost_loops cp_buffer`, on a work copy).
+
+## Release counter leaked at ff, 85 C
+
+At ff, 1.71 V and 85 C (a crossing run, doc/corners.md) the release sequencer never finished its eight-cycle count. The third counter stage is clocked by q2, which stays high for 80 ns, and the off clock PMOS of its pull-up stack (0.84/0.15 um) leaked about 13 nA into the floating x node, which rose 0.46 V in 40 ns and corrupted the stage's output. The clocked PMOS of every pull-up and precharge stack in the sequencer is now 0.5 um long, which cuts that leakage to a few pA without touching the paths from a clock edge to an output. Two rows at ff_cold with `at = {vdd = 1.71, temp = 85}` keep the case in sign-off.
+
+## Static offset of the PFD bench
+
+The first pfd_gain bench read a static offset of 95 ps at tt, of which about 83 ps came from its inputs: the divider stand-in carried the div_out pin and its wire (32 fF) while ref carried 8 fF, so div_out reached the PFD about 55 ps later and with a slower edge. That skew only shifts the locked phase. Both PFD inputs are now driven and loaded alike, and the offset is the PFD's and the pump's own.
+
+## Dead zone of the PFD into the drawn pump
+
+The pfd_gain bench, which drives the drawn pump's extraction from the real PFD, finds that the pump does not deliver charge in proportion to a small phase error. With the first layout the incremental gain read 1.49 to 1.64 at tt (0.96 to 1.01 on the schematic pump) and the static offset 217 ps. Two causes were found. The drawn pump's switch-drive nets (up, upb, dn, dnb) carry 42 to 49 fF of wiring on spines that run the height of the cell, so the PFD's output drivers, sized for 35 fF of switch gates, see about 66 fF; the PFD detects "both high" on its inner nodes, so a loaded output lags its flip-flop, and at offsets of 10 to 30 ps the later output is a runt that never reaches vdd/2. And the dummy node, which swings while only one current is on, coupled 9 to 21 fF into ib, nbias and dncascode along neighbouring spines.
+
+| Attempt | Change | Result (tt unless noted) |
+|---|---|---|
+| 1 | dummy spine and tracks placed between vdd and vss in `layout/cp.tcl` | dncascode coupling gone, ib from 12.9 to 9.3 fF; gain still 1.1 to 1.8, and DN is a runt at some offsets |
+| 2 | PFD output drivers twice as wide | gain 1.65 to 2.75 at ss_cold, and the wider drivers load the PFD's inner nodes, which stretches the reset pulse to 436 ps at ss_cold (pfd_reset allows 350 ps); reverted |
+
+The mend that remains is in the layout: the switch drives must reach the switches over short wires (legs placed beside their drivers' entry, about 15 fF), and the dummy node must not run beside ib. pfd_gain and pfd_offset stand on the pending list with their figures.
