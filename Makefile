@@ -26,10 +26,13 @@ pytest: setup
 	$(PYTHON) -m pytest
 
 # Every configuration in signoff/, whole
+# One ngspice run a core: more runs than cores share the cores and stretch the long lock runs
+# past their time limit.
+CORES ?= $(shell nproc)
 signoff: setup layout
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(CORES) || exit 1; \
 	done
 
 pending:

@@ -1,6 +1,6 @@
 # tulsyn
 
-tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models.
+tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models. The charge pump is drawn in Magic, and every bench that holds the whole pump simulates its extracted netlist.
 
 ```
 ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf --> vco <-> coil (lp, ln)
@@ -32,7 +32,7 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 | ref_buf | spice/ref_buf.sp | squares up ref_clk for the PFD and the release sequencer |
 | release | spice/release.sp | holds the PFD and dividers in reset for 8 reference cycles after en; in test mode resets the PFD only; after test_en falls resets the dividers for one reference cycle and frees all three just after a ref_clk rising edge |
 | pfd | spice/pfd.sp | tri-state phase-frequency detector with a 200 to 350 ps reset pulse |
-| cp | spice/cp.sp and its leaf cells cp_bias, cp_leg_up, cp_leg_dn, cp_boost_up, cp_boost_dn, cp_buffer | 100 uA gain-boosted cascode pump that steers each current to the output or to a dummy node held at the output voltage by a unity-gain buffer |
+| cp | spice/cp.sp and its leaf cells cp_bias, cp_leg_up, cp_leg_dn, cp_boost_up, cp_boost_dn, cp_buffer; drawn by layout/cp.tcl | 100 uA gain-boosted cascode pump that steers each current to the output or to a dummy node held at the output voltage by a unity-gain buffer |
 | loop_filter | spice/loop_filter.sp | C1, R2 with C2, R3 with C3 (kit MIM and poly resistors), and the test gate that connects vtest in test mode |
 | ctrl_buf | spice/ctrl_buf.sp | unity-gain buffer with complementary input pairs that drives the varactor wells from vctrl, and three replicas that set the varactors' gate biases at 0.46, 0.64 and 0.82 vdd |
 | vco | spice/vco.sp | LC oscillator with cross-coupled low-threshold pairs, three groups of AC-coupled MOS varactors with staggered gate biases, and a 3-bit switched MIM bank |
@@ -40,6 +40,14 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 | vco_buf | spice/vco_buf.sp | clock buffers for clk_out, clk_out_b and the divider |
 | div5, div8 | spice/div5.sp, spice/div8.sp | divide-by-40 with reset and no lock-up state |
 | bias | spice/bias.sp | mirrors ibias into the pump, VCO and control-buffer bias lines |
+
+## Layout of the pump
+
+The pump is one drawn cell, `cp`, 150 by 250 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. Every port is labelled on metal in the top cell.
+
+`signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
+
+![Layout of the charge pump](doc/cp_layout.png)
 
 ## Results
 
@@ -126,14 +134,23 @@ The command benches print their own CPU time; the deck benches' times are the sp
 
 ## Using it
 
-You need ngspice, Python 3 with venv, GNU make, the sky130A kit under `PDK_ROOT` and the `signoff` command. signoff is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
+You need ngspice, Magic, Python 3 with venv, GNU make, the sky130A kit under `PDK_ROOT` and the `signoff` command. signoff is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
 
 These two commands do all the set-up on a fresh machine (a Python environment in `build/venv` with numpy, scipy, control, pytest and matplotlib):
 
 | Command | What it does |
 |---|---|
 | `make lock` | trims the part at 27 C and 1.8 V, runs the whole loop for 3 us at the typical corner, prints the frequency error, lock time and power, and writes `doc/lock_tt.png` (vctrl and the 10-cycle frequency error against time) |
-| `make test` | runs the pytest tests of the trim procedure and the measurements, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest tests of the trim procedure and the measurements, draws the pump (`make layout`), then runs `signoff run` on each configuration in `signoff/` (`tulsyn.toml` for the macro, `cp.toml` for the drawn pump's DRC, LVS and its own rows), then prints `signoff/pending` |
+
+Other targets serve the design work and are not run by CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` |
+| `make layout-plot` | writes `doc/cp_layout.png` from that GDS |
+| `make agreement` | prints the tuning curve's locked voltage (loop bench) against the whole loop's final vctrl (lock bench) at every corner, from the last `make test` |
+| `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
 
 `signoff sim signoff/tulsyn.toml BENCH --corner tt` runs one bench at one corner while you work on a block.
 
@@ -141,7 +158,9 @@ These two commands do all the set-up on a fresh machine (a Python environment in
 
 `scripts/trim.py` is the production procedure, and every bench that trims calls it. With en = 1 and test_en = 1 the tester drives vtest to vdd/2 and holds it for 15 us before the first reading, because C2 charges through R2 and R3. The band code starts at 0 and steps upward. At each code the divided frequency on div_out is read over one full period after the band settles. The first code above 25 MHz ends the search, and the nearer of it and the code before is kept (code 0 if it is already above). If no code reaches 25 MHz, code 7 is kept and the part is reported out of range.
 
-In simulation the 15 us hold is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 10 ns and reading one whole div_out period; the procedure takes the readings it asks for.
+In simulation the 15 us hold is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 40 ns and reading one whole div_out period, and it stops after the first code that reads above 25 MHz, as the tester does. The procedure then takes the readings it asks for.
+
+The tuning curve that the loop and vctrl benches read is taken the same way, with vtest stepped upward from 0.4 V in 0.2 V levels. Each level settles for 200 ns, because a step of vtune moves the varactors' AC-coupled gates with it and they return to their bias with a time constant of about 50 ns. The run ends one level after the highest frequency that the bench reads, and the locked voltage is read from a monotone cubic through the points.
 
 ## Repository
 
@@ -150,6 +169,8 @@ In simulation the 15 us hold is not run. The run starts from the operating point
 | spice/ | one subcircuit a file; `tulsyn.sp` is the top level |
 | benches/ | ngspice decks, and the Python command benches `lock.py`, `loop.py` and `vctrl.py` |
 | scripts/ | the trim procedure, measurements and the whole-macro decks |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
-| tests/ | pytest; `tests/cases` holds inputs written for this project |
+| layout/ | the Magic script of the pump cell and its plot script |
+| signoff/ | the configurations, the locked limits' copy and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| tests/ | pytest; `tests/cases` holds inputs written for this project, `tests/faults` the planted faults' patches |
 | doc/ | the design review table, the design notes and plots |
