@@ -51,86 +51,85 @@ The pump is one drawn cell, `cp`, 150 by 250 um, drawn by `layout/cp.tcl` from t
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on commit 90fdcc3 (`signoff run signoff/tulsyn.toml`, the README's test command), on transistor schematics with estimated wire loads; nothing is extracted yet. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. The verdict of that run is SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+The figures below come from `signoff sim` runs of each bench on commit 48fc08b, or on the working tree just before its parent fe77059 where a row says so, run on 2026-12-23 on this machine. The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads. The CI run of 48fc08b (`make test`) had not finished when this was written. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span.
 
 ### Rows of the specification
 
-| Row | Limit | Worst figure (span) | Where | View | State |
-|---|---|---|---|---|---|
-| lock_typical | 100 ppm or less | -2.3 ppm | tt | schematic | met |
-| lock | 100 ppm or less | -20.2 ppm (-20.2 to 3.2) | ss_cold | schematic | met |
-| lock_time_stretch (stretch) | 2 us or less | 2.08 us (1.64 to 2.08) | ss_cold | schematic | unmet at ss_cold |
-| locked_power | 9 mW or less | 5.55 mW | tt | schematic | met |
-| phase_margin | 50 deg or more | 52.0 deg (52.0 to 57.8) | ss_hot | schematic | met |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.03 MHz | tt | schematic | met |
-| third_pole | 5 or more | 15.8 (15.8 to 70.4) | ss_hot | schematic | met |
-| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -3.45 % (-3.45 to 3.26) | ss_hot | schematic (the row asks for extracted layout; the pump is not drawn yet) | met on the schematic |
-| boost_up_stability | 60 deg or more | 80.9 deg (80.9 to 86.8) | ff_cold, 1.2 V | schematic | met |
-| boost_dn_stability | 60 deg or more | 77.3 deg (77.3 to 87.5) | ff_cold, 1.2 V | schematic | met |
-| vctrl_range | 0.5 to 1.2 V | 1.145 V (0.782 to 1.145) | ff_cold, 85 C, 1.89 V | schematic | met |
-| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
-| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
-| ref_spur, ref_spur_stretch, model_lock_time | | | | | not built yet (loop model) |
-| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | not built yet (control logic) |
+| Row | Limit | Worst figure (span) | Where | View | Run | State |
+|---|---|---|---|---|---|---|
+| lock_typical, lock | 100 ppm or less | -7.9 ppm at tt; -13.8 ppm (-13.8 to 1.4) over the four corners | ss_cold | schematic, extracted pump | lock, tt (before fe77059); lock, ss_hot, ss_cold and ff_cold, 48fc08b | met |
+| lock_time_stretch (stretch) | 2 us or less | 1.64 us (1.36 to 1.64) | ss_cold | schematic, extracted pump | as lock | met, printed, gates nothing |
+| locked_power | 9 mW or less | 5.61 mW | tt | schematic, extracted pump | lock, tt (before fe77059) | met |
+| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | loop, four corners (before fe77059) | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | loop, tt | met |
+| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | loop, four corners | met |
+| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.95 % | ss_hot | extracted pump | cp_match, four corners (before fe77059, before the dummy spine moved) | met |
+| boost_up_stability | 60 deg or more | 84.0 deg (84.0 to 88.1) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | boost_loops, 48fc08b | met |
+| boost_dn_stability | 60 deg or more | 77.5 deg (77.5 to 87.0) | ff_cold, 1.2 V | as above | boost_loops, 48fc08b | met |
+| vctrl_range | 0.5 to 1.2 V | 0.787 to 0.936 V at ss_hot | ss_hot, four settings | schematic, extracted pump | vctrl, ss_hot (before fe77059); tt and ff_cold not rerun | met where run |
+| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | vco_start, 48fc08b | met |
+| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | divider, 48fc08b | met |
+| ref_spur, ref_spur_stretch, model_lock_time | | | | | | not built yet (loop model) |
+| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | | not built yet (control logic) |
 
 ### Own rows
 
-| Row | Limit | Worst figure (span) | Where | State |
-|---|---|---|---|---|
-| cp_buffer_stability | 60 deg or more | 73.4 deg (73.4 to 87.4) | ff_cold, 1.2 V | met |
-| test_gate_hold | 5 mV or less | 4.14 mV (0.47 to 4.14) | ss_cold | met |
-| vco_monotonic | no sign change of Kvco, 0 V to vdd | 0 | all corners | met |
-| vco_kvco_low | 0.85 or more of 100 MHz/V, 0.5 to 1.2 V, bands 0 and 7 | 0.45 (0.45 to 0.57) | ss_hot | unmet, pending |
-| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | unmet, pending |
-| loop_kvco | 0.65 to 1.45 at the locked voltage | 0.88 (0.88 to 0.99) | ff_cold | met |
-| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | met |
-| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | met |
-| ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | met |
-| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | met |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.666 V (0.666 to 0.855) | ss_hot, -40 C, 1.71 V | met |
-| vctrl_worst_slow | 0.5 to 1.2 V | 1.210 V (0.976 to 1.210) | ss_hot, 85 C, 1.89 V | unmet, pending |
-| pfd_reset | 200 to 350 ps | 201.8 ps (201.8 to 339.6) | ff_cold | met |
-| release_phase | -2 to 2 ns | 1.49 ns (-0.04 to 1.49) | ss_cold | met |
-| release_reset | 40 ns or more | 48.6 ns (48.6 to 78.8) | ss_cold | met |
-| release_test_count | 2 or more div_out edges in test mode | 2 (2 to 3) | tt | met |
-| release_test_idle | no PFD pulse in test mode | 0 | all | met |
-| release_enable | 8 reference cycles | 8 | all | met |
-| div5_lockup | no stuck start state | 0 of 16 | ss_hot | met |
-| vco_buf_duty | 45 to 55 % | 49.6 % (49.6 to 50.0) | ff_cold | met |
-| vco_buf_load | 50 fF or less | 3.1 fF (0.1 to 3.1) | ff_cold | met; the figure is well below the 9 fF that the buffer's coupling capacitors suggest, and the measure is not yet checked against a second method |
+| Row | Limit | Worst figure (span) | Where | Run | State |
+|---|---|---|---|---|---|
+| cp_buffer_stability | 60 deg or more | 77.2 deg (77.2 to 89.0) | ff_cold, 1.2 V | cp_buffer, 48fc08b (leaf cells, extracted wiring) | met |
+| test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | filter_ac, 48fc08b | met |
+| vco_monotonic | no sign change of Kvco | 0 | all corners | vco_tuning, 48fc08b | met |
+| vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | vco_tuning, 48fc08b | unmet, pending |
+| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | vco_tuning, 48fc08b | unmet, pending |
+| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | loop, four corners (before fe77059) | met |
+| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | ctrl_buf, 48fc08b | met |
+| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | ctrl_buf_loop, 48fc08b | met |
+| ctrl_replica_stability | 60 deg or more | 101.4 deg | ff_cold | ctrl_buf_replica_loop, 48fc08b | met |
+| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | ctrl_buf, 48fc08b | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.624 V (0.624 to 0.791) | ss_hot, -40 C, 1.71 V | vctrl, ss_hot (before fe77059) | met where run |
+| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (1.021 to 1.165) | ss_hot, 85 C, 1.89 V | vctrl, ss_hot (before fe77059) | met where run |
+| pfd_reset | 200 to 350 ps | 41 to 148 ps where found; 5 of 12 runs lose an edge | every corner | pfd, 48fc08b, extracted pump | unmet, pending |
+| pfd_gain | 0.8 to 1.2 | 0.31 to 1.80; some runs lose an edge | every corner | pfd_gain, fe77059 | unmet, pending |
+| pfd_offset | -25 to 25 ps | 59.8 ps at tt, 138.9 ps at ss_hot, 7.1 ps at ff_cold | | pfd_gain, fe77059 | unmet, pending |
+| release_phase, release_leak rows | -2 to 2 ns | 1.46 ns (-0.06 to 1.46); 1.03 ns at ff, 85 C, 1.71 V | ss_cold | release, 48fc08b | met |
+| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.6) | ss_cold | release, 48fc08b | met |
+| release_test_count, release_test_idle, release_enable | as the rows | 2, 0, 8 | all | release, 48fc08b | met |
+| div5_lockup | no stuck start state | 0 | ss_hot | divider, 48fc08b | met |
+| vco_buf_duty | 45 to 55 % | 49.6 % | ff_cold | vco_buf, 48fc08b | met |
+| vco_buf_load | 50 fF or less | 3.26 fF (1.09 to 3.26) | ff_cold | vco_buf, 48fc08b | met; checked against an .ac admittance and a kit MIM (design review R12) |
+
+The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS on fe77059 (DRC, LVS, pump_up_current and pump_dn_current from 100.7 to 102.1 uA at the four corners, and its planted fault caught).
+
+The PFD rows failed once the pump was drawn: its switch-drive nets carry about 45 fF of wiring, twice the load that the PFD's output drivers were sized for, so the outputs lag the inner nodes that end the reset pulse (design notes). They stand on `signoff/pending` with their figures.
 
 ### Operating point of the typical part
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trimmed band code | 4 | 5 | 5 | 2 |
-| locked control voltage, 27 C, 1.8 V (loop bench) | 0.875 V | 0.843 V | 0.827 V | 1.076 V |
-| Kvco at that voltage | 94.4 MHz/V | 99.5 MHz/V | 88.4 MHz/V | 88.3 MHz/V |
-| Icp (UP, DN) | 99.7, 99.8 uA | 100.6, 100.7 uA | 98.0, 98.1 uA | 98.4, 98.6 uA |
-| unity-gain frequency | 1.03 MHz | 1.17 MHz | 1.01 MHz | 0.86 MHz |
-| lock time (10-cycle mean within 100 ppm) | 1.84 us | 2.00 us | 2.08 us | 1.64 us |
-| locked power | 5.55 mW | 5.51 mW | 4.82 mW | 5.15 mW |
+| locked control voltage from the tuning curve, loop bench | 0.844 V | 0.805 V | 0.787 V | 1.051 V |
+| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.841 V | 0.802 V | 0.786 V | 1.050 V |
+| Kvco at the locked voltage | 93.1 MHz/V | 96.1 MHz/V | 82.3 MHz/V | 91.6 MHz/V |
+| Icp (mean of UP and DN, extracted pump) | 101.4 uA | 101.9 uA | 99.8 uA | 100.6 uA |
+| unity-gain frequency | 1.062 MHz | 1.207 MHz | 0.989 MHz | 0.923 MHz |
+| phase margin | 59.9 deg | 56.3 deg | 59.0 deg | 59.5 deg |
 
-`doc/lock_tt.png` is the lock bench's plot at tt: vctrl and the 10-cycle frequency error of the typical part against time. `make lock` runs the same bench and writes the same plot.
+The curve's locked voltage and the whole loop's final vctrl agree within 3.1 mV at every corner (`make agreement` reads the same pair from a CI run). `doc/lock_tt.png` is the lock bench's plot at tt from the first landing; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout.
 
 ### Cost
 
-| Run | CPU of one core at tt |
-|---|---|
-| one trim (one test-mode run: 200 ns settle, then 8 codes) | 351 s |
-| the 3 us whole-loop run after release | 1284 s |
-| lock bench (trim and whole loop) | 1641 s (27 min) |
-| loop bench (trim, tuning curve, pump, filter) | 598 s |
-| vctrl bench, one supply and temperature setting | 822 s on average |
-| cp_match, 30 samples | 363 s |
-| release, 4 phases | 571 s |
-| vco_tuning | 447 s |
-| vco_start, 2 bands | 127 s |
-| pfd, 3 offsets | 20 s |
-| boost_loops, cp_buffer, ctrl_buf, ctrl_buf_loop, ctrl_buf_replica_loop, filter_ac, vco_buf | 5 s or less each |
-| CI (`.ci/run`, 8 cores, apt and pip included) | 3401 s (57 min), over the 30-minute aim and inside the 120-minute limit |
+CPU of one core for each part, from the run logs above. Those runs shared the machine's 8 cores with up to 16 runs at once, which inflates CPU time, so the figures are upper bounds.
 
-The command benches print their own CPU time; the deck benches' times are the span from writing the deck to the log's last line, read from the run folders of the same run with 8 runs sharing 8 cores. The plan asked for a trim under one core-minute and trim plus the whole loop under 20; the trim takes about 6 core-minutes and the lock bench 27, because the trim now settles the varactors' gate bias for 200 ns and each code for 40 ns (design notes).
+| Run | CPU at tt (first landing) |
+|---|---|
+| one trim, stopped after the first code above 25 MHz | 229 to 267 s (351 s) |
+| tuning curve, 0.2 V levels settled 200 ns | 290 to 483 s (about 250 s, but reading 30 mV behind the static curve) |
+| the 3 us whole-loop run after release | 937 s (1284 s) |
+| lock bench | 1177 s (1641 s) |
+| loop bench | 590 s (598 s) |
+| vctrl bench, one setting (ss_hot) | 674 to 706 s (822 s) |
+
+`make test` now runs signoff with one ngspice run a core (`-j $(nproc)`): a CI run that let signoff start more runs than cores stretched the lock runs past their 60-minute limit, so that limit is now 90 minutes. CI's CPU and wall time on this commit are in the closing note of the stop that submitted it, not here, because the run had not finished.
 
 ## Using it
 

@@ -119,4 +119,8 @@ The pfd_gain bench, which drives the drawn pump's extraction from the real PFD, 
 | 1 | dummy spine and tracks placed between vdd and vss in `layout/cp.tcl` | dncascode coupling gone, ib from 12.9 to 9.3 fF; gain still 1.1 to 1.8, and DN is a runt at some offsets |
 | 2 | PFD output drivers twice as wide | gain 1.65 to 2.75 at ss_cold, and the wider drivers load the PFD's inner nodes, which stretches the reset pulse to 436 ps at ss_cold (pfd_reset allows 350 ps); reverted |
 
-The mend that remains is in the layout: the switch drives must reach the switches over short wires (legs placed beside their drivers' entry, about 15 fF), and the dummy node must not run beside ib. pfd_gain and pfd_offset stand on the pending list with their figures.
+The pfd bench shows the same cause on the drawn pump: UP and DN are both high for only 41 to 148 ps at the outputs, against 200 to 350 ps, and at offset 0 the bench finds no second edge at any corner. The mend that remains is in the layout: the switch drives must reach the switches over short wires (legs placed beside their drivers' entry, about 15 fF), and the dummy node must not run beside ib. pfd_reset, pfd_gain and pfd_offset stand on the pending list with their figures.
+
+## Lock runs timed out in a CI run
+
+A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench has 90 minutes.
