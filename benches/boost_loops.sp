@@ -37,11 +37,11 @@ xbuffer out dummy dummy ib_cp vdd vss cp_buffer
 * Extracted wire loads
 * The leaf cells stay on the schematic, because the loops are broken between them. These are the
 * wiring capacitances of the drawn pump on the nets between the cells (signoff extract, tt).
-cw_dummy dummy vss 144f
-cw_upcascode upcascode vss 95f
-cw_dncascode dncascode vss 97f
-cw_x x vss 93f
-cw_y y vss 76f
+cw_dummy dummy vss 140f
+cw_upcascode upcascode vss 104f
+cw_dncascode dncascode vss 113f
+cw_x x vss 96f
+cw_y y vss 86f
 
 * Double injection at each break
 vupinject upcascode upboost dc 0 ac 0

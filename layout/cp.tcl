@@ -16,6 +16,8 @@ set track_width 0.4
 set riser_width 0.4
 set riser_pitch 1.0
 set spine_pitch 1.2
+# Extra room beside each switch drive, so that the drives couple little to each other
+set switch_gap 2.0
 
 # Offsets inside the kit's MOS cells with their own guard ring and gate contacts on top only.
 # Measured from the generators in this kit, relative to the point where the cell is placed.
@@ -286,16 +288,17 @@ foreach side {left right} {
 set rows {
     nmos_matched {{dn_dummy_left bias_diode1 dn_source1 dn_source2 bias_diode2
                    dn_source3 bias_diode3 bias_diode4 dn_source4 dn_dummy_right}}
-    nmos_legs {{bias_diodecascode bias_taildiode bias_refpsink dn_cascode dn_outn dn_dummyn
-                up_outn up_dummyn buffer_ndiode buffer_ntail}}
-    nmos_amplifiers {{boostup_tail boostup_inref_a boostup_insense_a boostup_inref_b boostup_insense_b
-                      boostup_mirrora boostup_mirrorb boostup_cassink boostdn_mirrora boostdn_mirrorb
+    nmos_legs {{bias_diodecascode bias_taildiode bias_refpsink buffer_ndiode buffer_ntail
+                boostup_cassink}}
+    nmos_amplifiers {{up_outn up_dummyn dn_outn dn_dummyn dn_cascode
+                      boostup_tail boostup_inref_a boostup_insense_a boostup_inref_b boostup_insense_b
+                      boostup_mirrora boostup_mirrorb boostdn_mirrora boostdn_mirrorb
                       buffer_ninp_a buffer_ninn_a buffer_ninp_b buffer_ninn_b buffer_ploada buffer_ploadb}}
-    pmos_inputs {{boostdn_inref_a boostdn_insense_a boostdn_inref_b boostdn_insense_b}
+    pmos_inputs {{up_outp up_dummyp dn_outp dn_dummyp up_cascode}
+                 {boostdn_inref_a boostdn_insense_a boostdn_inref_b boostdn_insense_b}
                  {buffer_pinp_a buffer_pinn_a buffer_pinp_b buffer_pinn_b}}
     pmos_matched {{up_dummy_left up_source1 bias_copy1 bias_copy2 up_source2 up_dummy_right}}
-    pmos_legs {{bias_reference bias_copycascode bias_tailsource bias_refnsource up_cascode up_outp
-                up_dummyp dn_outp dn_dummyp}}
+    pmos_legs {{bias_reference bias_copycascode bias_tailsource bias_refnsource}}
     pmos_amplifiers {{boostup_topa boostup_topb boostup_casa boostup_casb boostup_casdiode boostdn_tail
                       buffer_nreference buffer_nloada buffer_nloadb buffer_ptail}}
     passives_up {resistor:bias_refpres capacitor:boostup_compensation}
@@ -335,8 +338,10 @@ foreach {row_name groups} $rows {
 # The switch drives sit outermost and the rails next to them, so that no switch drive runs
 # beside an analog net for the height of the cell. The dummy node swings while only one
 # current is on, so it runs between vdd and vss, away from the bias lines that it would
-# otherwise kick (ib, nbias and dncascode took 11 to 21 fF from it).
-set switch_nets {up upb dn dnb}
+# otherwise kick (ib, nbias and dncascode took 11 to 21 fF from it). Near lock UP and DN rise
+# together and UPB and DNB fall together, so each drive runs beside its partner of the same
+# sense and only DN and UPB run side by side in opposite senses.
+set switch_nets {up dn upb dnb}
 set shielded_nets {vdd dummy vss}
 proc net_order {nets} {
     global switch_nets shielded_nets
@@ -352,7 +357,11 @@ foreach net [net_order [dict keys $net_rows]] {
 }
 set spine_left 0.0
 set ring_margin 2.5
-set rows_left [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 2 * $ring_margin + 2.0}]
+set switch_spines 0
+foreach net $spine_nets {
+    if {$net in $switch_nets} {incr switch_spines}
+}
+set rows_left [expr {$spine_left + [llength $spine_nets] * $spine_pitch + $switch_spines * $switch_gap + 2 * $ring_margin + 2.0}]
 
 load cp -silent
 snap internal
@@ -413,6 +422,7 @@ foreach {row_name groups} $rows {
     foreach net $row_nets {
         set track($row_name,$net) $track_y
         set track_y [expr {$track_y + $track_pitch}]
+        if {$net in $switch_nets} {set track_y [expr {$track_y + $switch_gap}]}
     }
 
     # Run each pin up to its track
@@ -465,6 +475,7 @@ foreach net [concat $spine_nets [lsort [dict keys $net_rows]]] {
         rect m3 [expr {$spine_x - $riser_width / 2.0}] $low [expr {$spine_x + $riser_width / 2.0}] $high
         set spine($net) $spine_x
         set spine_x [expr {$spine_x + $spine_pitch}]
+        if {$net in $switch_nets} {set spine_x [expr {$spine_x + $switch_gap}]}
     } else {
         set row_name [lindex $track_list 0]
         set y_track $track($row_name,$net)
