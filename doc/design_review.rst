@@ -168,10 +168,13 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
      - degrades spur, unshown
      - Own bench pfd_gain: the real PFD into the drawn pump, net charge per
        reference cycle at -100 to 100 ps, with both PFD inputs driven and
-       loaded alike.
+       loaded alike. The pump's switches sit beside the well gap with short,
+       spaced drives, and the PFD drives them through tapered inverters
+       with its complementary outputs in step.
      - own rows pfd_gain (0.8 to 1.2) and pfd_offset (within 25 ps) at
-       every corner; pfd_gain is unmet on the drawn pump and stands on the
-       pending list
+       every corner; both are unmet on the drawn pump after three recorded
+       attempts (gain 0.93 to 1.44, offset -13 to -49 ps) and stand on the
+       pending list; pfd_reset is met (202 to 318 ps)
    * - R12
      - vco_buf_load read 3.1 fF where the coupling capacitors suggested
        9 fF, unchecked.
@@ -190,7 +193,9 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
      - The simulated tester stops after the first code above 25 MHz, and
        the tuning curve ends one level after the highest frequency its
        bench reads.
-     - CPU per bench, CI's CPU and wall time in the README
+     - CPU per bench, CI's CPU and wall time in the README; the target is
+       not met: the CI run of 7749f02 used 436 core-minutes (3366 s wall),
+       with the extracted pump, its Monte Carlo and the PFD benches in it
    * - R14
      - The crossings were not run.
      - unknown
@@ -209,8 +214,8 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        flat extracted cell does not allow.
      - blocks those rows on the drawn pump
      - Both benches keep the leaf cells on the schematic and load the nets
-       between them with the drawn pump's extracted wiring (dummy 144 fF,
-       cascode gates 95 and 97 fF, x 93 fF, y 76 fF). A run with the
+       between them with the drawn pump's extracted wiring (dummy 140 fF,
+       cascode gates 104 and 113 fF, x 96 fF, y 86 fF). A run with the
        boosters' inner nodes loaded too gave 74.5 deg at worst.
      - locked rows boost_up_stability and boost_dn_stability, own row
        cp_buffer_stability

@@ -43,7 +43,7 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Layout of the pump
 
-The pump is one drawn cell, `cp`, 150 by 250 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. Every port is labelled on metal in the top cell.
+The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. The steering switches sit first in the two rows beside the well gap, so their drives are short (20 to 23 fF each), and the drives are spaced 2 um apart with UP beside DN (3 fF between drives). Every port is labelled on metal in the top cell.
 
 `signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
 
@@ -51,56 +51,57 @@ The pump is one drawn cell, `cp`, 150 by 250 um, drawn by `layout/cp.tcl` from t
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench on commit 48fc08b, or on the working tree just before its parent fe77059 where a row says so, run on 2026-12-23 on this machine. The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads. The CI run of 48fc08b (`make test`) had not finished when this was written. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span.
+Every figure below comes from one CI run: `.ci/run` on a fresh clone of commit 7749f02 with an empty HOME, on 2026-12-23 on this machine (`make test`, SIGNOFF PASS for `signoff/cp.toml` and SIGNOFF OPEN for `signoff/tulsyn.toml`, every failure on `signoff/pending`). The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. The run's own table (spec/table.md) says "on the schematic" for every row, the rows on the extracted pump included.
 
 ### Rows of the specification
 
-| Row | Limit | Worst figure (span) | Where | View | Run | State |
-|---|---|---|---|---|---|---|
-| lock_typical, lock | 100 ppm or less | -7.9 ppm at tt; -13.8 ppm (-13.8 to 1.4) over the four corners | ss_cold | schematic, extracted pump | lock, tt (before fe77059); lock, ss_hot, ss_cold and ff_cold, 48fc08b | met |
-| lock_time_stretch (stretch) | 2 us or less | 1.64 us (1.36 to 1.64) | ss_cold | schematic, extracted pump | as lock | met, printed, gates nothing |
-| locked_power | 9 mW or less | 5.61 mW | tt | schematic, extracted pump | lock, tt (before fe77059) | met |
-| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | loop, four corners (before fe77059) | met |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | loop, tt | met |
-| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | loop, four corners | met |
-| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.95 % | ss_hot | extracted pump | cp_match, four corners (before fe77059, before the dummy spine moved) | met |
-| boost_up_stability | 60 deg or more | 84.0 deg (84.0 to 88.1) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | boost_loops, 48fc08b | met |
-| boost_dn_stability | 60 deg or more | 77.5 deg (77.5 to 87.0) | ff_cold, 1.2 V | as above | boost_loops, 48fc08b | met |
-| vctrl_range | 0.5 to 1.2 V | 0.787 to 0.936 V at ss_hot | ss_hot, four settings | schematic, extracted pump | vctrl, ss_hot (before fe77059); tt and ff_cold not rerun | met where run |
-| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | vco_start, 48fc08b | met |
-| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | divider, 48fc08b | met |
-| ref_spur, ref_spur_stretch, model_lock_time | | | | | | not built yet (loop model) |
-| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | | not built yet (control logic) |
+| Row | Limit | Worst figure (span) | Where | View | State |
+|---|---|---|---|---|---|
+| lock_typical | 100 ppm or less | -15.0 ppm | tt | schematic, extracted pump | met |
+| lock | 100 ppm or less | -39.7 ppm (-39.7 to -11.7) | ss_cold | schematic, extracted pump | met |
+| lock_time_stretch (stretch) | 2 us or less | 2.08 us (1.80 to 2.08) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
+| locked_power | 9 mW or less | 5.62 mW | tt | schematic, extracted pump | met |
+| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met |
+| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | met |
+| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met |
+| boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met |
+| boost_dn_stability | 60 deg or more | 78.0 deg (78.0 to 87.3) | ff_cold, 1.2 V | as above | met |
+| vctrl_range | 0.5 to 1.2 V | 0.750 to 1.117 V | ff_cold, 85 C, 1.89 V (highest) | schematic, extracted pump | met |
+| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
+| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
+| ref_spur, ref_spur_stretch, model_lock_time | | | | | not built yet (loop model) |
+| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | not built yet (control logic) |
 
 ### Own rows
 
-| Row | Limit | Worst figure (span) | Where | Run | State |
+| Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
-| cp_buffer_stability | 60 deg or more | 77.2 deg (77.2 to 89.0) | ff_cold, 1.2 V | cp_buffer, 48fc08b (leaf cells, extracted wiring) | met |
-| test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | filter_ac, 48fc08b | met |
-| vco_monotonic | no sign change of Kvco | 0 | all corners | vco_tuning, 48fc08b | met |
-| vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | vco_tuning, 48fc08b | unmet, pending |
-| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | vco_tuning, 48fc08b | unmet, pending |
-| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | loop, four corners (before fe77059) | met |
-| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | ctrl_buf, 48fc08b | met |
-| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | ctrl_buf_loop, 48fc08b | met |
-| ctrl_replica_stability | 60 deg or more | 101.4 deg | ff_cold | ctrl_buf_replica_loop, 48fc08b | met |
-| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | ctrl_buf, 48fc08b | met |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.624 V (0.624 to 0.791) | ss_hot, -40 C, 1.71 V | vctrl, ss_hot (before fe77059) | met where run |
-| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (1.021 to 1.165) | ss_hot, 85 C, 1.89 V | vctrl, ss_hot (before fe77059) | met where run |
-| pfd_reset | 200 to 350 ps | 41 to 148 ps where found; 5 of 12 runs lose an edge | every corner | pfd, 48fc08b, extracted pump | unmet, pending |
-| pfd_gain | 0.8 to 1.2 | 0.31 to 1.80; some runs lose an edge | every corner | pfd_gain, fe77059 | unmet, pending |
-| pfd_offset | -25 to 25 ps | 59.8 ps at tt, 138.9 ps at ss_hot, 7.1 ps at ff_cold | | pfd_gain, fe77059 | unmet, pending |
-| release_phase, release_leak rows | -2 to 2 ns | 1.46 ns (-0.06 to 1.46); 1.03 ns at ff, 85 C, 1.71 V | ss_cold | release, 48fc08b | met |
-| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.6) | ss_cold | release, 48fc08b | met |
-| release_test_count, release_test_idle, release_enable | as the rows | 2, 0, 8 | all | release, 48fc08b | met |
-| div5_lockup | no stuck start state | 0 | ss_hot | divider, 48fc08b | met |
-| vco_buf_duty | 45 to 55 % | 49.6 % | ff_cold | vco_buf, 48fc08b | met |
-| vco_buf_load | 50 fF or less | 3.26 fF (1.09 to 3.26) | ff_cold | vco_buf, 48fc08b | met; checked against an .ac admittance and a kit MIM (design review R12) |
+| cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
+| test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met |
+| vco_monotonic | no sign change of Kvco | 0 | all corners | schematic | met |
+| vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | schematic | unmet, pending |
+| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | schematic | unmet, pending |
+| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | schematic | met |
+| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | schematic | met |
+| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met |
+| ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met |
+| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.624 V (0.624 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met |
+| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.948 to 1.165) | ss_hot, 85 C, 1.89 V | schematic, extracted pump | met |
+| pfd_reset | 200 to 350 ps | 202.3 ps (202.3 to 318.1) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
+| pfd_gain | 0.8 to 1.2 | 1.44 (0.93 to 1.44) | ff_cold, -10 ps | as above | unmet, pending |
+| pfd_offset | -25 to 25 ps | -48.6 ps (-48.6 to -13.3) | ss_cold | as above | unmet, pending |
+| release_phase, release_phase_leak | -2 to 2 ns | 1.47 ns (-0.06 to 1.47); 1.02 ns at ff, 85 C, 1.71 V | ss_cold | schematic, extracted pump | met |
+| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.6) | ss_cold | as above | met |
+| release_test_count, release_test_idle, release_enable, release_enable_leak | as the rows | 2, 0, 8, 8 | all | as above | met |
+| div5_lockup | no stuck start state | 0 | ss_hot | schematic | met |
+| vco_buf_duty | 45 to 55 % | 49.6 % | ff_cold | schematic | met |
+| vco_buf_load | 50 fF or less | 3.26 fF (1.09 to 3.26) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
 
-The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS on fe77059 (DRC, LVS, pump_up_current and pump_dn_current from 100.7 to 102.1 uA at the four corners, and its planted fault caught).
+The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted fault caught by LVS). The booster fault is caught by boost_up_stability.
 
-The PFD rows failed once the pump was drawn: its switch-drive nets carry about 45 fF of wiring, twice the load that the PFD's output drivers were sized for, so the outputs lag the inner nodes that end the reset pulse (design notes). They stand on `signoff/pending` with their figures.
+The PFD rows failed once the pump was drawn, because its switch-drive nets carried about 45 fF of wiring. The switches now sit beside the well gap with short, spaced drives, and the PFD drives them through tapered inverters with its complementary outputs in step: pfd_reset is met again, while pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump). Both stand on `signoff/pending` with their figures. The same change lengthened the lock time from 1.36 to 1.64 us (bench runs before fe77059 and on 48fc08b) to 1.80 to 2.08 us, so the stretch row misses at ss_cold (design notes).
 
 ### Operating point of the typical part
 
@@ -108,28 +109,36 @@ The PFD rows failed once the pump was drawn: its switch-drive nets carry about 4
 |---|---|---|---|---|
 | trimmed band code | 4 | 5 | 5 | 2 |
 | locked control voltage from the tuning curve, loop bench | 0.844 V | 0.805 V | 0.787 V | 1.051 V |
-| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.841 V | 0.802 V | 0.786 V | 1.050 V |
+| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.841 V | 0.802 V | 0.785 V | 1.049 V |
 | Kvco at the locked voltage | 93.1 MHz/V | 96.1 MHz/V | 82.3 MHz/V | 91.6 MHz/V |
 | Icp (mean of UP and DN, extracted pump) | 101.4 uA | 101.9 uA | 99.8 uA | 100.6 uA |
 | unity-gain frequency | 1.062 MHz | 1.207 MHz | 0.989 MHz | 0.923 MHz |
 | phase margin | 59.9 deg | 56.3 deg | 59.0 deg | 59.5 deg |
+| lock time | 1.96 us | 1.92 us | 2.08 us | 1.80 us |
+| frequency error at 3 us | -15.0 ppm | -23.1 ppm | -39.7 ppm | -11.7 ppm |
 
-The curve's locked voltage and the whole loop's final vctrl agree within 3.1 mV at every corner (`make agreement` reads the same pair from a CI run). `doc/lock_tt.png` is the lock bench's plot at tt from the first landing; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout.
+The curve's locked voltage and the whole loop's final vctrl agree within 3.3 mV at every corner (`make agreement` on the same run: +2.6, +3.3, +1.9 and +1.6 mV). `doc/lock_tt.png` is the lock bench's plot at tt from the same run; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout.
 
 ### Cost
 
-CPU of one core for each part, from the run logs above. Those runs shared the machine's 8 cores with up to 16 runs at once, which inflates CPU time, so the figures are upper bounds.
+CPU of one core for each part in the same CI run, which ran one ngspice run a core on 8 cores. The command benches print their own CPU; a deck bench's time is the span from writing its deck to its log's last line.
 
-| Run | CPU at tt (first landing) |
-|---|---|
-| one trim, stopped after the first code above 25 MHz | 229 to 267 s (351 s) |
-| tuning curve, 0.2 V levels settled 200 ns | 290 to 483 s (about 250 s, but reading 30 mV behind the static curve) |
-| the 3 us whole-loop run after release | 937 s (1284 s) |
-| lock bench | 1177 s (1641 s) |
-| loop bench | 590 s (598 s) |
-| vctrl bench, one setting (ss_hot) | 674 to 706 s (822 s) |
+| Run | CPU at tt | CPU over all its corners and settings |
+|---|---|---|
+| one trim, stopped after the first code above 25 MHz | 229 to 265 s | 197 to 303 s a trim, 20 trims |
+| tuning curve, 0.2 V levels settled 200 ns | 345 to 455 s | 335 to 566 s a curve, 16 curves |
+| the 3 us whole-loop run after release | 1053 s | 1014 to 1222 s, 4 runs |
+| lock bench (trim and whole loop) | 1313 s | 5386 s |
+| loop bench (trim, curve, pump and filter) | 680 s | 2786 s |
+| vctrl bench, 4 settings a corner | 2577 s | 7736 s |
+| cp_match, 30 samples | 887 s | 3653 s |
+| release | 494 s | 2496 s |
+| pfd_gain | 511 s | 2050 s |
+| vco_tuning | 334 s | 1293 s |
+| every other deck bench | 145 s | 760 s |
+| CI, `.ci/run` | | 26154 s of user CPU (436 core-minutes), 3366 s wall (56 minutes) |
 
-`make test` now runs signoff with one ngspice run a core (`-j $(nproc)`): a CI run that let signoff start more runs than cores stretched the lock runs past their 60-minute limit, so that limit is now 90 minutes. CI's CPU and wall time on this commit are in the closing note of the stop that submitted it, not here, because the run had not finished.
+CI's CPU is not yet back to the first landing's: the review measured the first landing at 231 core-minutes on another machine, and its user CPU on this machine was not recorded. The extracted pump, its 120 extracted Monte Carlo runs and the PFD benches are new since then. The vctrl bench is the largest part: each of its four settings of a process trims again at 27 C and 1.8 V and gives the same code, because benches share no results.
 
 ## Using it
 

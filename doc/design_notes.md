@@ -118,9 +118,30 @@ The pfd_gain bench, which drives the drawn pump's extraction from the real PFD, 
 |---|---|---|
 | 1 | dummy spine and tracks placed between vdd and vss in `layout/cp.tcl` | dncascode coupling gone, ib from 12.9 to 9.3 fF; gain still 1.1 to 1.8, and DN is a runt at some offsets |
 | 2 | PFD output drivers twice as wide | gain 1.65 to 2.75 at ss_cold, and the wider drivers load the PFD's inner nodes, which stretches the reset pulse to 436 ps at ss_cold (pfd_reset allows 350 ps); reverted |
+| 3 | pump's switches moved to the two rows beside the well gap, first in their rows, their drives spaced 2 um apart and run UP beside DN (`layout/cp.tcl`); PFD outputs through three tapered inverters (5, 12.6 and 31.5 um PMOS), the pass gate's NMOS at minimum width so that each output and its complement cross within 3 ps, and the flip-flops' clock stacks twice as wide (`spice/pfd.sp`) | drive nets 20 to 23 fF with 3 fF between drives; pfd_reset met at every corner (202 to 318 ps); gain 0.93 to 1.44 over the four corners (1.08 to 1.27 at tt); static offset -13 to -49 ps |
 
-The pfd bench shows the same cause on the drawn pump: UP and DN are both high for only 41 to 148 ps at the outputs, against 200 to 350 ps, and at offset 0 the bench finds no second edge at any corner. The mend that remains is in the layout: the switch drives must reach the switches over short wires (legs placed beside their drivers' entry, about 15 fF), and the dummy node must not run beside ib. pfd_reset, pfd_gain and pfd_offset stand on the pending list with their figures.
+Before attempt 3 the pfd bench showed the same cause: UP and DN were both high for only 41 to 148 ps at the outputs, against 200 to 350 ps, and at offset 0 the bench found no second edge at any corner. Attempt 3 mended that, and its runs (`signoff sim` of pfd and pfd_gain at tt, ss_hot, ss_cold and ff_cold on the committed layout) traced what is left:
+
+- Wiring alone: the schematic pump with 25 to 31 fF to ground on each drive, under the old two-stage outputs, already read a gain of 1.16 to 1.50 at tt, so edge speed was the first cause; the tapered outputs fixed it.
+- The old outputs were out of step: UPB fell 35 ps after UP rose, because the always-on pass gate was faster than the inverter beside it. The steering switches at mid-rail break before they make, so that skew became charge. A minimum-width pass-gate NMOS brought it to 3 ps at tt, 14 to 26 ps at ss_cold.
+- Coupling between drives: with the drives 0.5 um apart (8.7 fF from each to its neighbour), turning those capacitances into capacitances to ground in the extracted netlist moved the gain at ss_cold from 0.60 to 0.90 to 1.21 to 1.29. The spaced drives keep 3 fF.
+- Memory of the flip-flops: with every extracted capacitance taken out of the pump, the PFD's own output pulses still differ by 1.15 to 1.19 times the offset at ff_cold. The flip-flop that was set first has settled further (its state node, pass node and stack node are lower), so the reset pulls it up a few picoseconds later. Clock stacks twice as wide brought the greatest gain at tt from 1.23 to 1.18, but not into the limit at ff_cold. A wider pass gate or a wider middle inverter left the greatest gain at 1.31 to 1.45 at ff_cold and tt (probe runs of the extracted pump with the drives' coupling taken to ground).
+- The static offset moved from +3 ps to -17 ps at tt when the drives were spaced: the UP and DN legs' switching transients do not cancel at offset 0, and the coupling between the drives had hidden part of that.
+
+pfd_gain and pfd_offset stand on the pending list with these figures. The next step is a flip-flop whose reset does not depend on how long it has been set (a static or precharged state with a fixed reset path), followed by trimming the legs' transients for the offset.
 
 ## Lock runs timed out in a CI run
 
 A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench has 90 minutes.
+
+## Booster fault stopped failing its row
+
+With the extracted wiring on the nets between the pump's leaf cells (boost_loops), the planted fault that returned the UP booster's compensation capacitor to its mirror node read 61.6 deg, above the 60 deg limit, so the fault check found no row that went from pass to fail (CI run on commit 13e0b28). The booster's output now carries the cascode gate's wiring, and that alone kept the loop stable. The fault now ties the capacitor to the folding node under the output cascode instead, which doubles the crossing frequency and reads 57.7 to 64.7 deg, outside the limit at 6 of 8 points (boost_loops at tt, ss_hot, ss_cold and ff_cold on a patched copy).
+
+## Lock time grew past the stretch goal at ss_cold
+
+In the CI run of commit 7749f02 the lock time reads 1.80 to 2.08 us over the four corners, against 1.36 to 1.64 us in the bench runs before the PFD's drivers were tapered and the pump's drives were spaced, so lock_time_stretch (2 us, a stretch row that gates nothing) misses at ss_cold. The frequency error at 3 us is still within 100 ppm everywhere (-39.7 ppm at worst). In the lock plot at tt, vctrl falls to about 0.77 V in the first cycles after release, where the first landing's plot fell to about 0.825 V, and the loop then recovers over a longer undershoot. The cause was not traced in this run; the next step is to compare the first cycles after release (the release phase and the PFD's first pulses) before and after the change.
+
+## CI's CPU above the first landing's
+
+The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8 cores), where the review measured the first landing at 231 core-minutes on another machine; the first landing's user CPU on this machine was not recorded. The vctrl bench takes 7736 s of it: each of the four settings of a process runs its own trim at 27 C and 1.8 V, which gives the same code four times, because benches share no results; then each runs a tuning curve of 335 to 566 s. The extracted Monte Carlo of the pump (120 runs, 3653 s) and the PFD benches (2157 s) are new since the first landing. Cutting the curve's levels to the span that the vctrl rows read, and a trim that reads each code's second test level inside its own staircase, are the next steps.
