@@ -215,7 +215,8 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
      - blocks those rows on the drawn pump
      - Both benches keep the leaf cells on the schematic and load the nets
        between them with the drawn pump's extracted wiring (dummy 140 fF,
-       cascode gates 104 and 113 fF, x 96 fF, y 86 fF). A run with the
+       cascode gates 104 and 113 fF, x 96 fF, y 86 fF, from signoff extract
+       of the layout of commit 7749f02). A run with the
        boosters' inner nodes loaded too gave 74.5 deg at worst.
      - locked rows boost_up_stability and boost_dn_stability, own row
        cp_buffer_stability

@@ -43,7 +43,7 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Layout of the pump
 
-The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. The steering switches sit first in the two rows beside the well gap, so their drives are short (20 to 23 fF each), and the drives are spaced 2 um apart with UP beside DN (3 fF between drives). Every port is labelled on metal in the top cell.
+The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. The steering switches sit first in the two rows beside the well gap, so their drives are short, and the drives are spaced 2 um apart with UP beside DN. In the extraction of commit 7749f02 (`signoff extract signoff/cp.toml cp`, extracted layout, each net's capacitances summed) each drive carries 20 to 23 fF and 3 fF couples between drives. Every port is labelled on metal in the top cell.
 
 `signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
 
