@@ -1,17 +1,4 @@
 * Phase-frequency detector
-
-* Drive one of the pump's switch lines
-* Three inverters taper up to the pump's switch gates, so that the edges stay short beside the
-* break-before-make window of the steering switches, and the detector's inner node keeps its load.
-.subckt pfd_drive in out vdd vss
-xmp_first first in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ the load that the detector's inner node was sized for
-xmn_first first in vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ half the PMOS
-xmp_second second first vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ fan-out of 2.5
-xmn_second second first vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ half the PMOS
-xmp_out out second vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ fan-out of 2.5, edges of about 30 ps at tt into the switch gates and 20 to 23 fF of wire
-xmn_out out second vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ half the PMOS
-.ends pfd_drive
-
 .subckt pfd ref div rst up upb dn dnb vdd vss
 
 * flop on ref with D tied high
@@ -23,14 +10,26 @@ xmn_clk_up state_up ref stack_up vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.
 xmn_pre_up stack_up pre_up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, as wide as its partner
 
 * drive up and upb in step
-xdrive_up pass_up up vdd vss pfd_drive
-xdrive_upb mid_up upb vdd vss pfd_drive
+* Three inverters taper up to the pump's switch gates, so that the edges stay short beside the
+* break-before-make window of the steering switches, and the detector's inner nodes keep their load.
 xmp_pass_up state_up vss pass_up vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ always-on pass gate, matches one inverter delay
 xmn_pass_up state_up vdd pass_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so that pass_up falls as late as mid_up rises; up and upb cross within 3 ps at tt
+xmp_up1 up1 pass_up vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ first of three, the load that pass_up was sized for
+xmn_up1 up1 pass_up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ half the PMOS
+xmp_up2 up2 up1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ fan-out of 2.5
+xmn_up2 up2 up1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ half the PMOS
+xmp_up up up2 vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ fan-out of 2.5, edges of about 20 ps into the drawn pump's 50 fF of gates and wire
+xmn_up up up2 vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ half the PMOS
 xmp_load_up vdd pass_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copies the detector's load on mid
 xmn_load_up vss pass_up vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ copies the detector's load on mid
 xmp_mid_up mid_up state_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same input load as the pass gate
 xmn_mid_up mid_up state_up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input load as the pass gate
+xmp_upb1 upb1 mid_up vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ first of three, the load that mid_up was sized for
+xmn_upb1 upb1 mid_up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ half the PMOS
+xmp_upb2 upb2 upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ fan-out of 2.5
+xmn_upb2 upb2 upb1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ half the PMOS
+xmp_upb upb upb2 vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ fan-out of 2.5, edges of about 20 ps into the drawn pump's 50 fF of gates and wire
+xmn_upb upb upb2 vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ half the PMOS
 
 * flop on div with D tied high
 xmp_hold_dn hold_dn clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, opened by clear so the reset draws no current
@@ -41,14 +40,24 @@ xmn_clk_dn state_dn div stack_dn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.
 xmn_pre_dn stack_dn pre_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, as wide as its partner
 
 * drive dn and dnb in step, as up and upb
-xdrive_dn pass_dn dn vdd vss pfd_drive
-xdrive_dnb mid_dn dnb vdd vss pfd_drive
 xmp_pass_dn state_dn vss pass_dn vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ always-on pass gate, matches one inverter delay
 xmn_pass_dn state_dn vdd pass_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so that pass_dn falls as late as mid_dn rises; dn and dnb cross within 3 ps at tt
+xmp_dn1 dn1 pass_dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ first of three, the load that pass_dn was sized for
+xmn_dn1 dn1 pass_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ half the PMOS
+xmp_dn2 dn2 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ fan-out of 2.5
+xmn_dn2 dn2 dn1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ half the PMOS
+xmp_dn dn dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ fan-out of 2.5, edges of about 20 ps into the drawn pump's 50 fF of gates and wire
+xmn_dn dn dn2 vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ half the PMOS
 xmp_load_dn vdd pass_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copies the detector's load on mid
 xmn_load_dn vss pass_dn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ copies the detector's load on mid
 xmp_mid_dn mid_dn state_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same input load as the pass gate
 xmn_mid_dn mid_dn state_dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input load as the pass gate
+xmp_dnb1 dnb1 mid_dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ first of three, the load that mid_dn was sized for
+xmn_dnb1 dnb1 mid_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ half the PMOS
+xmp_dnb2 dnb2 dnb1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ fan-out of 2.5
+xmn_dnb2 dnb2 dnb1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ half the PMOS
+xmp_dnb dnb dnb2 vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ fan-out of 2.5, edges of about 20 ps into the drawn pump's 50 fF of gates and wire
+xmn_dnb dnb dnb2 vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ half the PMOS
 
 * detect both high
 xmp_both_up both_b mid_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static

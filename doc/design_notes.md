@@ -145,3 +145,7 @@ In the CI run of commit 7749f02 the lock time reads 1.80 to 2.08 us over the fou
 ## CI's CPU above the first landing's
 
 The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8 cores), where the review measured the first landing at 231 core-minutes on another machine; the first landing's user CPU on this machine was not recorded. The vctrl bench takes 7736 s of it: each of the four settings of a process runs its own trim at 27 C and 1.8 V, which gives the same code four times, because benches share no results; then each runs a tuning curve of 335 to 566 s. The extracted Monte Carlo of the pump (120 runs, 3653 s) and the PFD benches (2157 s) are new since the first landing. Cutting the curve's levels to the span that the vctrl rows read, and a trim that reads each code's second test level inside its own staircase, are the next steps.
+
+## Operating point lost when the PFD's drivers became a subcircuit
+
+Writing the PFD's four three-inverter output chains once, as a subcircuit with the same devices, gave the same pfd and pfd_gain figures at tt to the last digit, but in the fresh-clone CI run of commit 0bfb3a9 the vctrl bench's tuning-curve deck at ff_cold, 85 C, 1.71 V found no operating point (dynamic gmin, true gmin and source stepping all failed), fell back to a transient operating point and did not finish within the bench's 30 minutes; vctrl_range, vctrl_worst_fast and vctrl_worst_slow then had no value there. The same deck converged in the two CI runs before, with the chains written out flat. The cause is the whole macro's operating point at that setting resting on how ngspice orders the nodes, not on the PFD. The flat chains are back, so the netlist is the one that passed; making that operating point robust (node sets for the filter and VCO nodes in the curve deck) is the next step, before the chains are written once again.
