@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet
 
 all: test
 
@@ -47,6 +47,15 @@ test: pytest signoff pending
 lock: setup
 	-signoff sim signoff/tulsyn.toml lock --corner tt -j 1
 	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png doc/lock_tt.png
+
+# Control logic benches
+logic: setup
+	signoff sim signoff/tulsyn.toml logic logic_reset flow --corner tt -j 3
+
+# Datasheet tables and plots from the last `make test`, and the tuning curves of `make records`
+DATASHEET_RUN ?= the CI run of the commit named in the README
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py --run build/signoff/tulsyn --name "$(DATASHEET_RUN)" --records build/records
 
 # Curve against the whole loop
 # Reads the loop and lock benches of the last `make test` at every corner.

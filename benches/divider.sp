@@ -19,7 +19,7 @@ xmp_reset rst reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xmn_reset rst reset_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer, dividers and their loads
-xbuffer lp ln clk_div clk_out clk_out_b vdd 0 vco_buf
+xbuffer lp ln clk_div clk_out clk_out_b vdd vdd 0 vco_buf
 cout clk_out 0 50f
 cout_b clk_out_b 0 50f
 xdiv5 clk_div rst div5_out vdd_div 0 div5

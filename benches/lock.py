@@ -7,24 +7,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from scripts import measure, pll
+from scripts import blocks, loop_model, measure, pll
 from scripts.spice import Corner, Runner
 
 RUN_AFTER_RELEASE = 3e-6
 TEST_EN_FALL = 30e-9
 POWER_WINDOW = 1e-6
+SPUR_WINDOW = 1e-6
 
 
-def plot(folder, time, vctrl, edges, errors, release, title):
+def plot(folder, time, vctrl, edges, errors, release, model, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    model_edges = model.div[(model.div > model.release) & (model.div <= model.release + RUN_AFTER_RELEASE)]
+    model_ends, model_errors = measure.window_errors_ppm(model_edges, pll.REF_HZ)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    top.plot((time - release) * 1e6, vctrl, lw=0.8)
+    top.plot((time - release) * 1e6, vctrl, lw=0.8, label="transistors")
+    top.plot((model.ref - model.release) * 1e6, model.ref_vctrl, lw=0.8, ls="--", label="model")
     top.set_ylabel("vctrl (V)")
     top.set_title(title)
-    bottom.plot((edges - release) * 1e6, errors, ".-", ms=2, lw=0.8)
+    top.legend(loc="upper right", fontsize=8)
+    bottom.plot((edges - release) * 1e6, errors, ".-", ms=2, lw=0.8, label="transistors")
+    bottom.plot((model_ends - model.release) * 1e6, model_errors, "--", lw=0.8, label="model")
     bottom.axhspan(-100, 100, color="0.85")
     bottom.set_ylim(-3000, 3000)
     bottom.set_ylabel("10-cycle error (ppm)")
@@ -46,7 +52,7 @@ def main():
     stop = TEST_EN_FALL + 4 * pll.REF_PERIOD + RUN_AFTER_RELEASE
     deck = pll.lock_deck(corner.preamble(), corner.vdd, result.code, TEST_EN_FALL, stop, "lock")
     runner.run("lock", deck, label="lock")
-    time, (div_out, ref_clk, vctrl, rst_div, supply) = measure.read_wrdata(corner.folder / "lock.txt", 5)
+    time, (div_out, ref_clk, vctrl, rst_div, supply, vtune) = measure.read_wrdata(corner.folder / "lock.txt", 6)
     release = pll.release_time(time, rst_div, corner.vdd)
     end = release + RUN_AFTER_RELEASE
     if end > time[-1]:
@@ -58,22 +64,48 @@ def main():
     locked_after = measure.lock_time(edges, pll.REF_HZ, start=release)
     power = measure.average_power_mw(time, supply, corner.vdd, end - POWER_WINDOW, end)
     window_ends, errors = measure.window_errors_ppm(edges, pll.REF_HZ)
-    plot(corner.folder, time, vctrl, window_ends, errors, release, f"tulsyn lock, {corner.name}, band {result.code}")
 
     # Mean control voltage over the last 10 reference cycles, for the tuning curve's locked voltage
     last = (time >= end - 10 * pll.REF_PERIOD) & (time <= end)
     final_vctrl = float(np.trapezoid(vctrl[last], time[last]) / (time[last][-1] - time[last][0]))
     print(f"lock: released at {release * 1e9:.2f} ns, vctrl at the end {np.interp(end, time, vctrl):.4f} V")
+
+    # Same start on the loop model, from block runs at the corner
+    params, params_path, binary = blocks.corner_model(runner, corner, [result.code], "benches/lock.py")
+    record = loop_model.lock_run(binary, corner.folder, params_path, result.code, corner.vdd, RUN_AFTER_RELEASE)
+    model_error, model_locked_after, model_vctrl = loop_model.lock_figures(record, RUN_AFTER_RELEASE)
+    plot(corner.folder, time, vctrl, window_ends, errors, release, record,
+         f"tulsyn lock, {corner.name}, band {result.code}")
+
+    # Transistor estimate of the spur from vtune's ripple in the last microsecond
+    kvco = params[f"band_{result.code}_kvco_hz_per_v"]
+    spur = measure.spur_estimate_dbc(time, vtune, kvco, pll.REF_HZ, end - SPUR_WINDOW, end)
+    model_end = record.release + RUN_AFTER_RELEASE
+    model_spur = measure.spur_estimate_dbc(record.samples[:, 0], record.samples[:, 2], kvco, pll.REF_HZ,
+                                           model_end - SPUR_WINDOW, model_end)
+
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     print(f"freq_error_ppm = {error:.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"band_code = {result.code}")
     print(f"final_vctrl_v = {final_vctrl:.4f}")
+    print(f"model_freq_error_ppm = {model_error:.3f}")
+    print(f"model_final_vctrl_v = {model_vctrl:.4f}")
+    print(f"model_vctrl_error_mv = {(model_vctrl - final_vctrl) * 1e3:.2f}")
+    print(f"spur_estimate_dbc = {spur:.2f}")
+    print(f"model_spur_estimate_dbc = {model_spur:.2f}")
     if locked_after is None:
         print("lock: the 10-cycle mean is still outside 100 ppm at the end of the run, so no lock time")
     else:
         print(f"lock_time_us = {locked_after * 1e6:.4f}")
-
+    if model_locked_after is None:
+        print("lock: the model's 10-cycle mean is still outside 100 ppm at the end of its run, so no model lock time")
+    else:
+        print(f"model_lock_time_us = {model_locked_after * 1e6:.4f}")
+    if locked_after is not None and model_locked_after is not None:
+        print(f"model_lock_time_error_pct = {abs(model_locked_after / locked_after - 1) * 100:.2f}")
+    else:
+        print("lock: model_lock_time_error_pct has no value without both lock times")
 
 if __name__ == "__main__":
     main()

@@ -30,7 +30,7 @@ xrelease ref en test_en rst_pfd rst_div vdd vss release
 xpfd ref div_out rst_pfd up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vcp ib vdd vss cp
 xfilter vcp vctrl test_en vtest vdd vss loop_filter
-xvco_buf lp ln clk_div clk_out clk_out_b vdd vss vco_buf
+xvco_buf lp ln clk_div clk_out clk_out_b en vdd vss vco_buf
 xdiv5 clk_div rst_div div5_out vdd vss div5
 xdiv8 div5_out rst_div div_out vdd vss div8
 

@@ -22,7 +22,7 @@ xdrive_b2 b2_b b2 vdd 0 driver
 xctrl vctrl vtune vrep_lo vrep vrep_hi vdd ib_ctrl vdd 0 ctrl_buf
 xvco vtune vrep_lo vrep vrep_hi b0 b1 b2 vdd ib_vco lp ln vdd 0 vco
 xcoil lp ln coil
-xbuf lp ln clk_div clk_out clk_out_b vdd 0 vco_buf
+xbuf lp ln clk_div clk_out clk_out_b vdd vdd 0 vco_buf
 cload_p clk_out 0 50f
 cload_n clk_out_b 0 50f
 cload_div clk_div 0 20f

@@ -23,7 +23,7 @@ vsense_cal cal_r cal 0
 xcal cal vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * buffer with its pins and the running dividers as loads
-xbuffer lp ln clk_div clk_out clk_out_b vdd vss vco_buf
+xbuffer lp ln clk_div clk_out clk_out_b vdd vdd vss vco_buf
 cout clk_out vss 50f
 cout_b clk_out_b vss 50f
 cw_clk_div clk_div vss 10f

@@ -29,7 +29,7 @@ ikick 0 lp pulse(0 1u 10n 100p 100p 1n 1)
 xctrl vctrl vtune vrep_lo vrep vrep_hi en ib_ctrl vdd 0 ctrl_buf
 xvco vtune vrep_lo vrep vrep_hi b0 b1 b2 en ib_vco lp ln vdd_vco 0 vco
 xcoil lp ln coil
-xbuf lp ln clk_div clk_out clk_out_b vdd 0 vco_buf
+xbuf lp ln clk_div clk_out clk_out_b en vdd 0 vco_buf
 cload_p clk_out 0 50f
 cload_n clk_out_b 0 50f
 cload_div clk_div 0 20f

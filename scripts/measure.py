@@ -243,3 +243,37 @@ def corner_frequency_hz(freq_hz, transfer):
     x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
     y0, y1 = relative[k - 1], relative[k]
     return math.exp(x0 + (1 / math.sqrt(2) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def spur_estimate_dbc(time, vtune, kvco_hz_per_v, ref_hz, start, stop):
+    """Reference sideband from the control voltage's ripple, as narrow-band FM.
+
+    The ripple's component at ref_hz over [start, stop] (a whole number of
+    reference periods), after its linear trend is removed and under a Hann
+    window, modulates the VCO
+    by Kvco times its amplitude; the sideband is beta/2 of the carrier with
+    beta = Kvco a1 / ref_hz.
+    """
+    time = _finite_array(time, "time")
+    vtune = _finite_array(vtune, "vtune")
+    if time.size != vtune.size:
+        raise MeasurementError("time and vtune differ in length")
+    if kvco_hz_per_v <= 0 or ref_hz <= 0:
+        raise MeasurementError("Kvco and the reference frequency must be positive")
+    periods = (stop - start) * ref_hz
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError(f"the window holds {periods:.4f} reference periods, not a whole number")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window lies outside the waveform")
+    points = int(round(periods)) * 400
+    grid = start + (stop - start) * np.arange(points) / points
+    ripple = np.interp(grid, time, vtune)
+    ripple = ripple - np.polyval(np.polyfit(grid - start, ripple, 1), grid - start)
+    # Hann window, so the loop's last settling does not leak into the reference's bin
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    amplitude = 2 * abs(np.sum(window * ripple * np.exp(-2j * np.pi * ref_hz * (grid - start)))) / np.sum(window)
+    # Below a picovolt the ripple is rounding, not a waveform
+    if amplitude < 1e-12:
+        raise MeasurementError("the control voltage has no ripple at the reference frequency")
+    beta = kvco_hz_per_v * amplitude / ref_hz
+    return 20 * math.log10(beta / 2)

@@ -42,10 +42,13 @@ class Stimulus:
     vtest: float = 0.9
     test_en_fall: float = None
     steps: list = None
+    enable: bool = True
 
     def lines(self, vdd):
         steps = self.steps or [(0.0, self.band, self.vtest)]
-        if self.test_en_fall is None:
+        if not self.enable:
+            test_en = "dc 0"
+        elif self.test_en_fall is None:
             test_en = f"dc {vdd:g}"
         else:
             fall = self.test_en_fall
@@ -68,7 +71,7 @@ class Stimulus:
             "Rref ref_src ref_clk 1k",
             "",
             "* Control pins from SoC registers",
-            f"Ven en_src 0 dc {vdd:g}",
+            f"Ven en_src 0 dc {vdd if self.enable else 0:g}",
             "Ren en_src en 1k",
             f"Vtest_en test_en_src 0 {test_en}",
             "Rtest_en test_en_src test_en 1k",
@@ -296,11 +299,11 @@ def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
         stimulus.lines(vdd),
         start_state(vdd),
         SOLVER_OPTIONS,
-        ".save v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
+        ".save v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd) v(xpll.vtune)",
         ".control",
         "set num_threads=1",
         f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"wrdata {name}.txt v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd)",
+        f"wrdata {name}.txt v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd) v(xpll.vtune)",
         ".endc",
         ".end",
         "",

@@ -16,7 +16,7 @@ Xctrl_buf vctrl vtune vrep_lo vrep vrep_hi en ib_ctrl vdd vss ctrl_buf
 
 * Oscillator and clock outputs
 Xvco vtune vrep_lo vrep vrep_hi band0 band1 band2 en ib_vco lp ln vdd vss vco
-Xvco_buf lp ln clk_div clk_out clk_out_b vdd vss vco_buf
+Xvco_buf lp ln clk_div clk_out clk_out_b en vdd vss vco_buf
 
 * Feedback divider
 Xdiv5 clk_div rst_div div5_out vdd vss div5

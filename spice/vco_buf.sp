@@ -1,5 +1,5 @@
 * VCO output buffer
-.subckt vco_buf lp ln clk_div clk_out clk_out_b vdd vss
+.subckt vco_buf lp ln clk_div clk_out clk_out_b en vdd vss
 
 * couple the tank nodes
 xcap_p lp gate_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, 8x the input stage so the tank sees about 9 fF
@@ -10,10 +10,19 @@ xbias_p gate_p amp_p vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 55 kOhm, corner
 xbias_n gate_n amp_n vss sky130_fd_pr__res_high_po w=0.35 l=60 $ same as the p side
 
 * amplify the coupled swing
-xmn_amp_p amp_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gain at 1 GHz for 80 uA of class-A current
+xmn_amp_p amp_p gate_p foot_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gain at 1 GHz for 80 uA of class-A current
 xmp_amp_p amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the NMOS puts the trip point near mid-rail
 xmn_amp_n amp_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the p side
-xmp_amp_n amp_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as the p side
+xmp_amp_n amp_n gate_n head_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as the p side
+
+* cut the class-A current while disabled
+* The p side loses its NMOS and the n side its PMOS, so sq_p rests low and sq_n high,
+* as the antiphase lock stage holds them; cutting the same device on both sides would
+* set the squarers against the lock stage and draw current.
+xmn_foot_p foot_p en vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5x the amplifier NMOS, under 20 mV of drop at the class-A current
+xmp_head_n head_n en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 5x the amplifier PMOS, as the p side's footer
+xmn_en_b en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
+xmp_en_b en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 
 * square up both sides
 xmn_sq_p sq_p amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the input stage, so its trip point tracks the bias

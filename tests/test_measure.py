@@ -202,3 +202,45 @@ def test_slope_at_rejects_bad_inputs():
         measure.slope_at([0.5, 0.6, 0.7], [1e9, float("nan"), 1.02e9], 0.6)
     with pytest.raises(measure.MeasurementError):
         measure.slope_at([0.5, 0.6, 0.7], [1e9, 1.01e9, 1.02e9], 0.9)
+
+
+def ripple(amplitude, duration=1e-6, step=10e-12, trend=0.0):
+    time = np.arange(0.0, duration + step / 2, step)
+    settling = trend * np.exp(-time / 0.3e-6)
+    return time, 0.9 + amplitude * np.sin(2 * np.pi * 25e6 * time + 0.4) + settling
+
+
+def test_spur_estimate_of_known_ripple():
+    # 100 uV at 100 MHz/V gives beta = 4e-4 rad, sidebands at beta/2
+    time, vtune = ripple(100e-6)
+    expected = 20 * math.log10(100e6 * 100e-6 / 25e6 / 2)
+    assert measure.spur_estimate_dbc(time, vtune, 100e6, 25e6, 0.0, 1e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_estimate_scales_with_ripple_and_kvco():
+    time, small = ripple(50e-6)
+    _, large = ripple(100e-6)
+    low = measure.spur_estimate_dbc(time, small, 100e6, 25e6, 0.0, 1e-6)
+    high = measure.spur_estimate_dbc(time, large, 100e6, 25e6, 0.0, 1e-6)
+    assert high - low == pytest.approx(6.02, abs=0.05)
+    steeper = measure.spur_estimate_dbc(time, small, 200e6, 25e6, 0.0, 1e-6)
+    assert steeper - low == pytest.approx(6.02, abs=0.05)
+
+
+def test_spur_estimate_ignores_settling():
+    time, clean = ripple(20e-6)
+    _, settling = ripple(20e-6, trend=10e-3)
+    assert measure.spur_estimate_dbc(time, settling, 100e6, 25e6, 0.0, 1e-6) == pytest.approx(
+        measure.spur_estimate_dbc(time, clean, 100e6, 25e6, 0.0, 1e-6), abs=0.5)
+
+
+def test_spur_estimate_rejects_bad_windows():
+    time, vtune = ripple(100e-6)
+    with pytest.raises(MeasurementError):
+        measure.spur_estimate_dbc(time, vtune, 100e6, 25e6, 0.0, 0.99e-6)
+    with pytest.raises(MeasurementError):
+        measure.spur_estimate_dbc(time, vtune, 100e6, 25e6, 0.2e-6, 1.2e-6)
+    with pytest.raises(MeasurementError):
+        measure.spur_estimate_dbc(time, vtune, -100e6, 25e6, 0.0, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.spur_estimate_dbc(time, np.full_like(time, 0.9), 100e6, 25e6, 0.0, 1e-6)

@@ -40,6 +40,8 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 | vco_buf | spice/vco_buf.sp | clock buffers for clk_out, clk_out_b and the divider |
 | div5, div8 | spice/div5.sp, spice/div8.sp | divide-by-40 with reset and no lock-up state |
 | bias | spice/bias.sp | mirrors ibias into the pump, VCO and control-buffer bias lines |
+| loop model | model/tulsyn_loop.sv | real-number model of the loop for Verilator, with its parameters from block runs at the same corner |
+| control logic | rtl/tulsyn_ctrl.sv | the SoC-side controller: CONTROL and BAND registers, a Gray-coded frequency counter on div_out and a lock detector, on ref_clk |
 
 ## Layout of the pump
 
@@ -48,6 +50,16 @@ The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from t
 `signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
 
 ![Layout of the charge pump](doc/cp_layout.png)
+
+## Loop model
+
+`model/tulsyn_loop.sv` is a real-number SystemVerilog model of the loop for Verilator. Its PFD is event-driven with the reset pulse that the PFD's own bench measures, its pump currents are tables against the output voltage with UP on, DN on and both off (so mismatch and leakage are in them), the filter's state (C1, R2 with C2, R3 with C3, and the control buffer's pole) is updated exactly between events by a matrix exponential, each band is a frequency and a Kvco at vdd/2, and the divider counts the VCO's phase with its measured delay. No part of it is fitted to a transistor lock run.
+
+Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD deck, the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
+
+## Control logic
+
+`rtl/tulsyn_ctrl.sv` is the SoC-side controller that the trim and the SoC use: the CONTROL and BAND registers that drive en, test_en and band[2:0], a frequency counter of div_out over a window of 2^WINDOW reference cycles whose count crosses into ref_clk in Gray code, and a lock detector that asserts after four windows in a row within tolerance. `rtl/README.md` has its ports, register map and timing. Its testbench runs it around the loop model with the typical parameters of `tests/cases/loop_typical.params`, its reset test runs in Icarus, and `benches/flow.py` takes it through the stock OpenROAD flow for sky130hd with the slow and fast corners and a 5 % derate.
 
 ## Results
 
@@ -159,6 +171,9 @@ Other targets serve the design work and are not run by CI:
 | `make layout-plot` | writes `doc/cp_layout.png` from that GDS |
 | `make agreement` | prints the tuning curve's locked voltage (loop bench) against the whole loop's final vctrl (lock bench) at every corner, from the last `make test` |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
+| `make records` | runs the loop model's long records at the four corners (lock from every band code, both ends of the trim residual, a reference frequency step, the spur in every band) and the tuning curves of every band at tt; `doc/model_records.md` holds the recorded results |
+| `make datasheet` | writes the datasheet's characteristics table and plots from the last `make test` and `make records` |
+| `make logic` | runs the control logic's testbench, reset test and flow at typical |
 
 `signoff sim signoff/tulsyn.toml BENCH --corner tt` runs one bench at one corner while you work on a block.
 
@@ -175,10 +190,13 @@ The tuning curve that the loop and vctrl benches read is taken the same way, wit
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `tulsyn.sp` is the top level |
-| benches/ | ngspice decks, and the Python command benches `lock.py`, `loop.py` and `vctrl.py` |
-| scripts/ | the trim procedure, measurements and the whole-macro decks |
+| benches/ | ngspice decks, and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
+| scripts/ | the trim procedure, measurements, the whole-macro decks, the block runs that give the loop model its parameters, the model's driver and the datasheet's generator |
+| model/ | the loop model and its run bench |
+| rtl/, flow/ | the control logic, its testbenches and register map, and its OpenROAD configuration |
+| records/ | the configuration of the model's long records, run outside CI |
 | layout/ | the Magic script of the pump cell and its plot script |
 | signoff/ | the configurations, the locked limits' copy and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest; `tests/cases` holds inputs written for this project, `tests/faults` the planted faults' patches |
-| doc/ | the design review table, the design notes and plots |
+| doc/ | the datasheet, the design review table, the design notes, the model's records, the crossing corners and plots |

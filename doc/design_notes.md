@@ -149,3 +149,27 @@ The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8
 ## Operating point lost when the PFD's drivers became a subcircuit
 
 Writing the PFD's four three-inverter output chains once, as a subcircuit with the same devices, gave the same pfd and pfd_gain figures at tt to the last digit, but in the fresh-clone CI run of commit 0bfb3a9 the vctrl bench's tuning-curve deck at ff_cold, 85 C, 1.71 V found no operating point (dynamic gmin, true gmin and source stepping all failed), fell back to a transient operating point and did not finish within the bench's 30 minutes; vctrl_range, vctrl_worst_fast and vctrl_worst_slow then had no value there. The same deck converged in the two CI runs before, with the chains written out flat. The cause is the whole macro's operating point at that setting resting on how ngspice orders the nodes, not on the PFD. The flat chains are back, so the netlist is the one that passed; making that operating point robust (node sets for the filter and VCO nodes in the curve deck) is the next step, before the chains are written once again.
+
+## Power-down current of the clock buffer
+
+The supply bench read 116.7 uA with en low at tt. An operating point with each block on its own supply source put 289 uA in vco_buf and about 2 uA in every other block together: the buffer's class-A input stages and its squarers sit at their trip points whether the tank runs or not, and nothing in the buffer followed en. en now cuts the p side's amplifier NMOS (a footer) and the n side's amplifier PMOS (a header), so sq_p rests low and sq_n high, the state that the antiphase lock stage holds. Cutting the same device on both sides was rejected, because both squarers would then rest low and fight the lock stage. The supply bench reads 5.2 uA at tt afterwards, and in bench runs on the working tree vco_buf's duty moved from 49.8 to 49.4 % at tt, the divider still counts at 1.6 GHz at ss_hot and the VCO's start-up is within 1 ns of before.
+
+## Divider-delay deck crashed ngspice
+
+The loop model's divider-delay deck (release, buffer and dividers with a 1 GHz tank stand-in) made ngspice exit with a segmentation fault during its operating point whenever the release sequencer's ready node had an initial condition or a node set. With the whole-macro decks' solver options (trapezoidal integration and a 1 GOhm shunt on every node) it runs in 26 s of CPU at tt.
+
+## R3 and C3 from the filter's AC response
+
+The control buffer's input is not a plain capacitance: R3 C3, read from vctrl/vcp, rises from 1.78 ns at 1 MHz to 3.0 ns at 100 MHz as the follower's gain falls, and below 10 MHz the current balance cannot split C1 from C3. The model's filter values therefore come from two AC runs, the second with a 1 pF capacitor added on vctrl, and R3 C3 is read only up to 3 MHz, around the crossover. At tt this gives R3 = 26.87 kOhm and C3 = 66.3 fF against the 27 kOhm and about 65 fF of the sizing, C1 = 1.364 pF with the test gate's junction, R2 = 31.48 kOhm, C2 = 21.35 pF and the buffer's pole at 56 MHz (lock bench at tt on the working tree).
+
+## Faults in the loop model found by its tests
+
+The model's first cut passed a lock run at tt but failed eight of its own tests:
+
+- Every time in the model and its bench was truncated to a whole picosecond, because Verilator drops the fraction from `$realtime * 1e-12`. The time is now held in a variable before it is scaled, and divider edges resolve to under 1 fs.
+- A parameter value was checked only for its characters, and `$sscanf` read the longest prefix, so `1.3.2e-12` read as 1.3 and a lone `-` as 0. Values are now checked against a number's grammar.
+- A band missing from the parameter file left the VCO stopped and the pump railing the filter, and the run still ended without an error; a band code above 7 wrapped to its low bits. Both now stop the run.
+- The spur's carrier was removed with a least-squares line, which also takes up any part of the periodic phase that is odd about the record's middle, so the same record started a quarter period later read 1.5 dB low. The carrier now comes from the phase's growth over whole reference periods.
+- A phase or control voltage that was not finite gave a figure of nan instead of an error.
+
+A comment that began with the word Verilator was read by Verilator as one of its own directives and stopped the build, so that comment was reworded.
