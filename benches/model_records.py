@@ -1,6 +1,7 @@
 """Long records of the loop model at a corner."""
 
 import datetime
+import hashlib
 import resource
 import subprocess
 import sys
@@ -27,6 +28,23 @@ STEP_TOLERANCE_PPM = 10.0
 # A spur run counts only when its last 10 cycles end within the lock limit
 SPUR_LOCK_PPM = LOCK_LIMIT_PPM
 
+# Files that the records depend on
+# The model's sources are read when it is built, about 20 minutes after the start, so the
+# digest is taken again at the end to show that they did not change in between.
+SOURCE_FILES = ("benches/model_records.py", "scripts/*.py", "model/*.sv", "spice/*.sp",
+                "signoff/*.toml", "records/*.toml", "build/layout/cp.gds")
+NOT_SOURCES = ("scripts/records_table.py",)
+
+
+def files_digest():
+    digest = hashlib.sha256()
+    for pattern in SOURCE_FILES:
+        for path in sorted(ROOT.glob(pattern)):
+            if str(path.relative_to(ROOT)) in NOT_SOURCES:
+                continue
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:12]
+
 
 def sources():
     """Commit of the sources that run, and whether the tree differs from it."""
@@ -36,9 +54,9 @@ def sources():
         status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
-        return "sources: no git checkout"
+        return f"sources: no git checkout, files {files_digest()}"
     state = "with uncommitted changes" if status.strip() else "clean"
-    return f"sources: commit {commit}, tree {state}"
+    return f"sources: commit {commit}, tree {state}, files {files_digest()}"
 
 
 def lock_point_v(params, code):
@@ -210,6 +228,7 @@ def main():
     print(f"cpu: model build and runs {model_cpu:.0f} s", flush=True)
     figure("bench_cpu_min", total / 60, 2)
     figure("bench_wall_min", (time.monotonic() - started) / 60, 2)
+    print(f"sources at the end: files {files_digest()}", flush=True)
     print("records: every record written", flush=True)
 
 

@@ -33,6 +33,7 @@ class CornerLog:
     path: Path
     complete: bool = False
     sources: str = ""
+    files_end: str = ""
     started: str = ""
     figures: dict = field(default_factory=dict)
     out_of_range: set = field(default_factory=set)
@@ -56,7 +57,7 @@ def read_log(name, path):
         log.tail = [f"no log at {path}"]
         return log
     lines = path.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, 1):
+    for line_number, line in enumerate(lines, 1):
         if FIGURE_START.match(line):
             match = FIGURE.match(line)
             try:
@@ -64,10 +65,12 @@ def read_log(name, path):
             except ValueError:
                 value = None
             if value is None:
-                raise RecordsError(f"{path} line {number} is not 'name = number': {line!r}")
+                raise RecordsError(f"{path} line {line_number} is not 'name = number': {line!r}")
             if match.group(1) in log.figures:
-                raise RecordsError(f"{path} line {number} repeats {match.group(1)}")
+                raise RecordsError(f"{path} line {line_number} repeats {match.group(1)}")
             log.figures[match.group(1)] = value
+        elif line.startswith("sources at the end: files "):
+            log.files_end = line.removeprefix("sources at the end: files ")
         elif line.startswith("sources: "):
             log.sources = line.removeprefix("sources: ")
         elif line.startswith("started: "):
@@ -82,17 +85,41 @@ def read_log(name, path):
 
 
 def number(value, digits):
-    return f"{value:.{digits}f}"
+    text = f"{value:.{digits}f}"
+    return text[1:] if re.fullmatch(r"-0\.?0*", text) else text
 
 
-def table(header, rows, logs, cell):
+def table(header, rows, logs, cell, every=False):
     """Markdown table with one row a case and one column a corner."""
     lines = ["| " + " | ".join([header, *(log.name for log in logs)]) + " |",
              "|" + "---|" * (len(logs) + 1)]
     for label, key in rows:
-        cells = [cell(log, key) if log.complete else "failed" for log in logs]
+        cells = [cell(log, key) if log.complete or every else "failed" for log in logs]
         lines.append("| " + " | ".join([label, *cells]) + " |")
     return "\n".join(lines)
+
+
+def files(log):
+    match = re.search(r"files (\w+)$", log.sources)
+    return match.group(1) if match else "unknown"
+
+
+def run_cell(log, key):
+    if not log.path.exists():
+        return "no log"
+    if key == "started":
+        return log.started
+    if key == "files":
+        if not log.complete:
+            return f"{files(log)} (the bench did not finish)"
+        end = log.files_end or "unknown"
+        if end == files(log):
+            return end
+        return f"{files(log)}, then {end} at the end"
+    match = re.match(r"commit (\w+), tree (clean|with uncommitted changes)", log.sources)
+    if not match:
+        return log.sources.split(", files ")[0]
+    return f"{match.group(1)}, " + ("clean tree" if match.group(2) == "clean" else "uncommitted changes")
 
 
 def trimmed(log, band, text):
@@ -101,15 +128,13 @@ def trimmed(log, band, text):
 
 def document(logs, run_folder):
     complete = [log for log in logs if log.complete]
-    sources = {log.sources for log in logs if log.sources}
-    started = sorted(log.started for log in logs if log.started)
-    if len(sources) > 1:
-        raise RecordsError("the corners ran from different sources: " + "; ".join(sorted(sources)))
-    source = sources.pop() if sources else "no sources line"
-    match = re.fullmatch(r"commit (\w+), tree (clean|with uncommitted changes)", source)
-    if match:
-        state = "a clean tree" if match.group(2) == "clean" else "the tree had uncommitted changes"
-        source = f"commit {match.group(1)} ({state})"
+    for log in logs:
+        if log.path.exists() and not (log.sources and log.started):
+            raise RecordsError(f"{log.path} has no sources or start line")
+    digests = {log.name: files(log) for log in logs}
+    same = (len(set(digests.values())) == 1 and "unknown" not in digests.values()
+            and all(log.complete and files(log) == log.files_end for log in logs))
+    commits = {log.sources.split(", files ")[0] for log in logs}
     misses = []
 
     # Trim
@@ -226,18 +251,32 @@ def document(logs, run_folder):
                       f"Its last lines read: " + " / ".join(f"`{line.strip()}`" for line in log.tail))
 
     corners = ", ".join(log.name for log in logs)
-    when = f"started {started[0]}" if started else "of unknown date"
+    run = table("Run", [("Commit", "commit"), ("Source files", "files"), ("Started", "started")], logs, run_cell,
+                every=True)
+    if same:
+        provenance = (f"Every corner ran the same source files (digest {digests[logs[0].name]} of the bench, the "
+                      "scripts, the model, the netlists, the configurations and the pump's GDS), read at the start "
+                      "and at the end of its bench.")
+        if len(commits) > 1:
+            provenance += " The commit changed while the run was under way, but no file that the records read."
+    else:
+        provenance = ("Note that the source files were not the same at every corner, or changed while a corner's "
+                      "bench ran, as the table shows.")
     parts = [
         "# Loop model records",
         "",
         f"> Generated by `scripts/records_table.py` from the command logs of the records run in "
         f"`{run_folder}`. Do not edit this file. Run `make records` to make it again.",
         "",
-        f"These records come from one run of the `model_records` bench at {corners}, {when}, on the "
-        f"sources of {source}. Every figure below is from the real-number loop model "
+        f"These records come from one run of the `model_records` bench at {corners}, on the sources and "
+        f"at the times in the table below. Every figure is from the real-number loop model "
         f"in Verilator, with every parameter taken from block runs at the same corner (band frequency "
         f"and Kvco of all eight codes, the pump's current table on the extracted pump, the filter, the "
         f"PFD's reset pulse and the divider's delay). None of them is a transistor run of the whole loop.",
+        "",
+        run,
+        "",
+        provenance,
         "",
         "At each corner the bench first runs the production trim at 27 C and 1.8 V on the corner's "
         "process, as the trim procedure does on the tester. The model's tuning line of a band is its "
@@ -287,9 +326,7 @@ def document(logs, run_folder):
         f"{bench.STEP_AT * 1e6:g} us in the trimmed band, and the run continues for "
         f"{bench.STEP_WATCH * 1e6:g} us. The settling time runs from the first reference edge of the new "
         f"frequency until the 10-cycle mean error stays within {bench.STEP_TOLERANCE_PPM:g} ppm of the new "
-        "frequency. The overshoot is the largest 10-cycle mean error beyond the new frequency. Note that "
-        "the model places its divider edges on a 1 ps grid, so a 10-cycle mean carries up to 2.5 ppm of "
-        "quantization.",
+        "frequency. The overshoot is the largest 10-cycle mean error beyond the new frequency.",
         "",
         table("Case", step_rows, logs, step_cell),
         "",

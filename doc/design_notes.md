@@ -169,7 +169,16 @@ The model's first cut passed a lock run at tt but failed eight of its own tests:
 - Every time in the model and its bench was truncated to a whole picosecond, because Verilator drops the fraction from `$realtime * 1e-12`. The time is now held in a variable before it is scaled, and divider edges resolve to under 1 fs.
 - A parameter value was checked only for its characters, and `$sscanf` read the longest prefix, so `1.3.2e-12` read as 1.3 and a lone `-` as 0. Values are now checked against a number's grammar.
 - A band missing from the parameter file left the VCO stopped and the pump railing the filter, and the run still ended without an error; a band code above 7 wrapped to its low bits. Both now stop the run.
+- With times cut to whole picoseconds, the model's divider edges carried up to 1 ps of quantisation, which a spur bench run at tt read as 58 uV of vtune ripple and a spur of -96.1 dBc; with the femtosecond times the same parameters give 0.33 uV and -136.7 dBc.
 - The spur's carrier was removed with a least-squares line, which also takes up any part of the periodic phase that is odd about the record's middle, so the same record started a quarter period later read 1.5 dB low. The carrier now comes from the phase's growth over whole reference periods.
 - A phase or control voltage that was not finite gave a figure of nan instead of an error.
 
 A comment that began with the word Verilator was read by Verilator as one of its own directives and stopped the build, so that comment was reworded.
+
+## The PFD fault and the loop model
+
+The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um long instead of 0.15 um. On a patched copy pfd_reset reads 359.8 to 434.6 ps at tt (limit 350 ps), so the fault check catches it on the PFD's own bench. The loop model takes its reset pulse from the same deck at offset 0 (381.4 ps with the fault, 230.3 ps without), and with every other parameter of a tt spur bench run on the working tree the model's spur moves from -136.7 to -127.7 dBc and its static offset from 0.21 to 0.34 ps. The spur bench itself could not be run on the patched copy: the whole macro's operating point in the trim deck failed at tt (dynamic gmin, true gmin and source stepping), as it had at ff_cold, 85 C, 1.71 V with the PFD's drivers written as a subcircuit, and ngspice fell back to a transient operating point that was stopped after 24 minutes. The fault check reruns only the PFD bench, so CI does not meet it, but it is a second sign that the macro's operating point depends on its netlist's order; node sets for the filter and VCO nodes in the whole-macro decks remain the next step.
+
+## vctrl runs reached their time limit in a CI run
+
+The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches now have 60 minutes, the spur bench 45 and the supply bench 30, and no other simulation runs beside CI.
