@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records
 
 all: test
 
@@ -51,6 +51,16 @@ lock: setup
 # Control logic benches
 logic: setup
 	signoff sim signoff/tulsyn.toml logic logic_reset flow --corner tt -j 3
+
+# Loop model records and the tuning curves of every band, run by hand and never by CI
+# The table is written even when a corner failed, with that corner marked, and the
+# target then fails.
+records: setup
+	@status=0; \
+	signoff sim records/records.toml model_records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records || status=1; \
+	signoff sim records/records.toml curves --corner tt --at band=0,1,2,3,4,5,6,7 -j 4 --out build/records || status=1; \
+	$(PYTHON) scripts/records_table.py build/records --out doc/model_records.md || status=1; \
+	exit $$status
 
 # Datasheet tables and plots from the last `make test`, and the tuning curves of `make records`
 DATASHEET_RUN ?= the CI run of the commit named in the README

@@ -2,6 +2,7 @@
 
 import datetime
 import hashlib
+import os
 import resource
 import subprocess
 import sys
@@ -28,21 +29,20 @@ STEP_TOLERANCE_PPM = 10.0
 # A spur run counts only when its last 10 cycles end within the lock limit
 SPUR_LOCK_PPM = LOCK_LIMIT_PPM
 
-# Files that the records depend on
-# The model's sources are read when it is built, about 20 minutes after the start, so the
-# digest is taken again at the end to show that they did not change in between.
-SOURCE_FILES = ("benches/model_records.py", "scripts/*.py", "model/*.sv", "spice/*.sp",
-                "signoff/*.toml", "records/*.toml", "build/layout/cp.gds")
-NOT_SOURCES = ("scripts/records_table.py",)
+# Files that the records read
+# The decks include the top level and the PFD's bench from the tree while the bench runs, so
+# the digest is taken again at the end to show that none of them changed in between.
+SOURCE_FILES = ("benches/model_records.py", "scripts/__init__.py", "scripts/blocks.py", "scripts/loop_model.py",
+                "scripts/measure.py", "scripts/pll.py", "scripts/spice.py", "scripts/trim.py",
+                "model/tulsyn_loop.sv", "model/tulsyn_loop_tb.sv", "spice/tulsyn.sp", "benches/pfd.sp")
 
 
 def files_digest():
+    """Digest of the files that the records read, the corner's netlist among them."""
     digest = hashlib.sha256()
-    for pattern in SOURCE_FILES:
-        for path in sorted(ROOT.glob(pattern)):
-            if str(path.relative_to(ROOT)) in NOT_SOURCES:
-                continue
-            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    for name in SOURCE_FILES:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes() + b"\0")
+    digest.update(b"netlist\0" + Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
     return digest.hexdigest()[:12]
 
 
@@ -142,6 +142,9 @@ def main():
     corner = Corner.from_env()
     runner = Runner(corner.folder)
     folder = corner.folder
+
+    # Model build before the block runs, so the sources are read once at the start
+    binary = loop_model.build(folder)
     print(sources(), flush=True)
     print(f"started: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC", flush=True)
 
@@ -174,9 +177,7 @@ def main():
     print("cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()),
           flush=True)
 
-    # Model build
     model_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    binary = loop_model.build(folder)
 
     # Lock from every band
     reachable = []
@@ -225,7 +226,7 @@ def main():
     model_cpu = (model_after.ru_utime - model_before.ru_utime) + (model_after.ru_stime - model_before.ru_stime)
     own = resource.getrusage(resource.RUSAGE_SELF)
     total = model_after.ru_utime + model_after.ru_stime + own.ru_utime + own.ru_stime
-    print(f"cpu: model build and runs {model_cpu:.0f} s", flush=True)
+    print(f"cpu: model runs {model_cpu:.0f} s", flush=True)
     figure("bench_cpu_min", total / 60, 2)
     figure("bench_wall_min", (time.monotonic() - started) / 60, 2)
     print(f"sources at the end: files {files_digest()}", flush=True)

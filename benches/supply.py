@@ -11,11 +11,13 @@ from scripts.spice import Corner, Runner
 POWERDOWN_STOP = 300e-9
 POWERDOWN_WINDOW = 200e-9
 
-# The VCO is read in band 4 at a fixed control voltage, 50 mV either side of
-# the corner's supply.
+# The VCO is read in band 4 at a fixed control voltage, at two supplies 0.1 V
+# apart around the corner's and inside the operating range. At ff_cold a
+# reading at 1.94 V found no operating point and ran past its limit.
 PUSHING_BAND = 4
 PUSHING_VTEST = 0.9
-PUSHING_STEP = 0.05
+PUSHING_SPAN = 0.1
+VDD_RANGE = (1.71, 1.89)
 
 POWERDOWN_DECK = """* tulsyn powered down
 {preamble}
@@ -45,15 +47,15 @@ def main():
     current_ua = power / corner.vdd * 1e3
 
     # VCO frequency at a fixed control voltage, either side of the supply
+    low = min(max(corner.vdd - PUSHING_SPAN / 2, VDD_RANGE[0]), VDD_RANGE[1] - PUSHING_SPAN)
+    supplies = (round(low, 3), round(low + PUSHING_SPAN, 3))
     readings = []
-    for sign in (-1, 1):
-        vdd = corner.vdd + sign * PUSHING_STEP
+    for vdd, name in zip(supplies, ("low", "high")):
         freqs = pll.staircase(runner, corner.preamble(vdd=vdd), vdd, [(PUSHING_BAND, PUSHING_VTEST)],
-                              "xpll.clk_div", 1, pll.CURVE_PERIODS, pll.LEVEL_SETTLE,
-                              f"pushing_{'low' if sign < 0 else 'high'}", "pushing")
+                              "xpll.clk_div", 1, pll.CURVE_PERIODS, pll.LEVEL_SETTLE, f"pushing_{name}", "pushing")
         readings.append(freqs[0])
         print(f"pushing: {freqs[0] / 1e6:.3f} MHz at vdd {vdd:g} V", flush=True)
-    pushing = measure.slope_per_volt(corner.vdd - PUSHING_STEP, readings[0], corner.vdd + PUSHING_STEP, readings[1])
+    pushing = measure.slope_per_volt(supplies[0], readings[0], supplies[1], readings[1])
 
     print(f"cpu: " + ", ".join(f"{key} {seconds:.0f} s" for key, seconds in runner.cpu_seconds.items()))
     print(f"powerdown_ua = {current_ua:.4f}")

@@ -220,6 +220,32 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        boosters' inner nodes loaded too gave 74.5 deg at worst.
      - locked rows boost_up_stability and boost_dn_stability, own row
        cp_buffer_stability
+   * - R17
+     - The model's lock time rests on the band table's absolute frequency:
+       a curve 0.4 % slow at tt gives 1.28 us against 1.76 us, so each
+       0.1 % moves model_lock_time by 5 to 10 %.
+     - blocks model_lock_time while R10 is open
+     - The band table is read in test mode at the corner, settled as the
+       tuning curve is (200 ns before each level, 20 VCO periods), at vdd/2
+       and 0.1 V below. The lock bench prints the model's final vctrl
+       against the transistors' beside the lock time.
+     - locked row model_lock_time at tt and own row model_vctrl at every
+       corner: in the lock bench of the CI run of commit 428ebec the model
+       locks in 2.00 us against 1.92 us at tt (4.2 %), within 4.3 to
+       12.5 % at the other corners, and its final vctrl lies 3.6 to 6.7 mV
+       below the transistors'
+   * - R18
+     - A pump netlist patch never reaches a bench that simulates the
+       extracted pump, and one DN unit left open moves the model's spur
+       only to about -76 dBc, which passes.
+     - blocks fault_circuit_model
+     - The planted fault is in the PFD, a schematic block whose reset pulse
+       the model takes from the PFD's own deck: one NMOS of the NAND that
+       starts the reset is 1.5 um long instead of 0.15 um.
+     - fault pfd_reset_slip, caught by pfd_reset (359.8 to 434.6 ps at tt
+       on a patched copy); with its 381.4 ps reset pulse and the other tt
+       parameters of a spur bench run, the model's spur moves from -136.7
+       to -127.7 dBc (design notes, The PFD fault and the loop model)
    * - R19
      - Sized for 60 deg at 1.00 MHz the zero falls to about 242 kHz, and a
        part half a band step off at ss_hot ends near -105 ppm.

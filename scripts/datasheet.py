@@ -164,7 +164,7 @@ def spur_plot(spec, png, corner="tt"):
     axis.set_ylabel("dBc")
     axis.set_ylim(-160, 5)
     axis.set_title(f"Reference spur at {corner}")
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(png, dpi=90)
     print(f"datasheet: wrote {png}")

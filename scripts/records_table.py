@@ -132,9 +132,10 @@ def document(logs, run_folder):
         if log.path.exists() and not (log.sources and log.started):
             raise RecordsError(f"{log.path} has no sources or start line")
     digests = {log.name: files(log) for log in logs}
-    same = (len(set(digests.values())) == 1 and "unknown" not in digests.values()
-            and all(log.complete and files(log) == log.files_end for log in logs))
+    same = len(set(digests.values())) == 1 and "unknown" not in digests.values()
+    unchanged = all(files(log) == log.files_end for log in logs if log.complete)
     commits = {log.sources.split(", files ")[0] for log in logs}
+    failed_any = any(not log.complete for log in logs)
     misses = []
 
     # Trim
@@ -177,7 +178,7 @@ def document(logs, run_folder):
                           (f"Half a step {label}, start gap from vdd/2 (mV)", (label, "start_gap_mv")),
                           (f"Half a step {label}, final error (ppm)", (label, "final_error_ppm")),
                           (f"Half a step {label}, lock time (us)", (label, "lock_time_us")),
-                          (f"Half a step {label}, within 100 ppm", (label, "within_limit"))]
+                          (f"Half a step {label}, within {bench.LOCK_LIMIT_PPM:g} ppm", (label, "within_limit"))]
 
     def residual(log, key):
         label, quantity = key
@@ -253,15 +254,20 @@ def document(logs, run_folder):
     corners = ", ".join(log.name for log in logs)
     run = table("Run", [("Commit", "commit"), ("Source files", "files"), ("Started", "started")], logs, run_cell,
                 every=True)
-    if same:
-        provenance = (f"Every corner ran the same source files (digest {digests[logs[0].name]} of the bench, the "
-                      "scripts, the model, the netlists, the configurations and the pump's GDS), read at the start "
-                      "and at the end of its bench.")
-        if len(commits) > 1:
-            provenance += " The commit changed while the run was under way, but no file that the records read."
+    described = (f"digest {digests[logs[0].name]} of the bench, the scripts, the model, the decks that it "
+                 "includes and the netlist")
+    if not same:
+        provenance = "Note that the corners did not all run the same source files, as the table shows."
+    elif not unchanged:
+        provenance = "Note that the source files changed while a corner's bench ran, as the table shows."
+    elif failed_any:
+        provenance = (f"Every corner started on the same source files ({described}), and every corner that "
+                      "finished read the same files at its end.")
     else:
-        provenance = ("Note that the source files were not the same at every corner, or changed while a corner's "
-                      "bench ran, as the table shows.")
+        provenance = (f"Every corner ran the same source files ({described}), read at the start and at the "
+                      "end of its bench.")
+    if same and unchanged and len(commits) > 1:
+        provenance += " The commit changed while the run was under way, but no file that the records read."
     parts = [
         "# Loop model records",
         "",
