@@ -230,10 +230,10 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        and 0.1 V below. The lock bench prints the model's final vctrl
        against the transistors' beside the lock time.
      - locked row model_lock_time at tt and own row model_vctrl at every
-       corner: in the lock bench of the CI run of commit 428ebec the model
-       locks in 2.00 us against 1.92 us at tt (4.2 %), within 4.3 to
-       12.5 % at the other corners, and its final vctrl lies 3.6 to 6.7 mV
-       below the transistors'
+       corner: in the lock bench of the CI runs of commits 428ebec and
+       a6f8adc (the same figures) the model locks in 2.00 us against
+       1.92 us at tt (4.2 %), within 4.3 to 12.5 % at the other corners,
+       and its final vctrl lies 3.6 to 6.7 mV below the transistors'
    * - R18
      - A pump netlist patch never reaches a bench that simulates the
        extracted pump, and one DN unit left open moves the model's spur
@@ -252,5 +252,7 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
      - blocks lock of real parts at ss_hot
      - Sized at 1.05 MHz, the zero is at 236 kHz by the sizing script;
        the parasitic poles left no higher zero for 60 deg.
-     - the loop model's record of the worst-residual start at ss_hot, not
-       built yet (loop_model on the pending list)
+     - the loop model's records (doc/model_records.md, make records): at
+       ss_hot a part half a band step fast starts 179 mV below vdd/2 and
+       ends its 3 us run at -88.3 ppm, one half a step slow starts 126 mV
+       above and ends at +56.8 ppm; at ss_cold -88.8 and +46.1 ppm

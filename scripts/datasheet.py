@@ -184,7 +184,7 @@ def curves_plot(records, png):
         points = [part.split() for part in match.group(1).split(", ")]
         volts = [float(point[0]) for point in points]
         freqs = [float(point[2]) for point in points]
-        axis.plot(volts, freqs, ".-", lw=1, label=folder.name.split("_")[-1])
+        axis.plot(volts, freqs, ".-", lw=1, label=str(int(float(folder.name.split("_")[-1]))))
     axis.axhline(1000, color="0.5", lw=0.8)
     axis.axvspan(0.5, 1.2, color="0.9")
     axis.set_xlabel("vctrl (V)")

@@ -292,9 +292,11 @@ def document(logs, run_folder):
         "## Running the records",
         "",
         "`make records` runs the `model_records` bench of `records/records.toml`, which includes the "
-        "sign-off configuration, on 2 cores and writes every corner's decks, logs, parameter files and "
-        f"model records under `{run_folder}`. The table script then writes this file. The target fails "
-        "when the bench failed at a corner, after this file has been written with that corner marked.",
+        "sign-off configuration, on 2 cores, and then the table script, which writes this file. The target "
+        "fails when the bench failed at a corner, after this file has been written with that corner marked. "
+        "Every corner's decks, logs, parameter files and model records stay in the run's folder "
+        f"(`{run_folder}` for the run above). Note that `signoff sim` empties its output folder first, so "
+        "no other run may share that folder.",
         "",
         "## Trim",
         "",
