@@ -57,15 +57,15 @@ logic: setup
 # target then fails.
 records: setup
 	@status=0; \
-	signoff sim records/records.toml model_records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records || status=1; \
-	signoff sim records/records.toml curves --corner tt --at band=0,1,2,3,4,5,6,7 -j 4 --out build/records || status=1; \
-	$(PYTHON) scripts/records_table.py build/records --out doc/model_records.md || status=1; \
+	signoff sim records/records.toml model_records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model || status=1; \
+	signoff sim records/records.toml curves --corner tt --at band=0,1,2,3,4,5,6,7 -j 4 --out build/records/curves || status=1; \
+	$(PYTHON) scripts/records_table.py build/records/model --out doc/model_records.md || status=1; \
 	exit $$status
 
 # Datasheet tables and plots from the last `make test`, and the tuning curves of `make records`
 DATASHEET_RUN ?= the CI run of the commit named in the README
 datasheet: setup
-	$(PYTHON) scripts/datasheet.py --run build/signoff/tulsyn --name "$(DATASHEET_RUN)" --records build/records
+	$(PYTHON) scripts/datasheet.py --run build/signoff/tulsyn --name "$(DATASHEET_RUN)" --records build/records/curves
 
 # Curve against the whole loop
 # Reads the loop and lock benches of the last `make test` at every corner.

@@ -9,14 +9,16 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.command_bench import CommandBench  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
 CORNERS = ("slow", "fast")
 
-
-def fail(message):
-    print(f"flow: {message}")
-    sys.exit(1)
+BENCH = CommandBench("flow")
+fail = BENCH.fail
 
 
 def last_number(path, pattern):
@@ -44,14 +46,10 @@ def make(flow_home, work, *targets, log=None):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "FLOW_HOME", "PDK_ROOT"):
-        if not os.environ.get(name):
-            fail(f"{name} is not set")
-    for tool in ("make", "openroad", "yosys"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} is not on PATH")
+    folder = BENCH.start(tools=("make", "openroad", "yosys"), files=(CONFIG, STA_SCRIPT),
+                         variables=("FLOW_HOME", "PDK_ROOT"))
     flow_home = os.environ["FLOW_HOME"]
-    work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
+    work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 

@@ -1,6 +1,5 @@
 """Self-checking testbench of the control logic around the loop model."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -9,27 +8,21 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.command_bench import CommandBench  # noqa: E402
+
 SOURCES = ["rtl/tulsyn_ctrl.sv", "model/tulsyn_loop.sv", "rtl/tb/tulsyn_ctrl_tb.sv"]
 PARAMS = ROOT / "tests" / "cases" / "loop_typical.params"
 TOP = "tulsyn_ctrl_tb"
 SUMMARY = re.compile(r"^testbench: done at [\d.]+ us with (\d+) failures$")
 
-
-def fail(message):
-    print(f"logic: {message}")
-    sys.exit(1)
+BENCH = CommandBench("logic")
+fail = BENCH.fail
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        fail("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("verilator") is None:
-        fail("verilator is not on PATH")
-    for path in [ROOT / source for source in SOURCES] + [PARAMS]:
-        if not path.is_file():
-            fail(f"{path} is missing")
+    folder = BENCH.start(tools=("verilator",), files=[ROOT / source for source in SOURCES] + [PARAMS])
 
     # Build
     objects = folder / "obj"

@@ -1,29 +1,24 @@
 """Reset test of the control logic in Icarus."""
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.command_bench import CommandBench  # noqa: E402
+
 SOURCES = ["rtl/tulsyn_ctrl.sv", "rtl/tb/tulsyn_ctrl_reset_tb.sv"]
 SUMMARY = re.compile(r"^reset test done, (\d+) unknown output bits in all$")
 
-
-def fail(message):
-    print(f"logic_reset: {message}")
-    sys.exit(1)
+BENCH = CommandBench("logic_reset")
+fail = BENCH.fail
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        fail("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} is not on PATH")
+    folder = BENCH.start(tools=("iverilog", "vvp"), files=SOURCES)
 
     # Compile
     image = folder / "tulsyn_ctrl_reset.vvp"

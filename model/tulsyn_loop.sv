@@ -302,7 +302,9 @@ module tulsyn_loop (
           for (int inner = 0; inner < STATES; inner++) sum += e[row][inner] * e[inner][column];
           product[row][column] = sum;
         end
-      e = product;
+      // Copy element by element: Verilator 5.032 rejects a whole unpacked real array
+      for (int row = 0; row < STATES; row++)
+        for (int column = 0; column < STATES; column++) e[row][column] = product[row][column];
     end
   endfunction
 
@@ -327,7 +329,7 @@ module tulsyn_loop (
       x[4] = 0.0;
       x[5] = 1.0;
       propagate(h, next);
-      x = next;
+      for (int row = 0; row < STATES; row++) x[row] = next[row];
       cycles += x[4];
       x[4] = 0.0;
     end

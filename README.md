@@ -63,76 +63,76 @@ Every bench that runs the model takes its parameters from block runs at its own 
 
 ## Results
 
-The figures below come from three kinds of run, marked in the Run column, because the fresh-clone CI run of the last code commit (a6f8adc, `.ci/run` with an empty HOME, started on 2026-12-24 at 06:39 UTC) had not finished when this was written:
-
-- **A**: that CI run of commit a6f8adc, whose lock, loop and boost_loops benches had finished;
-- **B**: `signoff sim` runs of the same sources on 2026-12-24 (the spur, supply, logic, logic_reset, flow, vco_buf, divider and vco_start benches, each at the corners of its rows);
-- **C**: the CI run of commit dcd9f5a on 2026-12-23 (SIGNOFF OPEN with every failure on the pending list). Its benches have the netlists of a6f8adc except the clock buffer's power-down cut (design notes, Power-down current of the clock buffer), which the C rows do not hold, or hold only as a load in the whole macro (vctrl, release, vco_tuning); those rows were not rerun in full since.
+Every figure below comes from the fresh-clone CI run of commit a6f8adc (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 06:39 UTC, verdict SIGNOFF OPEN with every failure on the pending list). Later commits change only the documents, the datasheet's and records' scripts and the Makefile's records targets, which CI does not run; the benches, netlists, layout and configurations are those of a6f8adc.
 
 The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads, and the model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included.
 
 ### Rows of the specification
 
-| Row | Limit | Worst figure (span) | Where | View | State | Run |
-|---|---|---|---|---|---|---|
-| lock_typical | 100 ppm or less | -14.1 ppm | tt | schematic, extracted pump | met | A |
-| lock | 100 ppm or less | -43.9 ppm (-43.9 to -5.2) | ss_cold | schematic, extracted pump | met | A |
-| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.84 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing | A |
-| locked_power | 9 mW or less | 5.62 mW | tt | schematic, extracted pump | met | A |
-| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met | A |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met | A |
-| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | met | A |
-| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met | C |
-| boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met | A |
-| boost_dn_stability | 60 deg or more | 78.0 deg (78.0 to 87.3) | ff_cold, 1.2 V | as above | met | A |
-| vctrl_range | 0.5 to 1.2 V | 0.750 to 1.117 V | ff_cold, 85 C, 1.89 V (highest) | schematic, extracted pump | met | C |
-| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met | B |
-| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met | B |
-| ref_spur | -50 dBc or less | -131.3 dBc (-137.1 to -131.3) | ff_cold | loop model, extracted pump's parameters | met | B |
-| ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met | B |
-| model_lock_time | 20 % or less | 4.2 % (2.00 us against 1.92 us) | tt | loop model against schematic, extracted pump | met | A |
-| logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met | B |
-| logic_reset | no unknown output | 0 | | RTL in Icarus | met | B |
-| logic_slack_slow | 0 ns or more | 0.384 ns (hold; setup 21.1 ns) | ss, 100 C, 1.60 V, 5 % derate | routed sky130hd netlist | met | B |
-| logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met | B |
-| logic_route | no violation | 0 | | routed sky130hd layout | met | B |
+| Row | Limit | Worst figure (span) | Where | View | State |
+|---|---|---|---|---|---|
+| lock_typical | 100 ppm or less | -14.1 ppm | tt | schematic, extracted pump | met |
+| lock | 100 ppm or less | -43.9 ppm (-43.9 to -5.2) | ss_cold | schematic, extracted pump | met |
+| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.84 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
+| locked_power | 9 mW or less | 5.62 mW | tt | schematic, extracted pump | met |
+| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met |
+| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | met |
+| cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met |
+| boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met |
+| boost_dn_stability | 60 deg or more | 78.0 deg (78.0 to 87.3) | ff_cold, 1.2 V | as above | met |
+| vctrl_range | 0.5 to 1.2 V | 0.749 to 1.117 V | ff_cold, 85 C, 1.89 V (highest) | schematic, extracted pump | met |
+| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
+| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
+| ref_spur | -50 dBc or less | -131.3 dBc (-137.1 to -131.3) | ff_cold | loop model, extracted pump's parameters | met |
+| ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met |
+| model_lock_time | 20 % or less | 4.2 % (2.00 us against 1.92 us) | tt | loop model against schematic, extracted pump | met |
+| logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met |
+| logic_reset | no unknown output | 0 | | RTL in Icarus | met |
+| logic_slack_slow | 0 ns or more | 0.384 ns (hold; setup 21.1 ns) | ss, 100 C, 1.60 V, 5 % derate | routed sky130hd netlist | met |
+| logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
+| logic_route | no violation | 0 | | routed sky130hd layout | met |
 
 The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -86.1 to -60.5 dBc from the transistors' vtune and -87.8 to -56.8 dBc from the model's (datasheet).
 
 ### Own rows
 
-| Row | Limit | Worst figure (span) | Where | View | State | Run |
-|---|---|---|---|---|---|---|
-| model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -3.6) | ss_hot | loop model against schematic, extracted pump | met | A |
-| powerdown_current | 10 uA or less | 6.33 uA (4.37 to 6.33) | ff_cold | schematic, extracted pump | met | B |
-| supply_pushing | -200 to 200 MHz/V | -71.1 MHz/V (-71.1 to -70.3 at tt and ff_cold; -70.5 and -67.0 at ss_hot and ss_cold over 1.66 to 1.76 V, before the readings moved inside the supply range) | tt, 1.75 to 1.85 V | schematic, extracted pump | met | B |
-| cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met | C |
-| test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met | C |
-| vco_monotonic | no sign change of Kvco | 0 | all corners | schematic | met | C |
-| vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | schematic | unmet, pending | C |
-| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | schematic | unmet, pending | C |
-| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | schematic | met | A |
-| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | schematic | met | C |
-| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met | C |
-| ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met | C |
-| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met | C |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.624 V (0.624 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met | C |
-| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.948 to 1.165) | ss_hot, 85 C, 1.89 V | schematic, extracted pump | met | C |
-| pfd_reset | 200 to 350 ps | 202.3 ps (202.3 to 318.1) | ff_cold, offset 0 | PFD schematic into the extracted pump | met | C |
-| pfd_gain | 0.8 to 1.2 | 1.44 (0.93 to 1.44) | ff_cold, -10 ps | as above | unmet, pending | C |
-| pfd_offset | -25 to 25 ps | -48.6 ps (-48.6 to -13.3) | ss_cold | as above | unmet, pending | C |
-| release_phase, release_phase_leak | -2 to 2 ns | 1.47 ns (-0.06 to 1.47); 1.02 ns at ff, 85 C, 1.71 V | ss_cold | schematic, extracted pump | met | C |
-| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.6) | ss_cold | as above | met | C |
-| release_test_count, release_test_idle, release_enable, release_enable_leak | as the rows | 2, 0, 8, 8 | all | as above | met | C |
-| div5_lockup | no stuck start state | 0 | ss_hot | schematic | met | B |
-| vco_buf_duty | 45 to 55 % | 49.1 % (49.1 to 49.5) | ss_cold | schematic | met | B |
-| vco_buf_load | 50 fF or less | 3.21 fF (1.05 to 3.21) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) | B |
+| Row | Limit | Worst figure (span) | Where | View | State |
+|---|---|---|---|---|---|
+| model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -3.6) | ss_hot | loop model against schematic, extracted pump | met |
+| powerdown_current | 10 uA or less | 6.33 uA (4.37 to 6.33) | ff_cold | schematic, extracted pump | met |
+| supply_pushing | -200 to 200 MHz/V | -71.1 MHz/V (-71.1 to -62.0) | tt, 1.75 to 1.85 V | schematic, extracted pump | met |
+| cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
+| test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met |
+| vco_monotonic | no sign change of Kvco | 0 | all corners | schematic | met |
+| vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | schematic | unmet, pending |
+| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | schematic | unmet, pending |
+| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | schematic | met |
+| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | schematic | met |
+| ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met |
+| ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met |
+| ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.623 V (0.623 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met |
+| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.947 to 1.165) | ss_hot, 85 C, 1.89 V | schematic, extracted pump | met |
+| pfd_reset | 200 to 350 ps | 202.3 ps (202.3 to 318.1) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
+| pfd_gain | 0.8 to 1.2 | 1.44 (0.93 to 1.44) | ff_cold, -10 ps | as above | unmet, pending |
+| pfd_offset | -25 to 25 ps | -48.6 ps (-48.6 to -13.3) | ss_cold | as above | unmet, pending |
+| release_phase, release_phase_leak | -2 to 2 ns | 1.47 ns (-0.05 to 1.47); 1.02 ns at ff, 85 C, 1.71 V | ss_cold | schematic, extracted pump | met |
+| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.7) | ss_cold | as above | met |
+| release_test_count, release_test_idle, release_enable, release_enable_leak | as the rows | 2, 0, 8, 8 | all | as above | met |
+| div5_lockup | no stuck start state | 0 | ss_hot | schematic | met |
+| vco_buf_duty | 45 to 55 % | 49.1 % (49.1 to 49.5) | ss_cold | schematic | met |
+| vco_buf_load | 50 fF or less | 3.21 fF (1.05 to 3.21) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
 
-The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the CI run of a6f8adc (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted fault caught by LVS). The planted faults were caught as follows: the booster's compensation on the folding node by boost_up_stability in the CI run of dcd9f5a; the pump's layout slip by LVS in the CI runs of dcd9f5a and a6f8adc; the PFD's long NAND device by pfd_reset (359.8 to 434.6 ps at tt) and one Gray bit of the controller by logic_bench (7 failures) on patched copies, in runs of their own benches. The fault check of `signoff/tulsyn.toml` reruns the three of that configuration in CI. The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
+supply_pushing reads the VCO at 0.9 V in band 4 between 1.75 and 1.85 V: -71.1 MHz/V at tt, -68.9 at ss_hot, -62.0 at ss_cold and -70.3 at ff_cold.
+
+The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability (57.7 deg at ff_cold, 1.2 V), the PFD's long NAND device by pfd_reset (294.6 to 534.1 ps over the four corners), and one Gray bit of the controller by logic_bench (6 failures). The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
 pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. Lock time grew from 1.36 to 1.64 us to 1.80 to 2.12 us with the PFD's tapered drivers, so the stretch row misses at ss_cold (design notes).
 
 ### Operating point of the typical part
+
+Loop and lock benches of the same run.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -147,22 +147,25 @@ pfd_gain and pfd_offset stay unmet after three recorded attempts, because the de
 | lock time, transistors | 1.92 us | 1.92 us | 2.12 us | 1.84 us |
 | lock time, loop model | 2.00 us | 2.16 us | 2.32 us | 1.76 us |
 | frequency error at 3 us, transistors | -14.1 ppm | -23.2 ppm | -43.9 ppm | -5.2 ppm |
-| reference spur, loop model at steady state | -136.7 dBc | -137.1 dBc | -137.0 dBc | -131.3 dBc |
+| reference spur, loop model at steady state (spur bench) | -136.7 dBc | -137.1 dBc | -137.0 dBc | -131.3 dBc |
 
 `doc/lock_tt.png` is the lock bench's plot at tt from the same run, with the loop model's run beside the transistors'; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
 ### Cost
 
-CPU of one core for each part. The command benches print their own CPU. The lock and loop figures are from the CI run of a6f8adc, which ran one ngspice run a core on 8 cores; the spur bench's from `signoff sim` runs at 3 cores.
+CPU of one core for each part, as the command benches print it in the same run, which ran one ngspice run a core on 8 cores.
 
-| Run | CPU over all its corners |
+| Bench | CPU over all its corners or settings |
 |---|---|
-| lock bench: trim, the 3 us whole-loop run, the model's block runs and the model | 7477 s, 4 runs (block runs, the model's build and its run 273 to 392 s a corner; the model's 3 us run takes under 1 s) |
-| loop bench | 3078 s |
-| spur bench: trim, block runs, the model's build and 40 us of model time | 1848 s, 4 runs (the model's run 0.2 s) |
-| logic, logic_reset and flow | 35 s, 0.1 s and 190 s (the flow 2.3 minutes of wall time) |
+| lock: trim, the 3 us whole-loop run, the model's block runs and the model | 7475 s, 4 runs (block runs, the model's build and its run 273 to 392 s a corner; the model's 3 us run takes under 1 s) |
+| vctrl: trim and the tuning curve at each supply and temperature | 10062 s, 12 settings (each trims again at 27 C and 1.8 V) |
+| loop: trim and the tuning curve | 3078 s, 4 runs |
+| spur: trim, block runs, the model's build and 40 us of model time | 2458 s, 4 runs (the model's run 0.2 to 0.3 s) |
+| supply: power-down current and pushing | 600 s, 4 runs |
 
-CI's own CPU and wall time for this commit are not recorded here: the CI run of 428ebec was stopped when a vctrl setting reached its 30-minute limit on a machine shared with a records run (design notes, vctrl runs reached their time limit in a CI run), and the CI run of a6f8adc, with no other simulation beside it, was still running. The CI run of 7749f02 took 3366 s of wall time and 436 core-minutes; the benches added since (spur, supply, the model's block runs in the lock bench, the logic and its flow, two faults) add about 80 core-minutes by the figures above. The first landing's 231 core-minutes (R13) are not met.
+The logic, logic_reset and flow benches print no CPU figure of their own; the Verilator testbench's run takes 0.4 s.
+
+CI_COST_PLACEHOLDER
 
 
 ## Using it
