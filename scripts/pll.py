@@ -108,13 +108,31 @@ MAX_STEP = "20p"
 # initial condition across the tank would instead charge the varactors'
 # coupling capacitors off their bias and pull the frequency for 100 ns.
 START_STATE = """Ikick 0 lp pulse(0 2m 0 100p 100p 500p 1)
-{release_ic}"""
+{release_ic}
+{pfd_nodeset}"""
 
 RELEASE_IC = ".ic v(xpll.xrelease.ready)={vdd:g} v(xpll.xrelease.ready_b)=0"
 
+# Every whole-macro run starts in test mode, where the PFD is held in reset.
+# With the sequencer's state held by the .ic, the operating point of the
+# whole macro failed (gmin and source stepping) on netlists that differ only
+# in the PFD: its drivers as a subcircuit at ff, 85 C, 1.71 V, and the PFD
+# fault's long NAND device at tt. Node sets at the PFD's reset state found
+# both in gmin stepping (design notes). A node set is only the first guess
+# of the solver, so the operating point stays the circuit's own.
+PFD_RESET_LOW = ("up", "dn", "xpfd.mid_up", "xpfd.mid_dn", "xpfd.rst_b", "xpfd.pre_up", "xpfd.pre_dn")
+PFD_RESET_HIGH = ("upb", "dnb", "rst_pfd", "xpfd.both_b", "xpfd.state_up", "xpfd.state_dn", "xpfd.clear")
+
+
+def pfd_nodeset(vdd):
+    """Node set of the PFD held in reset."""
+    settings = [f"v(xpll.{node})=0" for node in PFD_RESET_LOW]
+    settings += [f"v(xpll.{node})={vdd:g}" for node in PFD_RESET_HIGH]
+    return ".nodeset " + " ".join(settings)
+
 
 def start_state(vdd):
-    return START_STATE.format(release_ic=RELEASE_IC.format(vdd=vdd))
+    return START_STATE.format(release_ic=RELEASE_IC.format(vdd=vdd), pfd_nodeset=pfd_nodeset(vdd))
 
 
 TRIM_VDD = 1.8

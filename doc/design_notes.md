@@ -182,3 +182,15 @@ The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um lon
 ## vctrl runs reached their time limit in a CI run
 
 The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches now have 60 minutes, the spur bench 45 and the supply bench 30, and no other simulation runs beside CI.
+
+## Operating point of the whole macro with the PFD in reset
+
+Twice the whole macro's operating point failed in every way ngspice tries (dynamic gmin, true gmin and source stepping) on a netlist that differed from a passing one only in the PFD: the curve deck at ff_cold, 85 C, 1.71 V with the PFD's output chains written as a subcircuit (commit 0bfb3a9), and the trim deck at tt on the copy with the PFD fault. Both decks were rebuilt outside the benches from the CI run of commit a6f8adc, and both failed again as they had. Without the sequencer's .ic both found an operating point, but a .nodeset in place of the .ic left the sequencer unreleased at ff_cold, 85 C, 1.71 V (ready at 0.07 V), so the .ic stays. Every whole-macro run starts in test mode, where the PFD is held in reset, and a node set of that reset state (up, dn and the NAND's inputs low, upb, dnb, rst_pfd and the NAND's output high) let both decks converge in gmin stepping: the ff_cold deck with the sequencer released (ready at 1.71 V, ready_b at 0 V), and the tt fault deck at the same supply current, to six digits, as the deck without the fault. `scripts/pll.py` now writes that node set into every whole-macro deck. A node set is only the solver's first guess, so a deck that converged before should find the same operating point; the CI run of the commit that adds it is compared with that of commit a6f8adc. With the node set, `signoff sim signoff/tulsyn.toml spur --corner tt` ran on the patched copy to the end (2026-12-24): the reset pulse reads 381.4 ps and the model's spur -127.71 dBc, against -136.67 dBc without the fault; at ff_cold the spur bench on the product gave -131.31 dBc and band code 2, as in the CI run of commit a6f8adc.
+
+## Loop model on an older Verilator
+
+The machine has two Verilators: 5.046 first on PATH, and the distribution's 5.032. With 5.032 the loop model did not build, because it rejects assigning a whole unpacked array of reals (the filter's matrix exponential and its state update). Those copies are now element by element, and the model builds on both. The controller's testbench still stops on 5.032 at its first reset with "Active region did not converge", on 5.046 it passes, and the cause in 5.032's scheduler was not traced. `.ci/run` now stops with a message when the Verilator on PATH is older than 5.046.
+
+## Records run emptied by the tuning-curve run
+
+`make records` ran the model records and the tuning curves with the same `--out` folder, and `signoff sim` empties that folder first, so the curves run removed the records before `scripts/records_table.py` read them. The two runs now have folders of their own, build/records/model and build/records/curves. doc/model_records.md was written from runs of their own and is not affected.
