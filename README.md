@@ -63,7 +63,7 @@ Every bench that runs the model takes its parameters from block runs at its own 
 
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit a6f8adc (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 06:39 UTC, verdict SIGNOFF OPEN with every failure on the pending list). Later commits change only the documents, the datasheet's and records' scripts and the Makefile's records targets, which CI does not run; the benches, netlists, layout and configurations are those of a6f8adc.
+Every figure below comes from the fresh-clone CI run of commit 8c85b9c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 11:21 UTC, exit 0, verdict SIGNOFF OPEN with every failure on the pending list). Later commits change only the documents. Against the CI run of commit a6f8adc, whose decks had no node set of the PFD (design notes, Operating point of the whole macro with the PFD in reset), 23 of the run's values moved: the largest are the lock run at ff_cold (lock time 1.84 to 1.88 us, one reference cycle, and -5.20 to -5.51 ppm) and the loop bandwidth at tt (1.062 to 1.064 MHz); the operating point of the ff_cold lock deck differs by under 1e-16 V at every node, so the lock run's figures move by that much with the solver's path.
 
 The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads, and the model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included.
 
@@ -72,11 +72,11 @@ The pump is the extracted drawn cell in every bench that holds it whole; the oth
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
 | lock_typical | 100 ppm or less | -14.1 ppm | tt | schematic, extracted pump | met |
-| lock | 100 ppm or less | -43.9 ppm (-43.9 to -5.2) | ss_cold | schematic, extracted pump | met |
-| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.84 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
+| lock | 100 ppm or less | -43.9 ppm (-43.9 to -5.5) | ss_cold | schematic, extracted pump | met |
+| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.88 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
 | locked_power | 9 mW or less | 5.62 mW | tt | schematic, extracted pump | met |
 | phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.064 MHz | tt | as above | met |
 | third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | met |
 | cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met |
 | boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met |
@@ -84,7 +84,7 @@ The pump is the extracted drawn cell in every bench that holds it whole; the oth
 | vctrl_range | 0.5 to 1.2 V | 0.749 to 1.117 V | ff_cold, 85 C, 1.89 V (highest) | schematic, extracted pump | met |
 | vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
 | divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
-| ref_spur | -50 dBc or less | -131.3 dBc (-137.1 to -131.3) | ff_cold | loop model, extracted pump's parameters | met |
+| ref_spur | -50 dBc or less | -131.3 dBc (-137.2 to -131.3) | ff_cold | loop model, extracted pump's parameters | met |
 | ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met |
 | model_lock_time | 20 % or less | 4.2 % (2.00 us against 1.92 us) | tt | loop model against schematic, extracted pump | met |
 | logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met |
@@ -93,7 +93,7 @@ The pump is the extracted drawn cell in every bench that holds it whole; the oth
 | logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
 | logic_route | no violation | 0 | | routed sky130hd layout | met |
 
-The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -86.1 to -60.5 dBc from the transistors' vtune and -87.8 to -56.8 dBc from the model's (datasheet).
+The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -82.8 to -60.5 dBc from the transistors' vtune and -87.8 to -56.8 dBc from the model's (datasheet).
 
 ### Own rows
 
@@ -112,7 +112,7 @@ The model's spur is that of ideal switch timing: the pump's currents, leakage, f
 | ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met |
 | ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met |
 | ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.623 V (0.623 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.6235 V (0.6235 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met |
 | vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.947 to 1.165) | ss_hot, 85 C, 1.89 V | schematic, extracted pump | met |
 | pfd_reset | 200 to 350 ps | 202.3 ps (202.3 to 318.1) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
 | pfd_gain | 0.8 to 1.2 | 1.44 (0.93 to 1.44) | ff_cold, -10 ps | as above | unmet, pending |
@@ -142,18 +142,18 @@ Loop and lock benches of the same run.
 | final vctrl of the loop model from the same start | 0.837 V | 0.795 V | 0.779 V | 1.046 V |
 | Kvco at the locked voltage | 93.1 MHz/V | 96.1 MHz/V | 82.2 MHz/V | 91.6 MHz/V |
 | Icp (mean of UP and DN, extracted pump) | 101.4 uA | 101.9 uA | 99.8 uA | 100.6 uA |
-| unity-gain frequency | 1.062 MHz | 1.207 MHz | 0.988 MHz | 0.923 MHz |
+| unity-gain frequency | 1.064 MHz | 1.207 MHz | 0.988 MHz | 0.923 MHz |
 | phase margin | 59.9 deg | 56.3 deg | 59.0 deg | 59.5 deg |
-| lock time, transistors | 1.92 us | 1.92 us | 2.12 us | 1.84 us |
+| lock time, transistors | 1.92 us | 1.92 us | 2.12 us | 1.88 us |
 | lock time, loop model | 2.00 us | 2.16 us | 2.32 us | 1.76 us |
-| frequency error at 3 us, transistors | -14.1 ppm | -23.2 ppm | -43.9 ppm | -5.2 ppm |
-| reference spur, loop model at steady state (spur bench) | -136.7 dBc | -137.1 dBc | -137.0 dBc | -131.3 dBc |
+| frequency error at 3 us, transistors | -14.1 ppm | -23.2 ppm | -43.9 ppm | -5.5 ppm |
+| reference spur, loop model at steady state (spur bench) | -136.7 dBc | -137.2 dBc | -137.0 dBc | -131.3 dBc |
 
 `doc/lock_tt.png` is the lock bench's plot at tt from the same run, with the loop model's run beside the transistors'; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
 ### Cost
 
-CPU of one core for each part, as the command benches print it in the same run, which ran one ngspice run a core on 8 cores.
+CPU of one core for each part, as the command benches print it in the CI run of commit a6f8adc, which ran one ngspice run a core on 8 cores; the benches' CPU was not summed again for the run of 8c85b9c.
 
 | Bench | CPU over all its corners or settings |
 |---|---|
@@ -165,7 +165,7 @@ CPU of one core for each part, as the command benches print it in the same run, 
 
 The logic, logic_reset and flow benches print no CPU figure of their own; the Verilator testbench's run takes 0.4 s.
 
-CI_COST_PLACEHOLDER
+The CI run of commit 8c85b9c took 5816 s of wall time for `make test` (1:37 for the whole `.ci/run`, inside CI's 120-minute limit) and 39408 s (657 core-minutes) of user CPU. The first landing's 231 core-minutes (design review R13) are not met: the vctrl bench alone takes 168 core-minutes, because each of its 12 settings trims again.
 
 
 ## Using it
