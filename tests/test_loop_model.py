@@ -125,15 +125,15 @@ def test_step_response_follows_linear_loop(binary, tmp_path, shift):
 
 # Static phase offset
 
-def balanced_lead(up, dn, off, reset_pulse, period):
-    """Lead of the reference over the divider at which a period's net charge is zero.
+def balanced_advance(up, dn, off, reset_pulse, period):
+    """Advance of the reference over the divider at which a period's net charge is zero.
 
-    The leg of the earlier edge runs alone for the lead, both legs for the
+    The leg of the earlier edge runs alone for the advance, both legs for the
     reset pulse, and the off current for the rest of the period.
     """
-    lead = -(up * reset_pulse + dn * reset_pulse + off * (period - 2 * reset_pulse)) / (up - off)
-    if lead >= 0:
-        return lead
+    advance = -(up * reset_pulse + dn * reset_pulse + off * (period - 2 * reset_pulse)) / (up - off)
+    if advance >= 0:
+        return advance
     lag = (up * reset_pulse + dn * reset_pulse + off * (period - 2 * reset_pulse)) / (off - dn)
     return -lag
 
@@ -150,28 +150,28 @@ def test_static_offset_of_mismatch_and_leakage(binary, tmp_path, up, dn, off):
     loop_model.write_params(path, params, "Flat pump with mismatch or leakage")
     record = locked_run(binary, tmp_path, path, "offset", 30e-6)
     measured = loop_model.static_offset_s(record, 15e-6)
-    expected = balanced_lead(up, dn, off, params["reset_pulse_s"], PERIOD)
+    expected = balanced_advance(up, dn, off, params["reset_pulse_s"], PERIOD)
     print(f"UP {up * 1e6:.0f} uA, DN {dn * 1e6:.0f} uA, off {off * 1e9:+.0f} nA: "
-          f"lead {measured * 1e12:+.3f} ps, charge balance {expected * 1e12:+.3f} ps")
+          f"advance {measured * 1e12:+.3f} ps, charge balance {expected * 1e12:+.3f} ps")
     assert abs(expected) > 3e-12
     assert measured == pytest.approx(expected, abs=0.03e-12)
 
 
-@pytest.mark.parametrize("lead", [7e-12, -5e-12], ids=["reference-first", "divider-first"])
-def test_static_offset_of_known_record(lead):
+@pytest.mark.parametrize("advance", [7e-12, -5e-12], ids=["reference-first", "divider-first"])
+def test_static_offset_of_known_record(advance):
     ref = REF_DELAY + np.arange(400) * PERIOD
-    div = ref[5:] + lead
+    div = ref[5:] + advance
     record = Record(ref=ref, ref_vctrl=np.full(ref.size, 0.8), div=div, release=RELEASE, end=ref[-1] + PERIOD)
-    assert loop_model.static_offset_s(record, 1e-6) == pytest.approx(lead, abs=1e-18)
+    assert loop_model.static_offset_s(record, 1e-6) == pytest.approx(advance, abs=1e-18)
     with pytest.raises(ModelError):
         loop_model.static_offset_s(record, 20e-6)
 
 
 def test_charge_balance_by_hand():
     # 4 uA more DN for 230 ps needs 9.2 ps of UP alone, and 6 uA more UP needs 13.8 ps of DN alone
-    assert balanced_lead(100e-6, -104e-6, 0.0, 230e-12, PERIOD) == pytest.approx(9.2e-12, rel=1e-9)
-    assert balanced_lead(106e-6, -100e-6, 0.0, 230e-12, PERIOD) == pytest.approx(-13.8e-12, rel=1e-9)
-    assert balanced_lead(100e-6, -100e-6, 0.0, 230e-12, PERIOD) == 0.0
+    assert balanced_advance(100e-6, -104e-6, 0.0, 230e-12, PERIOD) == pytest.approx(9.2e-12, rel=1e-9)
+    assert balanced_advance(106e-6, -100e-6, 0.0, 230e-12, PERIOD) == pytest.approx(-13.8e-12, rel=1e-9)
+    assert balanced_advance(100e-6, -100e-6, 0.0, 230e-12, PERIOD) == 0.0
 
 
 # Parameter file and band errors
