@@ -87,7 +87,7 @@ The VCO has eight bands, 900.2 MHz (band 0) to 1112.5 MHz (band 7) at vctrl = 0.
 
 ![Tuning curves of every band at tt](tuning_curves.png)
 
-The curves are settled test-mode readings of div_out at vtest levels from 0.3 to 1.5 V, from the curves bench of `make records` at tt (`signoff sim records/records.toml curves`, 2026-12-24, the netlists of commit a6f8adc), one run for each band code.
+The curves are settled test-mode readings of div_out at vtest levels from 0.3 to 1.5 V, from the curves bench of `make records` at tt (`signoff sim records/records.toml curves`, 2026-12-24, the netlists of commit a6f8adc), one run for each band code, on the schematic with the extracted pump.
 
 On the nominal extracted layout the pump's UP and DN currents stay within 0.7 % of each other from 0.5 to 1.2 V at every corner; with mismatch the mean plus or minus 3 sigma stays within the 4 % limit (cp_mismatch). The curves are the loop model's pump tables from the spur bench in the CI run of commit 8c85b9c.
 
