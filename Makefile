@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records model
 
 all: test
 
@@ -25,11 +25,15 @@ setup: $(VENV)/done
 pytest: setup
 	$(PYTHON) -m pytest
 
+# Loop model, built once from source for every bench that runs it
+model: setup
+	$(PYTHON) -c "from scripts import loop_model; loop_model.build_once()"
+
 # Every configuration in signoff/, whole
 # One ngspice run a core: more runs than cores share the cores and stretch the long lock runs
 # past their time limit.
 CORES ?= $(shell nproc)
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(CORES) || exit 1; \

@@ -32,7 +32,7 @@ vout out 0 0.9
 
 .control
 set num_threads=1
-save i(vout) v(out) v(xcp.dummy)
+save i(vout) v(out) v(xcp.dummy) v(vdd)
 
 * Sweep UP alone
 dc vout 0.5 1.2 0.01
@@ -40,9 +40,12 @@ let iup = i(vout)
 let upslip = abs(v(xcp.dummy) - v(out))
 
 * Sweep DN alone
-alterparam up_on=0
-alterparam dn_on=1
-reset
+* The inputs are altered in place, because alterparam with reset would parse the model library again.
+let supply = v(vdd)[0]
+alter vupin dc = $&supply
+alter vupbin dc = 0
+alter vdnin dc = 0
+alter vdnbin dc = $&supply
 dc vout 0.5 1.2 0.01
 let idn = -i(vout)
 let dnslip = abs(v(xcp.dummy) - v(out))

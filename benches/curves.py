@@ -21,8 +21,8 @@ def main():
 
     # Whole curve, every level
     steps = [(band, level) for level in LEVELS]
-    freqs = pll.staircase(runner, corner.preamble(), corner.vdd, steps, "xpll.clk_div", 1, pll.CURVE_PERIODS,
-                          pll.LEVEL_SETTLE, f"curve_b{band}", "curve")
+    freqs = pll.staircase(runner, corner, steps, "xpll.clk_div", 1, pll.CURVE_PERIODS, pll.LEVEL_SETTLE,
+                          f"curve_b{band}", "curve")
     print("curve: " + ", ".join(f"{level:.2f} V {hz / 1e6:.2f} MHz" for level, hz in zip(LEVELS, freqs)))
     print(f"band = {band}")
     print(f"hz_at_half_vdd = {freqs[LEVELS.index(0.9)]:.6e}")

@@ -44,14 +44,14 @@ def main():
     corner = Corner.from_env()
     runner = Runner(corner.folder)
 
-    result = pll.trim_part(runner, corner)
+    result = pll.trim_part(runner, corner, whole=True)
     if result.out_of_range:
         print("trim: the part is out of range; the lock run keeps the highest code")
 
     # Lock at the corner
     stop = TEST_EN_FALL + 4 * pll.REF_PERIOD + RUN_AFTER_RELEASE
     deck = pll.lock_deck(corner.preamble(), corner.vdd, result.code, TEST_EN_FALL, stop, "lock")
-    runner.run("lock", deck, label="lock")
+    runner.run("lock", deck, label="lock", expect=f"{stop * 1e6:.2f} us of the whole loop, the longest run of the bench")
     time, (div_out, ref_clk, vctrl, rst_div, supply, vtune) = measure.read_wrdata(corner.folder / "lock.txt", 6)
     release = pll.release_time(time, rst_div, corner.vdd)
     end = release + RUN_AFTER_RELEASE

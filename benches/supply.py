@@ -51,8 +51,8 @@ def main():
     supplies = (round(low, 3), round(low + PUSHING_SPAN, 3))
     readings = []
     for vdd, name in zip(supplies, ("low", "high")):
-        freqs = pll.staircase(runner, corner.preamble(vdd=vdd), vdd, [(PUSHING_BAND, PUSHING_VTEST)],
-                              "xpll.clk_div", 1, pll.CURVE_PERIODS, pll.LEVEL_SETTLE, f"pushing_{name}", "pushing")
+        freqs = pll.staircase(runner, corner, [(PUSHING_BAND, PUSHING_VTEST)], "xpll.clk_div", 1,
+                              pll.CURVE_PERIODS, pll.LEVEL_SETTLE, f"pushing_{name}", "pushing", vdd=vdd)
         readings.append(freqs[0])
         print(f"pushing: {freqs[0] / 1e6:.3f} MHz at vdd {vdd:g} V", flush=True)
     pushing = measure.slope_per_volt(supplies[0], readings[0], supplies[1], readings[1])

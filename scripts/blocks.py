@@ -239,8 +239,8 @@ def band_table(runner, corner, codes, label="bands"):
     steps = []
     for code in codes:
         steps += [(code, half), (code, half - BAND_STEP_V)]
-    freqs = pll.staircase(runner, corner.preamble(), corner.vdd, steps, "xpll.clk_div", 1,
-                          pll.CURVE_PERIODS, pll.LEVEL_SETTLE, label, label)
+    freqs = pll.staircase(runner, corner, steps, "xpll.clk_div", 1, pll.CURVE_PERIODS, pll.LEVEL_SETTLE,
+                          label, label)
     table = {}
     for index, code in enumerate(codes):
         at_half, below = freqs[2 * index], freqs[2 * index + 1]
@@ -321,10 +321,10 @@ def model_params(runner, corner, codes):
 
 
 def corner_model(runner, corner, codes, bench):
-    """Block runs, the parameter file and the model built from source, in the corner's folder."""
+    """Block runs and the parameter file in the corner's folder, and the model that `make model` built."""
     params = model_params(runner, corner, codes)
     path = corner.folder / "loop.params"
     bands = ", ".join(str(code) for code in codes)
     loop_model.write_params(path, params, f"tulsyn loop parameters at {corner.name}, band {bands}, "
                                           f"written by {bench} from the block runs beside this file")
-    return params, path, loop_model.build(corner.folder)
+    return params, path, loop_model.built()

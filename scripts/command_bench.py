@@ -5,6 +5,8 @@ import shutil
 import sys
 from pathlib import Path
 
+from scripts.spice import report_cpu_at_exit
+
 
 class CommandBench:
     """A bench's name for its messages, and the checks it makes before it runs."""
@@ -30,4 +32,5 @@ class CommandBench:
                 self.fail(f"{path} is missing")
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
+        report_cpu_at_exit()
         return folder

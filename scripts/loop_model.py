@@ -1,5 +1,6 @@
 """Loop model runs: parameter file, Verilator build, run and figures."""
 
+import hashlib
 import math
 import os
 import resource
@@ -44,6 +45,39 @@ def _run(command, cwd, what):
         tail = "\n".join(result.stdout.splitlines()[-15:])
         raise ModelError(f"{what} failed (exit {result.returncode}):\n{tail}")
     return result.stdout, cpu
+
+
+# The model is built once by `make model` before the benches run, and every
+# bench runs that binary. The build keeps a digest of the sources beside it, so
+# a bench never runs a model older than its sources.
+BUILT_FOLDER = ROOT / "build" / "model"
+BUILT = BUILT_FOLDER / "model_obj" / TOP
+DIGEST = BUILT_FOLDER / "sources.sha256"
+
+
+def sources_digest():
+    """Digest of every file in model/, the include files with the sources."""
+    digest = hashlib.sha256()
+    for path in sorted((ROOT / "model").iterdir()):
+        if path.is_file():
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def built():
+    """The binary that `make model` built, checked against the sources' digest."""
+    if not BUILT.exists() or not DIGEST.exists():
+        raise ModelError(f"there is no model in {BUILT_FOLDER}: run `make model` first")
+    if DIGEST.read_text().strip() != sources_digest():
+        raise ModelError(f"the model in {BUILT_FOLDER} was built from other sources: run `make model` again")
+    return BUILT
+
+
+def build_once():
+    """Build the model for every bench, with its sources' digest (`make model`)."""
+    binary = build(BUILT_FOLDER)
+    DIGEST.write_text(sources_digest() + "\n")
+    return binary
 
 
 def build(folder):

@@ -1,5 +1,6 @@
 """ngspice runs for the command benches."""
 
+import atexit
 import os
 import re
 import resource
@@ -16,6 +17,10 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+
+# ngspice's last resort when direct Newton, gmin and source stepping all fail
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -78,20 +83,44 @@ class Corner:
         ])
 
 
+def report_cpu_at_exit():
+    """Print the bench's CPU, its children's included, as its log's last line when it ends.
+
+    Only a bench run by signoff (SIGNOFF_DIR set) reports, so tests print nothing.
+    """
+    if getattr(report_cpu_at_exit, "registered", False) or not os.environ.get("SIGNOFF_DIR"):
+        return
+
+    def report():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        print(f"cpu: {total:.1f} s", flush=True)
+
+    atexit.register(report)
+    report_cpu_at_exit.registered = True
+
+
 class Runner:
     """Runs decks in one folder and keeps their CPU time."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        report_cpu_at_exit()
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu_seconds = {}
 
-    def run(self, name, deck, label=None, may_fail=()):
-        """Run one deck; `may_fail` names measures that a search expects to miss."""
+    def run(self, name, deck, label=None, may_fail=(), expect=""):
+        """Run one deck; `may_fail` names measures that a search expects to miss.
+
+        `expect` says what the run is and how long it takes, for the progress line.
+        """
         deck_path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
         deck_path.write_text(deck)
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        print(f"{name}: running at {corner or 'the given corner'}" + (f", {expect}" if expect else ""), flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.monotonic()
         result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
@@ -110,6 +139,9 @@ class Runner:
                 continue
             if re.search(r"\berror\b|fatal|singular matrix|timestep too small", line, re.IGNORECASE):
                 raise SimulationError(f"ngspice reported '{line.strip()}' in {log_path}")
+            if TRANSIENT_OP.search(line):
+                raise SimulationError(f"the operating point failed and ngspice fell back to a transient "
+                                      f"operating point ('{line.strip()}' in {log_path})")
         print(f"{name}: {cpu:.1f} s CPU, {time.monotonic() - started:.1f} s wall", flush=True)
         return log
 
