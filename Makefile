@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records model
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records model test-mode-check
 
 all: test
 
@@ -65,6 +65,10 @@ records: setup
 	signoff sim records/records.toml curves --corner tt --at band=0,1,2,3,4,5,6,7 -j 4 --out build/records/curves || status=1; \
 	$(PYTHON) scripts/records_table.py build/records/model --out doc/model_records.md || status=1; \
 	exit $$status
+
+# Test-mode top level against the whole macro at tt and ss_cold, run by hand and never by CI
+test-mode-check: setup layout
+	signoff sim records/records.toml test_mode_check --corner tt,ss_cold -j 2 --out build/records/test_mode
 
 # Datasheet tables and plots from the last `make test`, and the tuning curves of `make records`
 DATASHEET_RUN ?= the CI run of the commit named in the README

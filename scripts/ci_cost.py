@@ -19,7 +19,7 @@ def runs(folder):
         if "spec" not in parts[:-1] or len(parts) < 4:
             continue
         at = parts.index("spec")
-        if at + 3 != len(parts):
+        if at + 4 != len(parts):
             continue
         where = " ".join(parts[:at])
         yield where, parts[at + 1], parts[at + 2], log
