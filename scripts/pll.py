@@ -111,7 +111,13 @@ START_STATE = """Ikick 0 lp pulse(0 2m 0 100p 100p 500p 1)
 {release_ic}
 {pfd_nodeset}"""
 
-RELEASE_IC = ".ic v(xpll.xrelease.ready)={vdd:g} v(xpll.xrelease.ready_b)=0"
+# The test_en synchronizer's outputs t1_b and t2_b are dynamic nodes that
+# float while ref is low, as it is at time 0. At ff, 85 C leakage lifts them
+# to about 1 V, rst_pfd falls and the PFD is left half out of reset, where
+# every stepping method failed. test_en high for many reference cycles holds
+# both low, so they are set with the sequencer's state.
+RELEASE_IC = (".ic v(xpll.xrelease.ready)={vdd:g} v(xpll.xrelease.ready_b)=0"
+              " v(xpll.xrelease.t1_b)=0 v(xpll.xrelease.t2_b)=0")
 
 # Every whole-macro run starts in test mode, where the PFD is held in reset.
 # With the sequencer's state held by the .ic, the operating point of the
