@@ -115,7 +115,8 @@ Cw_dnb dnb vss 25f
 Cw_clk_div clk_div vss 10f
 Cw_div5_out div5_out vss 5f
 Cw_div_out div_out vss 12f
-.ic v(xrelease.ready)={vdd:g} v(xrelease.ready_b)=0
+* Hold the sequencer in test mode, its test_en synchronizer included (whole-macro decks)
+.ic v(xrelease.ready)={vdd:g} v(xrelease.ready_b)=0 v(xrelease.t1_b)=0 v(xrelease.t2_b)=0
 {options}
 
 .control
