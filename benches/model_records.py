@@ -14,26 +14,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from scripts import blocks, loop_model, measure, pll
+from scripts.records import (CODES, DONE, LOCK_LIMIT_PPM, RUN_AFTER_RELEASE, SPUR_LOCK_PPM, STEP_AT, STEP_PPM,
+                             STEP_TOLERANCE_PPM, STEP_WATCH)
 from scripts.spice import ROOT, Corner, Runner
-
-CODES = tuple(range(8))
-RUN_AFTER_RELEASE = 3e-6
-LOCK_LIMIT_PPM = 100.0
-
-# Reference frequency step on the trimmed band
-STEP_AT = 20e-6
-STEP_PPM = 100.0
-STEP_WATCH = 20e-6
-STEP_TOLERANCE_PPM = 10.0
-
-# A spur run counts only when its last 10 cycles end within the lock limit
-SPUR_LOCK_PPM = LOCK_LIMIT_PPM
 
 # Files that the records read
 # The decks include the top level and the PFD's bench from the tree while the bench runs, so
 # the digest is taken again at the end to show that none of them changed in between.
 SOURCE_FILES = ("benches/model_records.py", "scripts/__init__.py", "scripts/blocks.py", "scripts/loop_model.py",
-                "scripts/measure.py", "scripts/pll.py", "scripts/spice.py", "scripts/trim.py",
+                "scripts/measure.py", "scripts/pll.py", "scripts/records.py", "scripts/spice.py", "scripts/trim.py",
                 "model/tulsyn_loop.sv", "model/tulsyn_loop_tb.sv", "spice/tulsyn.sp", "benches/pfd.sp")
 
 
@@ -230,7 +219,7 @@ def main():
     figure("bench_cpu_min", total / 60, 2)
     figure("bench_wall_min", (time.monotonic() - started) / 60, 2)
     print(f"sources at the end: files {files_digest()}", flush=True)
-    print("records: every record written", flush=True)
+    print(DONE, flush=True)
 
 
 if __name__ == "__main__":

@@ -9,14 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import model_records as bench
-from scripts import loop_model
+from scripts import loop_model, records
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-BANDS = bench.CODES
+BANDS = records.CODES
 SPUR_LIMIT_DBC = -50.0
 SPUR_STRETCH_DBC = -60.0
-DONE = "records: every record written"
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 FIGURE_START = re.compile(r"^[a-z][a-z0-9_]* = ")
@@ -77,7 +75,7 @@ def read_log(name, path):
             log.started = line.removeprefix("started: ")
         elif OUT_OF_RANGE.match(line):
             log.out_of_range.add(int(OUT_OF_RANGE.match(line).group(1)))
-        elif line == DONE:
+        elif line == records.DONE:
             log.complete = True
     if not log.complete:
         log.tail = [line for line in lines if line.strip()][-6:] or ["the log is empty"]
@@ -168,7 +166,7 @@ def document(logs, run_folder):
         code = int(log.get("trim_code"))
         if not log.flag(f"band{code}_locked"):
             misses.append(f"At {log.name} the trimmed band {code} is not locked within "
-                          f"{bench.RUN_AFTER_RELEASE * 1e6:g} us from vdd/2 "
+                          f"{records.RUN_AFTER_RELEASE * 1e6:g} us from vdd/2 "
                           f"({log.get(f'band{code}_final_error_ppm'):+.1f} ppm at the end).")
 
     # Trim residual
@@ -178,7 +176,7 @@ def document(logs, run_folder):
                           (f"Half a step {label}, start gap from vdd/2 (mV)", (label, "start_gap_mv")),
                           (f"Half a step {label}, final error (ppm)", (label, "final_error_ppm")),
                           (f"Half a step {label}, lock time (us)", (label, "lock_time_us")),
-                          (f"Half a step {label}, within {bench.LOCK_LIMIT_PPM:g} ppm", (label, "within_limit"))]
+                          (f"Half a step {label}, within {records.LOCK_LIMIT_PPM:g} ppm", (label, "within_limit"))]
 
     def residual(log, key):
         label, quantity = key
@@ -194,30 +192,30 @@ def document(logs, run_folder):
         for label in ("fast", "slow"):
             if not log.flag(f"residual_{label}_within_limit"):
                 misses.append(f"At {log.name} the part half a band step {label} ends its "
-                              f"{bench.RUN_AFTER_RELEASE * 1e6:g} us run at "
+                              f"{records.RUN_AFTER_RELEASE * 1e6:g} us run at "
                               f"{log.get(f'residual_{label}_final_error_ppm'):+.1f} ppm, outside the "
-                              f"specification's {bench.LOCK_LIMIT_PPM:g} ppm.")
+                              f"specification's {records.LOCK_LIMIT_PPM:g} ppm.")
 
     # Reference frequency step
     step_rows = []
     for label, sign in (("up", "+"), ("down", "-")):
-        step = f"{sign}{bench.STEP_PPM:g} ppm"
+        step = f"{sign}{records.STEP_PPM:g} ppm"
         step_rows += [(f"{step}, error before the step (ppm)", (label, "before_error_ppm")),
-                      (f"{step}, settling to {bench.STEP_TOLERANCE_PPM:g} ppm (us)", (label, "settle_us")),
+                      (f"{step}, settling to {records.STEP_TOLERANCE_PPM:g} ppm (us)", (label, "settle_us")),
                       (f"{step}, overshoot beyond the new frequency (ppm)", (label, "overshoot_ppm"))]
 
     def step_cell(log, key):
         label, quantity = key
         prefix = f"step_{label}"
         if quantity == "settle_us" and not log.flag(f"{prefix}_settled"):
-            return f"**not settled in {bench.STEP_WATCH * 1e6:g} us**"
+            return f"**not settled in {records.STEP_WATCH * 1e6:g} us**"
         return number(log.get(f"{prefix}_{quantity}"), 2)
 
     for log in complete:
         for label in ("up", "down"):
             if not log.flag(f"step_{label}_settled"):
                 misses.append(f"At {log.name} the {label} step does not settle to "
-                              f"{bench.STEP_TOLERANCE_PPM:g} ppm within {bench.STEP_WATCH * 1e6:g} us.")
+                              f"{records.STEP_TOLERANCE_PPM:g} ppm within {records.STEP_WATCH * 1e6:g} us.")
 
     # Reference spur
     def spur(log, band):
@@ -304,9 +302,9 @@ def document(logs, run_folder):
         "",
         "## Lock from every band",
         "",
-        f"Each band starts with vctrl at vdd/2 and runs {bench.RUN_AFTER_RELEASE * 1e6:g} us after the "
+        f"Each band starts with vctrl at vdd/2 and runs {records.RUN_AFTER_RELEASE * 1e6:g} us after the "
         "release, as the lock bench does. The lock time is the time after which the 10-cycle mean error "
-        f"stays within {bench.LOCK_LIMIT_PPM:g} ppm. A band whose tuning line reaches 1 GHz outside 0 V "
+        f"stays within {records.LOCK_LIMIT_PPM:g} ppm. A band whose tuning line reaches 1 GHz outside 0 V "
         "to vdd cannot lock. The trimmed band is in bold.",
         "",
         table("Locked voltage of the tuning line (V)", band_rows, logs, lock_point),
@@ -330,10 +328,10 @@ def document(logs, run_folder):
         "",
         "## Reference frequency step",
         "",
-        f"The reference frequency steps by {bench.STEP_PPM:g} ppm up or down at "
-        f"{bench.STEP_AT * 1e6:g} us in the trimmed band, and the run continues for "
-        f"{bench.STEP_WATCH * 1e6:g} us. The settling time runs from the first reference edge of the new "
-        f"frequency until the 10-cycle mean error stays within {bench.STEP_TOLERANCE_PPM:g} ppm of the new "
+        f"The reference frequency steps by {records.STEP_PPM:g} ppm up or down at "
+        f"{records.STEP_AT * 1e6:g} us in the trimmed band, and the run continues for "
+        f"{records.STEP_WATCH * 1e6:g} us. The settling time runs from the first reference edge of the new "
+        f"frequency until the 10-cycle mean error stays within {records.STEP_TOLERANCE_PPM:g} ppm of the new "
         "frequency. The overshoot is the largest 10-cycle mean error beyond the new frequency.",
         "",
         table("Case", step_rows, logs, step_cell),
@@ -342,7 +340,7 @@ def document(logs, run_folder):
         "",
         f"Every band that can lock settles for {loop_model.SPUR_SETTLE * 1e6:g} us, and the VCO's phase is "
         f"then recorded over {loop_model.SPUR_PERIODS} reference periods. The spur is the larger 25 MHz "
-        f"sideband against the carrier. A band that is still more than {bench.SPUR_LOCK_PPM:g} ppm off at "
+        f"sideband against the carrier. A band that is still more than {records.SPUR_LOCK_PPM:g} ppm off at "
         f"the end of that run is marked as not locked. The specification's limit is {SPUR_LIMIT_DBC:g} dBc "
         f"and its stretch row {SPUR_STRETCH_DBC:g} dBc.",
         "",
