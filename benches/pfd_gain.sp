@@ -65,89 +65,63 @@ save i(vout) v(up) v(dn) v(ref_src) v(div_src) v(ref) v(div_out) v(vdd)
 * and the 3rd cycle the same way to show the inner nodes are settled, then the held current.
 * A failed meas keeps its old value, so every figure starts from a value no event can give.
 
-* run 1: the offset; the last reference edge is left out, so DN is held on from 170 ns
+* Run 1 holds the offset and leaves out the last reference edge, so DN is held on from 170 ns.
+* Run 2 is at offset 0 and leaves out the last divider edge, so UP is held on from 170 ns.
+* The held current is negative in run 1 and positive in run 2, and run 1's figures are kept in
+* shell variables, because each tran opens a new plot.
 * A 20 ps largest step stopped ngspice-45 with 'timestep too small' at the 90 ns edge at offset 30 ps.
-tran 10p 190n 0 10p
-let half = v(vdd)[0]/2
-let t_end = time[length(time)-1]
-let t_ref = 0
-let t_div = 0
-let t_refin = 0
-let t_divin = 0
-let t_up = 0
-let t_dn = 0
-let q = 1
-let q3 = 1
-let i_held = 0
-meas tran t_ref when v(ref_src)=$&half rise=4
-meas tran t_div when v(div_src)=$&half rise=4
-meas tran t_refin when v(ref)=$&half rise=4
-meas tran t_divin when v(div_out)=$&half rise=4
-meas tran t_up when v(up)=$&half rise=1 td=125n
-meas tran t_dn when v(dn)=$&half rise=1 td=125n
-meas tran q integ i(vout) from=120n to=160n
-meas tran q3 integ i(vout) from=80n to=120n
-meas tran i_held avg i(vout) from=180n to=190n
-let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
-if not found
-  echo "error: run 1 stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
-  quit 1
-end
-if abs(q - q3) gt 0.05f
-  echo "error: run 1 not settled, cycle 3 gives $&q3 C and cycle 4 $&q C"
-  quit 1
-end
-if i_held gt -50u
-  echo "error: run 1 held no DN current, $&i_held A"
-  quit 1
-end
-let offset_s = t_div - t_ref
-set q_off = "$&q"
-set i_dn = "$&i_held"
-set offset_s = "$&offset_s"
-
-* run 2: offset 0; the last divider edge is left out, so UP is held on from 170 ns
-alterparam offset=0
-alterparam last_ref=1
-alterparam last_div=0
-reset
-tran 10p 190n 0 10p
-let half = v(vdd)[0]/2
-let t_end = time[length(time)-1]
-let t_ref = 0
-let t_div = 0
-let t_refin = 0
-let t_divin = 0
-let t_up = 0
-let t_dn = 0
-let q = 1
-let q3 = 1
-let i_held = 0
-meas tran t_ref when v(ref_src)=$&half rise=4
-meas tran t_div when v(div_src)=$&half rise=4
-meas tran t_refin when v(ref)=$&half rise=4
-meas tran t_divin when v(div_out)=$&half rise=4
-meas tran t_up when v(up)=$&half rise=1 td=125n
-meas tran t_dn when v(dn)=$&half rise=1 td=125n
-meas tran q integ i(vout) from=120n to=160n
-meas tran q3 integ i(vout) from=80n to=120n
-meas tran i_held avg i(vout) from=180n to=190n
-let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
-if not found
-  echo "error: run 2 stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
-  quit 1
-end
-if abs(t_div - t_ref) gt 0.01p
-  echo "error: run 2 is not at offset 0"
-  quit 1
-end
-if abs(q - q3) gt 0.05f
-  echo "error: run 2 not settled, cycle 3 gives $&q3 C and cycle 4 $&q C"
-  quit 1
-end
-if i_held lt 50u
-  echo "error: run 2 held no UP current, $&i_held A"
-  quit 1
+foreach run 1 2
+  if $run = 2
+    alterparam offset=0
+    alterparam last_ref=1
+    alterparam last_div=0
+    reset
+  end
+  tran 10p 190n 0 10p
+  let half = v(vdd)[0]/2
+  let t_end = time[length(time)-1]
+  let t_ref = 0
+  let t_div = 0
+  let t_refin = 0
+  let t_divin = 0
+  let t_up = 0
+  let t_dn = 0
+  let q = 1
+  let q3 = 1
+  let i_held = 0
+  meas tran t_ref when v(ref_src)=$&half rise=4
+  meas tran t_div when v(div_src)=$&half rise=4
+  meas tran t_refin when v(ref)=$&half rise=4
+  meas tran t_divin when v(div_out)=$&half rise=4
+  meas tran t_up when v(up)=$&half rise=1 td=125n
+  meas tran t_dn when v(dn)=$&half rise=1 td=125n
+  meas tran q integ i(vout) from=120n to=160n
+  meas tran q3 integ i(vout) from=80n to=120n
+  meas tran i_held avg i(vout) from=180n to=190n
+  let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
+  if not found
+    echo "error: run $run stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
+    quit 1
+  end
+  if ($run = 2) and (abs(t_div - t_ref) gt 0.01p)
+    echo "error: run 2 is not at offset 0"
+    quit 1
+  end
+  if abs(q - q3) gt 0.05f
+    echo "error: run $run not settled, cycle 3 gives $&q3 C and cycle 4 $&q C"
+    quit 1
+  end
+  let held = (2*$run - 3)*i_held
+  if held lt 50u
+    echo "error: run $run held no pump current, $&i_held A"
+    quit 1
+  end
+  if $run = 1
+    let offset_s = t_div - t_ref
+    set q_off = "$&q"
+    set i_dn = "$&i_held"
+    set offset_s = "$&offset_s"
+  end
 end
 
 * Icp is the mean of the held UP and DN currents
@@ -169,7 +143,7 @@ echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"
 
 * static offset; input_skew_ps is how much later div_out crosses vdd/2 at the PFD than ref does at
-* offset 0, because div_out carries the pin and its wire (32 fF) and ref its wire alone (8 fF)
+* offset 0, and reads 0 while both inputs are driven and loaded alike
 let pfd_offset_ps = 1e12*q_zero/icp
 let input_skew_ps = 1e12*(t_divin - t_refin)
 echo "pfd_offset_ps = $&pfd_offset_ps"
