@@ -30,7 +30,7 @@ def main():
     print(f"logic: building {TOP} with Verilator", flush=True)
     start = time.monotonic()
     build = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal",
-                            "--top-module", TOP, "-Mdir", str(objects),
+                            "--top-module", TOP, f"-I{ROOT / 'model'}", "-Mdir", str(objects),
                             *[str(ROOT / source) for source in SOURCES]],
                            cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "build.log").write_text(build.stdout + build.stderr)

@@ -23,7 +23,8 @@ from scripts.spice import ROOT, Corner, Runner
 # the digest is taken again at the end to show that none of them changed in between.
 SOURCE_FILES = ("benches/model_records.py", "scripts/__init__.py", "scripts/blocks.py", "scripts/loop_model.py",
                 "scripts/measure.py", "scripts/pll.py", "scripts/records.py", "scripts/spice.py", "scripts/trim.py",
-                "model/tulsyn_loop.sv", "model/tulsyn_loop_tb.sv", "spice/tulsyn.sp", "benches/pfd.sp")
+                "model/tulsyn_loop.sv", "model/tulsyn_loop_params.svh", "model/tulsyn_loop_tb.sv", "spice/tulsyn.sp",
+                "benches/pfd.sp")
 
 
 def files_digest():

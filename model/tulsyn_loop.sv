@@ -12,7 +12,16 @@ module tulsyn_loop (
   output real        vco_hz
 );
 
+  // State vector
+  // CONSTANT stays at 1, so that the pump current and the band's offset enter as matrix terms.
+  localparam int VCP = 0;
+  localparam int VZERO = 1;
+  localparam int VCTRL = 2;
+  localparam int VTUNE = 3;
+  localparam int CYCLES = 4;
+  localparam int CONSTANT = 5;
   localparam int STATES = 6;
+
   localparam int MAX_POINTS = 64;
   localparam int TAYLOR_TERMS = 14;
 
@@ -21,8 +30,9 @@ module tulsyn_loop (
   localparam real PUMP_STEP_S = 0.5e-9;
   localparam real IDLE_STEP_S = 20e-9;
 
+  `include "tulsyn_loop_params.svh"
+
   // Parameters from the block runs
-  real param [string];
   real vdd, ref_hz, reset_pulse, divider_delay;
   real c1, r2, c2, r3, c3, buffer_pole;
   int  divide, pump_points;
@@ -35,7 +45,7 @@ module tulsyn_loop (
   real band_kvco [8];
   bit  band_known [8];
 
-  // Loop state at time state_s: vcp, zero, vctrl, vtune, cycles since the last update, 1
+  // Loop state at time state_s, cycles counted since the last update
   real x [STATES];
   real state_s;
   real cycles;
@@ -69,83 +79,6 @@ module tulsyn_loop (
   function automatic real now_s();
     real picoseconds = $realtime;
     return picoseconds * 1e-12;
-  endfunction
-
-  // Read the parameter file
-  // A number is a sign, digits with at most one point, and an optional
-  // exponent with a sign and digits; nothing else may follow.
-  function automatic bit number_token(input string token, output real value);
-    int index, digits, exponent_digits;
-    index = 0;
-    digits = 0;
-    exponent_digits = 0;
-    if (index < token.len() && (token.getc(index) == "+" || token.getc(index) == "-")) index++;
-    while (index < token.len() && token.getc(index) >= "0" && token.getc(index) <= "9") begin
-      index++;
-      digits++;
-    end
-    if (index < token.len() && token.getc(index) == ".") begin
-      index++;
-      while (index < token.len() && token.getc(index) >= "0" && token.getc(index) <= "9") begin
-        index++;
-        digits++;
-      end
-    end
-    if (digits == 0) return 0;
-    if (index < token.len() && (token.getc(index) == "e" || token.getc(index) == "E")) begin
-      index++;
-      if (index < token.len() && (token.getc(index) == "+" || token.getc(index) == "-")) index++;
-      while (index < token.len() && token.getc(index) >= "0" && token.getc(index) <= "9") begin
-        index++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0) return 0;
-    end
-    if (index != token.len()) return 0;
-    return $sscanf(token, "%f", value) == 1;
-  endfunction
-
-  function automatic void read_params(input string path);
-    int file, line_number, count;
-    string line, tokens [$], token;
-    real value;
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "loop model: cannot open the parameter file %s", path);
-    line_number = 0;
-    while ($fgets(line, file) != 0) begin
-      line_number++;
-      tokens.delete();
-      token = "";
-      for (int index = 0; index < line.len(); index++) begin
-        byte character = line.getc(index);
-        if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
-          if (token.len() > 0) tokens.push_back(token);
-          token = "";
-        end else begin
-          token = {token, string'(character)};
-        end
-      end
-      if (token.len() > 0) tokens.push_back(token);
-      if (tokens.size() == 0 || tokens[0].getc(0) == "#") continue;
-      if (tokens.size() != 2 || !number_token(tokens[1], value))
-        $fatal(1, "loop model: %s line %0d is not 'name number': %s", path, line_number, line);
-      if (param.exists(tokens[0]))
-        $fatal(1, "loop model: %s line %0d sets %s twice", path, line_number, tokens[0]);
-      param[tokens[0]] = value;
-    end
-    $fclose(file);
-    if (line_number == 0) $fatal(1, "loop model: the parameter file %s is empty", path);
-  endfunction
-
-  function automatic real need(input string name);
-    if (!param.exists(name)) $fatal(1, "loop model: the parameter file has no %s", name);
-    return param[name];
-  endfunction
-
-  function automatic real positive(input string name);
-    real value = need(name);
-    if (!(value > 0)) $fatal(1, "loop model: %s must be positive, not %g", name, value);
-    return value;
   endfunction
 
   function automatic void load_params(input string path);
@@ -227,37 +160,43 @@ module tulsyn_loop (
   endfunction
 
   // Build the state matrix for the present inputs
-  //   C1 dvcp/dt = i(vcp) - (vcp - vzero) / R2 - (vcp - vctrl) / R3
-  //   C2 dvzero/dt = (vcp - vzero) / R2
-  //   C3 dvctrl/dt = (vcp - vctrl) / R3
-  //   dvtune/dt = 2 pi fp (vctrl - vtune)
-  //   dcycles/dt = f0 + Kvco (vtune - band_v)
   function automatic void build_matrix();
     real current, slope, wp;
     for (int row = 0; row < STATES; row++)
       for (int column = 0; column < STATES; column++)
         m[row][column] = 0.0;
+
+    // dvtune/dt = 2 pi fp (vctrl - vtune)
     wp = 2.0 * 3.14159265358979323846 * buffer_pole;
-    m[3][2] = wp;
-    m[3][3] = -wp;
+    m[VTUNE][VCTRL] = wp;
+    m[VTUNE][VTUNE] = -wp;
+
     if (!test_en) begin
-      if (en) pump_current(x[0], current, slope);
+      if (en) pump_current(x[VCP], current, slope);
       else begin
         current = 0.0;
         slope = 0.0;
       end
-      m[0][0] = -(1.0 / r2 + 1.0 / r3) / c1 + slope / c1;
-      m[0][1] = 1.0 / (r2 * c1);
-      m[0][2] = 1.0 / (r3 * c1);
-      m[0][5] = (current - slope * x[0]) / c1;
-      m[1][0] = 1.0 / (r2 * c2);
-      m[1][1] = -1.0 / (r2 * c2);
-      m[2][0] = 1.0 / (r3 * c3);
-      m[2][2] = -1.0 / (r3 * c3);
+
+      // C1 dvcp/dt = i(vcp) - (vcp - vzero) / R2 - (vcp - vctrl) / R3
+      m[VCP][VCP] = -(1.0 / r2 + 1.0 / r3) / c1 + slope / c1;
+      m[VCP][VZERO] = 1.0 / (r2 * c1);
+      m[VCP][VCTRL] = 1.0 / (r3 * c1);
+      m[VCP][CONSTANT] = (current - slope * x[VCP]) / c1;
+
+      // C2 dvzero/dt = (vcp - vzero) / R2
+      m[VZERO][VCP] = 1.0 / (r2 * c2);
+      m[VZERO][VZERO] = -1.0 / (r2 * c2);
+
+      // C3 dvctrl/dt = (vcp - vctrl) / R3
+      m[VCTRL][VCP] = 1.0 / (r3 * c3);
+      m[VCTRL][VCTRL] = -1.0 / (r3 * c3);
     end
+
+    // dcycles/dt = f0 + Kvco (vtune - band_v)
     if (en && dividers_run && band_known[band]) begin
-      m[4][3] = band_kvco[band];
-      m[4][5] = band_f0[band] - band_kvco[band] * band_v;
+      m[CYCLES][VTUNE] = band_kvco[band];
+      m[CYCLES][CONSTANT] = band_f0[band] - band_kvco[band] * band_v;
     end
   endfunction
 
@@ -326,21 +265,21 @@ module tulsyn_loop (
     h = now_s() - state_s;
     if (h > 0) begin
       build_matrix();
-      x[4] = 0.0;
-      x[5] = 1.0;
+      x[CYCLES] = 0.0;
+      x[CONSTANT] = 1.0;
       propagate(h, next);
       for (int row = 0; row < STATES; row++) x[row] = next[row];
-      cycles += x[4];
-      x[4] = 0.0;
+      cycles += x[CYCLES];
+      x[CYCLES] = 0.0;
     end
     state_s = now_s();
     if (test_en) begin
-      x[0] = vtest;
-      x[1] = vtest;
-      x[2] = vtest;
+      x[VCP] = vtest;
+      x[VZERO] = vtest;
+      x[VCTRL] = vtest;
     end
-    vctrl = x[2];
-    vco_hz = (en && band_known[band]) ? band_hz(int'(band), x[3]) : 0.0;
+    vctrl = x[VCTRL];
+    vco_hz = (en && band_known[band]) ? band_hz(int'(band), x[VTUNE]) : 0.0;
   endfunction
 
   // Time at which the divider's count reaches its next half period, before horizon_s
@@ -348,14 +287,14 @@ module tulsyn_loop (
     real target, h, step, next [STATES];
     target = (half_periods + 1) * divide / 2.0 - cycles;
     build_matrix();
-    x[4] = 0.0;
-    x[5] = 1.0;
-    h = target / (m[4][3] * x[3] + m[4][5]);
+    x[CYCLES] = 0.0;
+    x[CONSTANT] = 1.0;
+    h = target / (m[CYCLES][VTUNE] * x[VTUNE] + m[CYCLES][CONSTANT]);
     if (h < 0) h = 0;
     for (int iteration = 0; iteration < 30; iteration++) begin
       if (state_s + h > horizon_s + 1e-9) return -1.0;
       propagate(h, next);
-      step = (target - next[4]) / (m[4][3] * next[3] + m[4][5]);
+      step = (target - next[CYCLES]) / (m[CYCLES][VTUNE] * next[VTUNE] + m[CYCLES][CONSTANT]);
       h += step;
       if (h < 0) begin
         h = 0;
@@ -448,8 +387,8 @@ module tulsyn_loop (
     state_s = now_s();
     cycles = 0.0;
     for (int index = 0; index < STATES; index++) x[index] = vtest;
-    x[4] = 0.0;
-    x[5] = 1.0;
+    x[CYCLES] = 0.0;
+    x[CONSTANT] = 1.0;
     up = 0;
     dn = 0;
     reset_end_s = -1.0;

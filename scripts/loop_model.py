@@ -14,6 +14,7 @@ from scripts import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "tulsyn_loop.sv", ROOT / "model" / "tulsyn_loop_tb.sv"]
+INCLUDE = ROOT / "model"
 TOP = "tulsyn_loop_tb"
 
 REF_HZ = 25e6
@@ -51,7 +52,7 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     objects = folder / "model_obj"
-    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP,
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP, f"-I{INCLUDE}",
                "-Mdir", str(objects), "-o", TOP, *map(str, SOURCES)]
     started = time.monotonic()
     try:
