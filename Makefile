@@ -44,9 +44,10 @@ test: pytest signoff pending
 # signoff sim exits non-zero while any row of the lock bench is unmet (the
 # stretch lock time, the model's lock time), so its rows are printed and the
 # plot that the bench writes decides whether the target worked.
-lock: setup
+lock: setup layout
 	-signoff sim signoff/tulsyn.toml lock --corner tt -j 1
-	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png doc/lock_tt.png
+	mkdir -p build/lock
+	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png build/lock/lock_tt.png
 
 # Control logic benches
 logic: setup
