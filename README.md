@@ -10,62 +10,11 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
              +--> release (en, test_en) --> resets of pfd, div5, div8        div_out, band[2:0]
 ```
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.8 V (1.71 to 1.89 V), one domain |
-| ref_clk | in | 25 MHz CMOS reference |
-| ibias | in | 10 uA bias current sourced into the macro; the pin sits at an NMOS gate-source voltage |
-| en | in | 1 runs the PLL; 0 powers it down and resets the PFD and dividers |
-| band0, band1, band2 | in | VCO band code, 0 is the lowest frequency |
-| test_en | in | 1 connects the control node to vtest and holds the PFD in reset while the dividers run |
-| vtest | analog | control-node test pin, driven to vdd/2 during trim |
-| lp, ln | analog | tank terminals for the 8 nH coil |
-| clk_out, clk_out_b | out | 1 GHz complementary clocks, 50 fF load each |
-| div_out | out | 25 MHz divided clock for the frequency counter |
-
-## Blocks
-
-| Block | File | What it does |
-|---|---|---|
-| ref_buf | spice/ref_buf.sp | squares up ref_clk for the PFD and the release sequencer |
-| release | spice/release.sp | holds the PFD and dividers in reset for 8 reference cycles after en; in test mode resets the PFD only; after test_en falls resets the dividers for one reference cycle and frees all three just after a ref_clk rising edge |
-| pfd | spice/pfd.sp | tri-state phase-frequency detector with a 200 to 350 ps reset pulse |
-| cp | spice/cp.sp and its leaf cells cp_bias, cp_leg_up, cp_leg_dn, cp_boost_up, cp_boost_dn, cp_buffer; drawn by layout/cp.tcl | 100 uA gain-boosted cascode pump that steers each current to the output or to a dummy node held at the output voltage by a unity-gain buffer |
-| loop_filter | spice/loop_filter.sp | C1, R2 with C2, R3 with C3 (kit MIM and poly resistors), and the test gate that connects vtest in test mode |
-| ctrl_buf | spice/ctrl_buf.sp | unity-gain buffer with complementary input pairs that drives the varactor wells from vctrl, and three replicas that set the varactors' gate biases at 0.46, 0.64 and 0.82 vdd |
-| vco | spice/vco.sp | LC oscillator with cross-coupled low-threshold pairs, three groups of AC-coupled MOS varactors with staggered gate biases, and a 3-bit switched MIM bank |
-| coil | spice/coil.sp | lumped model of the 8 nH off-core coil, Q of 10 at 1 GHz |
-| vco_buf | spice/vco_buf.sp | clock buffers for clk_out, clk_out_b and the divider |
-| div5, div8 | spice/div5.sp, spice/div8.sp | divide-by-40 with reset and no lock-up state |
-| bias | spice/bias.sp | mirrors ibias into the pump, VCO and control-buffer bias lines |
-| loop model | model/tulsyn_loop.sv | real-number model of the loop for Verilator, with its parameters from block runs at the same corner |
-| control logic | rtl/tulsyn_ctrl.sv | the SoC-side controller: CONTROL and BAND registers, a Gray-coded frequency counter on div_out and a lock detector, on ref_clk |
-
-## Layout of the pump
-
-The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. The steering switches sit first in the two rows beside the well gap, so their drives are short, and the drives are spaced 2 um apart with UP beside DN. In the extraction of commit 7749f02 (`signoff extract signoff/cp.toml cp`, extracted layout, each net's capacitances summed) each drive carries 20 to 23 fF and 3 fF couples between drives. Every port is labelled on metal in the top cell.
-
-`signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
-
-![Layout of the charge pump](doc/cp_layout.png)
-
-## Loop model
-
-`model/tulsyn_loop.sv` is a real-number SystemVerilog model of the loop for Verilator. Its PFD is event-driven with the reset pulse that the PFD's own bench measures, its pump currents are tables against the output voltage with UP on, DN on and both off (so mismatch and leakage are in them), the filter's state (C1, R2 with C2, R3 with C3, and the control buffer's pole) is updated exactly between events by a matrix exponential, each band is a frequency and a Kvco at vdd/2, and the divider counts the VCO's phase with its measured delay. No part of it is fitted to a transistor lock run.
-
-Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD deck, the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
-
-## Control logic
-
-`rtl/tulsyn_ctrl.sv` is the SoC-side controller that the trim and the SoC use: the CONTROL and BAND registers that drive en, test_en and band[2:0], a frequency counter of div_out over a window of 2^WINDOW reference cycles whose count crosses into ref_clk in Gray code, and a lock detector that asserts after four windows in a row within tolerance. `rtl/README.md` has its ports, register map and timing. Its testbench runs it around the loop model with the typical parameters of `tests/cases/loop_typical.params`, its reset test runs in Icarus, and `benches/flow.py` takes it through the stock OpenROAD flow for sky130hd with the slow and fast corners and a 5 % derate.
-
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit 8c85b9c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 11:21 UTC, exit 0, verdict SIGNOFF OPEN with every failure on the pending list). Later commits change only the documents. Against the CI run of commit a6f8adc, whose decks had no node set of the PFD (design notes, Operating point of the whole macro with the PFD in reset), 23 of the run's values moved: the largest are the lock run at ff_cold (lock time 1.84 to 1.88 us, one reference cycle, and -5.20 to -5.51 ppm) and the loop bandwidth at tt (1.062 to 1.064 MHz); the operating point of the ff_cold lock deck differs by under 1e-16 V at every node, so the lock run's figures move by that much with the solver's path.
+Every figure below comes from the fresh-clone CI run of commit 8c85b9c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 11:21 UTC, exit 0, verdict SIGNOFF OPEN with every failure on the pending list). How the figures moved between CI runs is kept in the design notes.
 
-The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads, and the model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included.
+The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads, and the model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included, because it labels a row so whenever any block of its bench has no layout.
 
 ### Rows of the specification
 
@@ -128,7 +77,7 @@ supply_pushing reads the VCO at 0.9 V in band 4 between 1.75 and 1.85 V: -71.1 M
 
 The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability (57.7 deg at ff_cold, 1.2 V), the PFD's long NAND device by pfd_reset (294.6 to 534.1 ps over the four corners), and one Gray bit of the controller by logic_bench (6 failures). The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
-pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. Lock time grew from 1.36 to 1.64 us to 1.80 to 2.12 us with the PFD's tapered drivers, so the stretch row misses at ss_cold (design notes).
+pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time grew past the stretch goal at ss_cold).
 
 ### Operating point of the typical part
 
@@ -149,7 +98,7 @@ Loop and lock benches of the same run.
 | frequency error at 3 us, transistors | -14.1 ppm | -23.2 ppm | -43.9 ppm | -5.5 ppm |
 | reference spur, loop model at steady state (spur bench) | -136.7 dBc | -137.2 dBc | -137.0 dBc | -131.3 dBc |
 
-`doc/lock_tt.png` is the lock bench's plot at tt from the same run, with the loop model's run beside the transistors'; `make lock` writes it again. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
+`doc/lock_tt.png` is the lock bench's plot at tt from the same run, with the loop model's run beside the transistors'. `make datasheet` copies it from the run that it reads, and `make lock` writes its own plot to `build/lock/lock_tt.png`. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
 ### Cost
 
@@ -167,7 +116,6 @@ The logic, logic_reset and flow benches print no CPU figure of their own; the Ve
 
 The CI run of commit 8c85b9c took 5816 s of wall time for `make test` (1:37 for the whole `.ci/run`, inside CI's 120-minute limit) and 39408 s (657 core-minutes) of user CPU. The first landing's 231 core-minutes (design review R13) are not met: the vctrl bench alone takes 168 core-minutes, because each of its 12 settings trims again.
 
-
 ## Using it
 
 You need ngspice, Magic, Python 3 with venv, GNU make, Verilator 5.046 or later (5.032 stops the controller's testbench), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT` and the `signoff` command. signoff is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`.
@@ -176,7 +124,7 @@ These two commands do all the set-up on a fresh machine (a Python environment in
 
 | Command | What it does |
 |---|---|
-| `make lock` | trims the part at 27 C and 1.8 V, runs the whole loop for 3 us at the typical corner, prints the frequency error, lock time and power, and writes `doc/lock_tt.png` (vctrl and the 10-cycle frequency error against time) |
+| `make lock` | trims the part at 27 C and 1.8 V, runs the whole loop for 3 us at the typical corner, prints the frequency error, lock time and power, and writes `build/lock/lock_tt.png` (vctrl and the 10-cycle frequency error against time); it draws the pump first |
 | `make test` | runs the pytest tests of the trim procedure and the measurements, draws the pump (`make layout`), then runs `signoff run` on each configuration in `signoff/` (`tulsyn.toml` for the macro, `cp.toml` for the drawn pump's DRC, LVS and its own rows), then prints `signoff/pending` |
 
 Other targets serve the design work and are not run by CI:
@@ -188,16 +136,52 @@ Other targets serve the design work and are not run by CI:
 | `make agreement` | prints the tuning curve's locked voltage (loop bench) against the whole loop's final vctrl (lock bench) at every corner, from the last `make test` |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
 | `make records` | runs the loop model's long records at the four corners (lock from every band code, both ends of the trim residual, a reference frequency step, the spur in every band) and the tuning curves of every band at tt; `doc/model_records.md` holds the recorded results |
-| `make datasheet` | writes the datasheet's characteristics table and plots from the last `make test` and `make records` |
+| `make datasheet` | writes the datasheet's characteristics table and plots from the last `make test` and `make records`, and copies that run's lock plot at tt to `doc/lock_tt.png` |
 | `make logic` | runs the control logic's testbench, reset test and flow at typical |
 
 `signoff sim signoff/tulsyn.toml BENCH --corner tt` runs one bench at one corner while you work on a block.
 
-## Trim procedure
+## Blocks
 
-`scripts/trim.py` is the production procedure, and every bench that trims calls it. With en = 1 and test_en = 1 the tester drives vtest to vdd/2 and holds it for 15 us before the first reading, because C2 charges through R2 and R3. The band code starts at 0 and steps upward. At each code the divided frequency on div_out is read over one full period after the band settles. The first code above 25 MHz ends the search, and the nearer of it and the code before is kept (code 0 if it is already above). If no code reaches 25 MHz, code 7 is kept and the part is reported out of range.
+| Block | File | What it does |
+|---|---|---|
+| ref_buf | spice/ref_buf.sp | squares up ref_clk for the PFD and the release sequencer |
+| release | spice/release.sp | holds the PFD and dividers in reset for 8 reference cycles after en; in test mode resets the PFD only; after test_en falls resets the dividers for one reference cycle and frees all three just after a ref_clk rising edge |
+| pfd | spice/pfd.sp | tri-state phase-frequency detector with a 200 to 350 ps reset pulse |
+| cp | spice/cp.sp and its leaf cells cp_bias, cp_leg_up, cp_leg_dn, cp_boost_up, cp_boost_dn, cp_buffer; drawn by layout/cp.tcl | 100 uA gain-boosted cascode pump that steers each current to the output or to a dummy node held at the output voltage by a unity-gain buffer |
+| loop_filter | spice/loop_filter.sp | C1, R2 with C2, R3 with C3 (kit MIM and poly resistors), and the test gate that connects vtest in test mode |
+| ctrl_buf | spice/ctrl_buf.sp | unity-gain buffer with complementary input pairs that drives the varactor wells from vctrl, and three replicas that set the varactors' gate biases at 0.46, 0.64 and 0.82 vdd |
+| vco | spice/vco.sp | LC oscillator with cross-coupled low-threshold pairs, three groups of AC-coupled MOS varactors with staggered gate biases, and a 3-bit switched MIM bank |
+| coil | spice/coil.sp | lumped model of the 8 nH off-core coil, Q of 10 at 1 GHz |
+| vco_buf | spice/vco_buf.sp | clock buffers for clk_out, clk_out_b and the divider |
+| div5, div8 | spice/div5.sp, spice/div8.sp | divide-by-40 with reset and no lock-up state |
+| bias | spice/bias.sp | mirrors ibias into the pump, VCO and control-buffer bias lines |
+| loop model | model/tulsyn_loop.sv and its parameter reader model/tulsyn_loop_params.svh | real-number model of the loop for Verilator, with its parameters from block runs at the same corner |
+| control logic | rtl/tulsyn_ctrl.sv | the SoC-side controller: CONTROL and BAND registers, a Gray-coded frequency counter on div_out and a lock detector, on ref_clk |
 
-In simulation the 15 us hold is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 40 ns and reading one whole div_out period, and it stops after the first code that reads above 25 MHz, as the tester does. The procedure then takes the readings it asks for.
+The pins, operating conditions, electrical characteristics, the production trim procedure and the controller's register map are given in the datasheet (`doc/datasheet.md`).
+
+## Layout of the pump
+
+The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from the kit's device generators with explicit wires. The UP source shares a common centroid with the copy that sets the DN gate (PMOS, two units of 100/2 um each, four fingers a unit), and the DN diode with the DN source (NMOS, four units of 25/4 um each), with dummies at the ends of each row. The boosters' and the dummy buffer's input pairs are interdigitated, and guard rings surround the PMOS and NMOS groups. Nets that span rows run on vertical spines at the left, with the switch drives outermost and the dummy node between vdd and vss. The steering switches sit first in the two rows beside the well gap, so their drives are short, and the drives are spaced 2 um apart with UP beside DN. In the extraction of commit 7749f02 (`signoff extract signoff/cp.toml cp`, extracted layout, each net's capacitances summed) each drive carries 20 to 23 fF and 3 fF couples between drives. Every port is labelled on metal in the top cell.
+
+`signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
+
+![Layout of the charge pump](doc/cp_layout.png)
+
+## Loop model
+
+`model/tulsyn_loop.sv` is a real-number SystemVerilog model of the loop for Verilator. Its PFD is event-driven with the reset pulse that the PFD's own bench measures, its pump currents are tables against the output voltage with UP on, DN on and both off (so mismatch and leakage are in them), the filter's state (C1, R2 with C2, R3 with C3, and the control buffer's pole) is updated exactly between events by a matrix exponential, each band is a frequency and a Kvco at vdd/2, and the divider counts the VCO's phase with its measured delay. No part of it is fitted to a transistor lock run.
+
+Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD deck, the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
+
+## Control logic
+
+`rtl/tulsyn_ctrl.sv` is the SoC-side controller that the trim and the SoC use: the CONTROL and BAND registers that drive en, test_en and band[2:0], a frequency counter of div_out over a window of 2^WINDOW reference cycles whose count crosses into ref_clk in Gray code, and a lock detector that asserts after four windows in a row within tolerance. `rtl/README.md` has its ports, register map and timing. Its testbench runs it around the loop model with the typical parameters of `tests/cases/loop_typical.params`, its reset test runs in Icarus, and `benches/flow.py` takes it through the stock OpenROAD flow for sky130hd with the slow and fast corners and a 5 % derate.
+
+## Trim in simulation
+
+`scripts/trim.py` is the production procedure of the datasheet, and every bench that trims calls it. In simulation the tester's 15 us hold at vdd/2 is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 40 ns and reading one whole div_out period, and it stops after the first code that reads above 25 MHz, as the tester does. The procedure then takes the readings it asks for.
 
 The tuning curve that the loop and vctrl benches read is taken the same way, with vtest stepped upward from 0.4 V in 0.2 V levels. Each level settles for 200 ns, because a step of vtune moves the varactors' AC-coupled gates with it and they return to their bias with a time constant of about 50 ns. The run ends one level after the highest frequency that the bench reads, and the locked voltage is read from a monotone cubic through the points.
 

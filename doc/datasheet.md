@@ -14,16 +14,16 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.8 V supply and ground, one domain |
+| vdd, vss | supply | 1.8 V supply (1.71 to 1.89 V) and ground, one domain |
 | ref_clk | in | 25 MHz CMOS reference |
 | ibias | in | 10 uA bias current sourced into the pin, which sits at an NMOS gate-source voltage |
 | en | in | 1 runs the PLL; 0 powers it down and holds the PFD and dividers in reset |
 | band0, band1, band2 | in | VCO band code, 0 is the lowest frequency |
 | test_en | in | 1 connects the control node to vtest and holds the PFD in reset while the dividers run |
 | vtest | analog | control-node test pin, driven to vdd/2 during trim, left open in use |
-| lp, ln | analog | tank terminals for the coil |
+| lp, ln | analog | tank terminals for the 8 nH off-core coil |
 | clk_out, clk_out_b | out | 1 GHz complementary clocks, for 50 fF each |
-| div_out | out | divided clock (VCO / 40) for the frequency counter and test |
+| div_out | out | divided clock, VCO / 40 (25 MHz in lock), for the frequency counter and the trim |
 
 ## Operating conditions
 
@@ -107,7 +107,7 @@ Every part is trimmed once in production at 27 C and 1.8 V, and the code is kept
 2. Set en = 1 and test_en = 1, and wait 15 us, so that C2 has charged to vtest through R2 and R3.
 3. Write band code 0, let it settle for at least 1 us, and read the frequency of div_out (with the controller, COUNT over a window of 1024 reference cycles).
 4. Step the code upward and read again, until a code reads above 25 MHz.
-5. Keep that code or the one before, whichever reads nearer 25 MHz. If code 0 already reads above 25 MHz, keep 0. If no code reaches 25 MHz, keep 7 and report the part as out of range.
+5. Keep that code or the one before, whichever reads nearer 25 MHz, and the higher code on a tie. If code 0 already reads above 25 MHz, keep 0. If no code reaches 25 MHz, keep 7 and report the part as out of range.
 6. Store the code. In use, write it to BAND before setting test_en = 0.
 
 `scripts/trim.py` holds the procedure, and every bench that trims runs it.
@@ -127,7 +127,7 @@ Every part is trimmed once in production at 27 C and 1.8 V, and the code is kept
 | 3 | STATUS | COUNT_VALID | 14 | 0 | read only |
 | 3 | STATUS | LOCK | 15 | 0 | read only |
 
-The window is 2^WINDOW reference cycles (5 to 12). The VCO frequency is 40 x COUNT x 25 MHz / 2^WINDOW. A write to CONTROL, BAND or COUNTER restarts the window, clears COUNT_VALID and drops lock, and COUNT_VALID is set exactly one window later. An edge reaches the count two to three reference cycles after it occurs. At the reset values lock needs four windows of 1024 cycles (164 us) and a tolerance of one count (about 980 ppm). `rtl/README.md` gives the controller's timing in full.
+Unlisted bits read as 0 and ignore writes. The window is 2^WINDOW reference cycles, and a WINDOW written below 5 or above 12 is stored as 5 or 12. The VCO frequency is 40 x COUNT x 25 MHz / 2^WINDOW. A write to CONTROL, BAND or COUNTER restarts the window, clears COUNT_VALID and drops lock, and COUNT_VALID is set exactly one window later. An edge reaches the count two to three reference cycles after it occurs. At the reset values lock needs four windows of 1024 cycles (164 us) and a tolerance of one count (about 980 ppm). `rtl/README.md` gives the controller's timing in full.
 
 ## Integration
 

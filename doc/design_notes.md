@@ -194,3 +194,7 @@ The machine has two Verilators: 5.046 first on PATH, and the distribution's 5.03
 ## Records run emptied by the tuning-curve run
 
 `make records` ran the model records and the tuning curves with the same `--out` folder, and `signoff sim` empties that folder first, so the curves run removed the records before `scripts/records_table.py` read them. The two runs now have folders of their own, build/records/model and build/records/curves. doc/model_records.md was written from runs of their own and is not affected.
+
+## Figures that moved between the CI runs of commits a6f8adc and 8c85b9c
+
+Against the CI run of commit a6f8adc, whose decks had no node set of the PFD (Operating point of the whole macro with the PFD in reset), 23 of the values of the fresh-clone CI run of commit 8c85b9c moved. The largest are the lock run at ff_cold (lock time 1.84 to 1.88 us, one reference cycle, and -5.20 to -5.51 ppm) and the loop bandwidth at tt (1.062 to 1.064 MHz). The operating point of the ff_cold lock deck differs by under 1e-16 V at every node, so the lock run's figures move by that much with the solver's path. Lock time grew from 1.36 to 1.64 us to 1.80 to 2.12 us with the PFD's tapered drivers, so the stretch row misses at ss_cold.
