@@ -1,116 +1,14 @@
 # Design notes
 
-Each entry is a design failure met while building tulsyn, with its cause and the fix that the design took.
+Each entry is a design failure met while building tulsyn, with its cause and the fix that the design took. The entries stand under the block where the failure showed, in the order in which they were met.
 
-## Operating point of the whole macro
+## PFD
 
-The first whole-macro decks spent 8 s of CPU on every operating point, before the transient started. ngspice's direct Newton and both kinds of gmin stepping failed and only source stepping converged. The cause is the dynamic nodes of the TSPC flip-flops and of the release sequencer, which float while ref_clk is low and have no DC path. The decks now go straight to source stepping (`noopiter gminsteps=0`), which converges in about 1.5 s, and the release sequencer's state is set with `.ic` on `ready` and `ready_b`. That shortcut failed at other corners: at tt, -40 C, 1.71 V and at ss, 27 C, 1.8 V source stepping did not converge, ngspice fell back to a transient operating point (10 us of the whole macro by default), and one 50 ns reading ran for 20 minutes of CPU before it was stopped. ngspice's whole sequence (direct Newton, gmin stepping, source stepping) failed as well at ss, 27 C. The decks now keep that whole sequence and add a 1 GOhm shunt from every node to ground (`rshunt=1e9`), with which dynamic gmin stepping converged at all five settings tried (tt at 27 C and -40 C, ss at 85 C and -40 C, ff at -40 C) in 10 to 12 s a run. The shunt leaks about 1 nA a node; by estimate the loop's static phase moves by about 1 ps and a divider's dynamic node by under 1 % in a reference cycle.
-
-## Integration method and the trim reading
-
-A test-mode reading with gear integration and 20 ps steps gave 22.718 MHz at code 0 (tt), 0.27 % below a run with 10 ps steps (22.780 MHz). Gear's numerical damping slows the tank, and a 0.3 % error is a tenth of a band step, so the trim could pick the wrong code near a boundary. The trapezoidal method at 20 ps steps reads 22.780 MHz (within 25 ppm of the fine run) at half the CPU time, so every whole-macro deck uses it.
-
-## Test mode held the dividers in reset
-
-The first release sequencer held the PFD and both dividers in reset while test_en = 1, as the block table first read. div_out then never toggles in test mode, and the trim has nothing to read. Freeing only the dividers would let them run on when test_en falls, and the loop would start with up to a reference period of phase error. test_en now resets the PFD alone. When it falls, the PFD stays in reset, both dividers are reset for one reference cycle, and all three are released together just after a ref_clk rising edge.
-
-## The pump's dummy buffer could not carry a pump current
-
-The first dummy-node buffer had 20 uA tails. With only UP or only DN on, the buffer must sink or source the whole 100 uA that is steered to the dummy node, so the node collapsed to 0.03 V (UP on) or rose to 1.73 V (DN on). The idle leg's booster then railed, and the railed UP booster moved the DN current by up to 2 %. The first cp_match bench hid this because it measured UP alone and then UP and DN together. Each tail of the buffer now carries about 145 uA, so either input pair alone can carry a full pump current, and cp_match holds UP alone and then DN alone. The dummy node now stays within 110 mV of the output at every corner. The cost is about 0.5 mW.
-
-## The buffer's NMOS tail starved at ss_cold
-
-A 1 um copy of the 4 um bias line gave the NMOS tail 68 uA instead of 130 uA at ss_cold. The tail now has a diode of its own, fed from the PMOS gate line.
-
-## Reset pulse of the PFD at ss_cold
+### Reset pulse of the PFD at ss_cold
 
 With no added delay the reset loop of the PFD already gave 363 ps at ss_cold, over the 350 ps limit, because the NAND that detects UP and DN both high is the slowest stage at low supply and cold. Its pull-down stack and the clear discharge device were widened, which gives 340 ps at ss_cold and 202 ps at ff_cold. No delay chain is added, because the spread between the two corners (a factor of 1.68) already nearly fills the window (1.75).
 
-## Divider reset after test mode was short
-
-The divider reset after test_en fell was asserted through the first synchronising flip-flop and an inverter and released through the second, so it lasted one reference cycle less one gate delay, under the 40 ns it needs. The fall of test_en now asserts the reset directly, and only the release is synchronous. The reset lasts 48 to 79 ns depending on the phase of test_en.
-
-## VCO start-up at ss_cold
-
-The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner. Both pairs are now low-threshold devices (nfet_01v8_lvt, and pfet_01v8_lvt with its well on the common source), so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at that corner, and the tail (200 um, 0.25 um long) keeps about 0.2 V to stay saturated. The VCO then started in 65 ns at ss_cold in band 0 (`signoff sim signoff/tulsyn.toml vco_start --corner ss_cold --at band=0`). With the half-size gate-bias replicas (below) the swing reaches 90 % of its final size in 164 ns there (CI run); what slows it was not isolated, and the limit is 200 ns. The start bench needs a kick, because ngspice's devices make no noise in a transient and a balanced tank stays at its metastable point; a fixed 1 uA, 1 ns current pulse on one tank node as en rises stands in for that noise.
-
-## Level shift of the control follower
-
-The first control follower was a PMOS source follower with a level shift of 0.36 V at tt and 0.6 V at ss_cold. At ss_cold its output reaches the 1.71 V rail above vctrl = 0.95 V, so the 0.5 to 1.2 V input range is lost. Any single-device follower fails one end of the range. ctrl_buf is now a unity-gain buffer with complementary input pairs (NMOS for the top of the range, PMOS for the bottom), whose output stage drives the varactor wells. Its offset is under 11 mV over 0.5 to 1.2 V and its loop has about 87 deg of phase margin at tt (benches ctrl_buf and ctrl_buf_loop). vrep comes from a one-eighth replica of the same buffer that follows a fixed fraction of vdd, so the buffer's offset and drift appear in both vtune and vrep and cancel in the varactors' bias.
-
-## Kvco of the first VCO
-
-The first VCO had 57 MHz/V at the locked voltage at tt (band 3, 0.92 V), so the loop's unity-gain frequency was 0.61 MHz against the 1 MHz that the filter is sized for, and the lock rang for 3 us. Over 0.5 to 1.2 V the least Kvco was about 50 MHz/V in band 0, and band 7 had about twice the Kvco of band 0, because Kvco grows with the cube of the frequency when a fixed varactor tunes a smaller total capacitance.
-
-The varactors are now in three groups whose gate biases sit about 0.33 V apart (0.46, 0.64 and 0.82 vdd, each from a replica buffer in ctrl_buf), so the steep parts of their C-V curves lie side by side across 0.5 to 1.2 V. The own rows vco_kvco_low (0.85 or more) and vco_kvco_high (1.45 or less) span both end bands, and three attempts did not meet both at once:
-
-| Attempt | Varactors a side | Least Kvco ratio, 0.5 to 1.2 V, bands 0 and 7 (tt) | Greatest |
-|---|---|---|---|
-| one bias, source and drain on vss | 8 | 0.49 | 1.41 |
-| three biases | 15 | 1.14 | 2.27 |
-| three biases | 9 | 0.57 | 1.32 |
-
-Within one band the three-bias curve varies by about 1.25x over the window, and band 7 has about 1.7x the Kvco of band 0 at the same voltage (vco_tuning at tt), because the fixed varactor tunes a total capacitance that is smaller by (1129/911)^2. The two rows allow 1.45 / 0.85 = 1.7x in all, so a fixed varactor with a 21 % band range cannot meet both; it would take varactor units switched with the band code. The design keeps 9 varactors a side, which puts about 100 MHz/V at the 1 GHz bands, where the loop is sized, and leaves vco_kvco_low unmet on the pending list.
-
-## Bench faults
-
-- The divider bench's measure of the fifth falling edge asked for an edge that never came, so its duty figure was never found.
-- ngspice's control-section vectors are lost when `tran` or `linearize` opens a new plot, so loops that count across runs keep their counts in shell variables.
-- `signoff sim --at vdd=1.71,temp=85` reads as a list of vdd values; two `--at` options are needed.
-
-## Gate bias of the varactor groups
-
-The first three-group VCO took its two outer gate biases from resistor ladders inside the VCO (150 to 300 kOhm). A test-mode reading at code 3 (tt) then drifted from 1005.9 MHz at 10 ns to 1000.8 MHz at 110 ns, and the trim read 1.5 % above the band bench. Two causes added up. The whole-macro decks started the tank from an initial condition of 1.1 V and 0.7 V, which charged the coupling capacitors away from their bias, and the ladder taps, at 60 to 75 kOhm, recharge them with a time constant near 0.8 us. The decks now start the tank with a 2 mA, 0.5 ns current kick from its operating point, and each gate bias comes from a replica buffer of its own in ctrl_buf, so it settles with the 10 kOhm gate resistor and its group's capacitance (about 50 ns).
-
-## Test-mode readings read fast
-
-With every bias in place, the loop bench still put the locked control voltage at 1.04 V (tt) while the whole loop locked at 1.16 V, and the gap was 0.12 to 0.15 V at all four corners. A 1.5 us test-mode run at code 3 and vtest = 0.9 V (tt) showed why: it read 986.8 MHz at 15 ns, 981.6 MHz at 100 ns and settled at 976.2 MHz after 400 ns. When the tank starts, the varactors' swing moves the mean of their AC-coupled gates, and the one-eighth replicas (15 uA tails) and 10 kOhm gate resistors took about 400 ns to restore it. Every reading that started 10 to 15 ns after the kick was up to 1 % fast, so the trim chose a code one step low at tt, and the loop and vctrl benches put the locked voltage 0.12 V low.
-
-Two changes fixed it. The replicas are now half the main buffer's size (60 uA tails, 1.5 pF), which restores the taps in about 100 ns at a cost of 0.2 mA. The whole-macro readings now run as a tester does: one test-mode run settles for 200 ns and then steps through its readings, the band code upward for the trim (each code settled 10 ns and read over one div_out period) and vtest from 0.3 to 1.5 V for the tuning curve (each level settled 8 ns and read over 20 VCO periods). A reading at 200 ns is within about 0.1 % of the settled frequency. The locked voltage and Kvco now come from that curve. At tt the loop bench now puts the locked voltage at 0.875 V and the whole loop settles near 0.84 V (CI run), a gap of about 35 mV or 0.3 % of frequency that the readings do not yet explain. Halving the gate resistors as well would settle the gates twice as fast, but it added 7 % to the tank's loss and stretched the start-up at ss_cold in band 0 from 67 ns to 167 ns, so the resistors stayed at 10 kOhm.
-
-## Band switches settled slowly after opening
-
-Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % above code 3, while the band bench (each code from its own operating point) has a 2.9 % step there. Going from code 3 to 4 opens bit 2's switch, whose nodes are then pulled up to the bit through the 20 kOhm bias resistors against the 1.8 pF bank capacitor, a time constant of 36 ns; a reading 10 ns after the step saw the switch still near 0 V. Each bit's resistor now scales against its capacitor (20, 10 and 5 kOhm for bits 0, 1 and 2), so every bit settles with about 9 ns, and the trim settles each code for 40 ns. A closed switch shorts its resistors, so the lower values load the tank only in the upper bands, where the start-up has the most margin.
-
-## The tuning curve read behind the static curve
-
-The loop bench put the locked control voltage at 0.875 V (tt) while the whole loop settled at 0.841 V. The tuning curve was a staircase of 13 levels from 0.3 to 1.5 V, each settled for 8 ns and read over 20 VCO periods. A step of vtune moves the varactors' AC-coupled gates with it, and the 10 kOhm gate resistors take them back to their bias with a time constant of about 50 ns, so a fast staircase reads the frequency of a lower voltage than it applies. The same band at tt read 0.875 V rising, 0.813 V falling, and 0.842 V with 150 ns of settling at each level, against 0.841 V in the whole loop. Each level now settles for 200 ns, the levels lie 0.2 V apart from 0.4 V and the staircase ends one level after the highest frequency that its bench reads, and the locked voltage is read from a monotone cubic (PCHIP) through the points. The loop bench then reads 0.8443 V at tt.
-
-The same gate recovery acts in the closed loop. For a fast change of vtune only about four fifths of the static Kvco acts until the gates recover, which is a lag of about 3 deg at 1 MHz that the loop bench's static Kvco does not count. The transistor lock run includes it.
-
-## The filter bench held the pump node through 1 TOhm
-
-The loop bench biased the pump node for its AC run through 1 TOhm. At 85 C picoamperes of junction leakage pulled vcp and vctrl to 53 mV, where the control buffer's input lags more, and the filter's vctrl/vcp transfer read -3.04 deg at 1 MHz (ss_hot) against -1.41 deg with the buffer removed. That was the unexplained third-pole loss at ss_hot. The node is now held by its DC source through a 1 MH inductor, which sets the operating point exactly and is open at every frequency of the run, and the transimpedance is taken to vtune with the VCO's varactors on it, so the control buffer's pole is counted.
-
-## Filter sized with a wrong root
-
-The first resize for 60 deg at 1.05 MHz gave 0.66 MHz in the loop bench. The sizing script solved for C1 in farads with a root finder whose absolute tolerance (2e-12) was larger than the answer, so it stopped at its first guess. With C1 in pF the sizing holds, and the bench reads within about 3 % of the script's crossover.
-
-## Pump mismatch to 3 %
-
-cp_mismatch was -3.45 % at ss_hot on the schematic (mean -0.34 %, sigma 1.04 %, 30 samples). The DN diode and DN source are now four units of w=25, l=4 each (400 um2, 4 uA per square) in place of two units of w=50, l=2 (200 um2). The 30-sample bounds at ss_hot became -2.79 to 2.24 % (sigma 0.84 %) on the schematic, and the largest over the four corners was 2.79 %. Four units of w=50, l=2 (400 um2 at 2 uA per square) gave -2.84 to 2.36 %, because the lower current density raises gm/Id and gives back part of the area's gain. The headroom at 0.5 V is unchanged: the DN current at 0.5 V stays within 0.4 % of its value at 0.9 V.
-
-## Drawing the pump
-
-- The PMOS group's guard-ring n-well was drawn 0.6 um wide, under the 0.84 um minimum (nwell.1). It is now 0.9 um and 2.5 um from the rows, which keeps the 1.27 um well spacing to the amplifier-tail wells inside it.
-- The first track above each MIM capacitor was 0.95 um from its metal 3 bottom plate, against 1.2 um (capm.2b) and 1.34 um (Magic's capm.11). The channel above a capacitor now starts 1.4 um higher.
-- With the vertical spines in alphabetical order, dnb ran beside dncascode for the height of the cell and coupled 12.7 fF into it, and dn coupled 18.5 fF into the DN steer node. The switch drives now sit outermost with vdd and vss next to them, which gives 2.9 fF and 8.6 fF.
-- With the reference (w=19) drawn as two fingers of 9.5 um, the extracted pump gave 98.25 uA at tt against 99.69 uA on the schematic, because the model's width dependence differs between 9.5 um and the sources' 25 um fingers. Drawn as one 19 um finger it gives 101.4 uA. UP and DN still agree within 0.1 %.
-- Magic exits 0 even when its script stops on an error, so `make layout` removes the old GDS first and fails unless a new one is written.
-
-## Wiring of the drawn pump
-
-The extracted pump carries 144 fF on the dummy node, 95 and 97 fF on the cascode gates and 93 and 76 fF on x and y, against the 5 to 10 fF that the schematic estimated, mostly from the spines that run the height of the cell. The benches that keep the leaf cells on the schematic (boost_loops, cp_buffer) now load those nets with the extracted values. The boosters' inner nodes also carry 27 to 61 fF, which the leaf cells cannot take without a change to the LVS reference. One run with those loads added inside copies of the booster cells gave 74.5 deg (UP), 74.8 deg (DN) and 77.2 deg (dummy buffer) at worst over the four corners and both ends of the range, against 60 deg (`signoff sim signoff/tulsyn.toml boost_loops cp_buffer`, on a work copy).
-
-## Release counter leaked at ff, 85 C
-
-At ff, 1.71 V and 85 C (a crossing run, doc/corners.md) the release sequencer never finished its eight-cycle count. The third counter stage is clocked by q2, which stays high for 80 ns, and the off clock PMOS of its pull-up stack (0.84/0.15 um) leaked about 13 nA into the floating x node, which rose 0.46 V in 40 ns and corrupted the stage's output. The clocked PMOS of every pull-up and precharge stack in the sequencer is now 0.5 um long, which cuts that leakage to a few pA without touching the paths from a clock edge to an output. Two rows at ff_cold with `at = {vdd = 1.71, temp = 85}` keep the case in sign-off.
-
-## Static offset of the PFD bench
-
-The first pfd_gain bench read a static offset of 95 ps at tt, of which about 83 ps came from its inputs: the divider stand-in carried the div_out pin and its wire (32 fF) while ref carried 8 fF, so div_out reached the PFD about 55 ps later and with a slower edge. That skew only shifts the locked phase. Both PFD inputs are now driven and loaded alike, and the offset is the PFD's and the pump's own.
-
-## Dead zone of the PFD into the drawn pump
+### Dead zone of the PFD into the drawn pump
 
 The pfd_gain bench, which drives the drawn pump's extraction from the real PFD, finds that the pump does not deliver charge in proportion to a small phase error. With the first layout the incremental gain read 1.49 to 1.64 at tt (0.96 to 1.01 on the schematic pump) and the static offset 217 ps. Two causes were found. The drawn pump's switch-drive nets (up, upb, dn, dnb) carry 42 to 49 fF of wiring on spines that run the height of the cell, so the PFD's output drivers, sized for 35 fF of switch gates, see about 66 fF; the PFD detects "both high" on its inner nodes, so a loaded output lags its flip-flop, and at offsets of 10 to 30 ps the later output is a runt that never reaches vdd/2. And the dummy node, which swings while only one current is on, coupled 9 to 21 fF into ib, nbias and dncascode along neighbouring spines.
 
@@ -130,39 +28,125 @@ Before attempt 3 the pfd bench showed the same cause: UP and DN were both high f
 
 pfd_gain and pfd_offset stand on the pending list with these figures. The next step is a flip-flop whose reset does not depend on how long it has been set (a static or precharged state with a fixed reset path), followed by trimming the legs' transients for the offset.
 
-## Lock runs timed out in a CI run
-
-A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench has 90 minutes.
-
-## Booster fault stopped failing its row
-
-With the extracted wiring on the nets between the pump's leaf cells (boost_loops), the planted fault that returned the UP booster's compensation capacitor to its mirror node read 61.6 deg, above the 60 deg limit, so the fault check found no row that went from pass to fail (CI run on commit 13e0b28). The booster's output now carries the cascode gate's wiring, and that alone kept the loop stable. The fault now ties the capacitor to the folding node under the output cascode instead, which doubles the crossing frequency and reads 57.7 to 64.7 deg, outside the limit at 6 of 8 points (boost_loops at tt, ss_hot, ss_cold and ff_cold on a patched copy).
-
-## Lock time grew past the stretch goal at ss_cold
+### Lock time grew past the stretch goal at ss_cold
 
 In the CI run of commit 7749f02 the lock time reads 1.80 to 2.08 us over the four corners, against 1.36 to 1.64 us in the bench runs before the PFD's drivers were tapered and the pump's drives were spaced, so lock_time_stretch (2 us, a stretch row that gates nothing) misses at ss_cold. The frequency error at 3 us is still within 100 ppm everywhere (-39.7 ppm at worst). In the lock plot at tt, vctrl falls to about 0.77 V in the first cycles after release, where the first landing's plot fell to about 0.825 V, and the loop then recovers over a longer undershoot. The cause was not traced in this run; the next step is to compare the first cycles after release (the release phase and the PFD's first pulses) before and after the change.
 
-## CI's CPU above the first landing's
+### The PFD fault and the loop model
 
-The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8 cores), where the review measured the first landing at 231 core-minutes on another machine; the first landing's user CPU on this machine was not recorded. The vctrl bench takes 7736 s of it: each of the four settings of a process runs its own trim at 27 C and 1.8 V, which gives the same code four times, because benches share no results; then each runs a tuning curve of 335 to 566 s. The extracted Monte Carlo of the pump (120 runs, 3653 s) and the PFD benches (2157 s) are new since the first landing. Cutting the curve's levels to the span that the vctrl rows read, and a trim that reads each code's second test level inside its own staircase, are the next steps.
+The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um long instead of 0.15 um. On a patched copy pfd_reset reads 359.8 to 434.6 ps at tt (limit 350 ps), so the fault check catches it on the PFD's own bench. The loop model takes its reset pulse from the same deck at offset 0 (381.4 ps with the fault, 230.3 ps without), and with every other parameter of a tt spur bench run on the working tree the model's spur moves from -136.7 to -127.7 dBc and its static offset from 0.21 to 0.34 ps. The spur bench itself could not be run on the patched copy: the whole macro's operating point in the trim deck failed at tt (dynamic gmin, true gmin and source stepping), as it had at ff_cold, 85 C, 1.71 V with the PFD's drivers written as a subcircuit, and ngspice fell back to a transient operating point that was stopped after 24 minutes. The fault check reruns only the PFD bench, so CI does not meet it, but it is a second sign that the macro's operating point depends on its netlist's order; node sets for the filter and VCO nodes in the whole-macro decks remain the next step.
 
-## Operating point lost when the PFD's drivers became a subcircuit
+## Charge pump
 
-Writing the PFD's four three-inverter output chains once, as a subcircuit with the same devices, gave the same pfd and pfd_gain figures at tt to the last digit, but in the fresh-clone CI run of commit 0bfb3a9 the vctrl bench's tuning-curve deck at ff_cold, 85 C, 1.71 V found no operating point (dynamic gmin, true gmin and source stepping all failed), fell back to a transient operating point and did not finish within the bench's 30 minutes; vctrl_range, vctrl_worst_fast and vctrl_worst_slow then had no value there. The same deck converged in the two CI runs before, with the chains written out flat. The cause is the whole macro's operating point at that setting resting on how ngspice orders the nodes, not on the PFD. The flat chains are back, so the netlist is the one that passed; making that operating point robust (node sets for the filter and VCO nodes in the curve deck) is the next step, before the chains are written once again.
+### The pump's dummy buffer could not carry a pump current
 
-## Power-down current of the clock buffer
+The first dummy-node buffer had 20 uA tails. With only UP or only DN on, the buffer must sink or source the whole 100 uA that is steered to the dummy node, so the node collapsed to 0.03 V (UP on) or rose to 1.73 V (DN on). The idle leg's booster then railed, and the railed UP booster moved the DN current by up to 2 %. The first cp_match bench hid this because it measured UP alone and then UP and DN together. Each tail of the buffer now carries about 145 uA, so either input pair alone can carry a full pump current, and cp_match holds UP alone and then DN alone. The dummy node now stays within 110 mV of the output at every corner. The cost is about 0.5 mW.
+
+### The buffer's NMOS tail starved at ss_cold
+
+A 1 um copy of the 4 um bias line gave the NMOS tail 68 uA instead of 130 uA at ss_cold. The tail now has a diode of its own, fed from the PMOS gate line.
+
+### Pump mismatch to 3 %
+
+cp_mismatch was -3.45 % at ss_hot on the schematic (mean -0.34 %, sigma 1.04 %, 30 samples). The DN diode and DN source are now four units of w=25, l=4 each (400 um2, 4 uA per square) in place of two units of w=50, l=2 (200 um2). The 30-sample bounds at ss_hot became -2.79 to 2.24 % (sigma 0.84 %) on the schematic, and the largest over the four corners was 2.79 %. Four units of w=50, l=2 (400 um2 at 2 uA per square) gave -2.84 to 2.36 %, because the lower current density raises gm/Id and gives back part of the area's gain. The headroom at 0.5 V is unchanged: the DN current at 0.5 V stays within 0.4 % of its value at 0.9 V.
+
+### Drawing the pump
+
+- The PMOS group's guard-ring n-well was drawn 0.6 um wide, under the 0.84 um minimum (nwell.1). It is now 0.9 um and 2.5 um from the rows, which keeps the 1.27 um well spacing to the amplifier-tail wells inside it.
+- The first track above each MIM capacitor was 0.95 um from its metal 3 bottom plate, against 1.2 um (capm.2b) and 1.34 um (Magic's capm.11). The channel above a capacitor now starts 1.4 um higher.
+- With the vertical spines in alphabetical order, dnb ran beside dncascode for the height of the cell and coupled 12.7 fF into it, and dn coupled 18.5 fF into the DN steer node. The switch drives now sit outermost with vdd and vss next to them, which gives 2.9 fF and 8.6 fF.
+- With the reference (w=19) drawn as two fingers of 9.5 um, the extracted pump gave 98.25 uA at tt against 99.69 uA on the schematic, because the model's width dependence differs between 9.5 um and the sources' 25 um fingers. Drawn as one 19 um finger it gives 101.4 uA. UP and DN still agree within 0.1 %.
+- Magic exits 0 even when its script stops on an error, so `make layout` removes the old GDS first and fails unless a new one is written.
+
+### Wiring of the drawn pump
+
+The extracted pump carries 144 fF on the dummy node, 95 and 97 fF on the cascode gates and 93 and 76 fF on x and y, against the 5 to 10 fF that the schematic estimated, mostly from the spines that run the height of the cell. The benches that keep the leaf cells on the schematic (boost_loops, cp_buffer) now load those nets with the extracted values. The boosters' inner nodes also carry 27 to 61 fF, which the leaf cells cannot take without a change to the LVS reference. One run with those loads added inside copies of the booster cells gave 74.5 deg (UP), 74.8 deg (DN) and 77.2 deg (dummy buffer) at worst over the four corners and both ends of the range, against 60 deg (`signoff sim signoff/tulsyn.toml boost_loops cp_buffer`, on a work copy).
+
+### Booster fault stopped failing its row
+
+With the extracted wiring on the nets between the pump's leaf cells (boost_loops), the planted fault that returned the UP booster's compensation capacitor to its mirror node read 61.6 deg, above the 60 deg limit, so the fault check found no row that went from pass to fail (CI run on commit 13e0b28). The booster's output now carries the cascode gate's wiring, and that alone kept the loop stable. The fault now ties the capacitor to the folding node under the output cascode instead, which doubles the crossing frequency and reads 57.7 to 64.7 deg, outside the limit at 6 of 8 points (boost_loops at tt, ss_hot, ss_cold and ff_cold on a patched copy).
+
+## Loop filter
+
+### The filter bench held the pump node through 1 TOhm
+
+The loop bench biased the pump node for its AC run through 1 TOhm. At 85 C picoamperes of junction leakage pulled vcp and vctrl to 53 mV, where the control buffer's input lags more, and the filter's vctrl/vcp transfer read -3.04 deg at 1 MHz (ss_hot) against -1.41 deg with the buffer removed. That was the unexplained third-pole loss at ss_hot. The node is now held by its DC source through a 1 MH inductor, which sets the operating point exactly and is open at every frequency of the run, and the transimpedance is taken to vtune with the VCO's varactors on it, so the control buffer's pole is counted.
+
+### Filter sized with a wrong root
+
+The first resize for 60 deg at 1.05 MHz gave 0.66 MHz in the loop bench. The sizing script solved for C1 in farads with a root finder whose absolute tolerance (2e-12) was larger than the answer, so it stopped at its first guess. With C1 in pF the sizing holds, and the bench reads within about 3 % of the script's crossover.
+
+## VCO
+
+### VCO start-up at ss_cold
+
+The VCO did not oscillate at ss, 1.71 V and -40 C, with or without a kick on the tank. The operating point shows 0.35 mA in the whole VCO, with the tail's drain at 1.69 V. The tail is in triode, because the cross-coupled PMOS and NMOS pairs need about 1.69 V of Vsg plus Vgs at that corner. Both pairs are now low-threshold devices (nfet_01v8_lvt, and pfet_01v8_lvt with its well on the common source), so the NMOS Vgs plus the PMOS Vsg stays near 1.45 V at that corner, and the tail (200 um, 0.25 um long) keeps about 0.2 V to stay saturated. The VCO then started in 65 ns at ss_cold in band 0 (`signoff sim signoff/tulsyn.toml vco_start --corner ss_cold --at band=0`). With the half-size gate-bias replicas (below) the swing reaches 90 % of its final size in 164 ns there (CI run); what slows it was not isolated, and the limit is 200 ns. The start bench needs a kick, because ngspice's devices make no noise in a transient and a balanced tank stays at its metastable point; a fixed 1 uA, 1 ns current pulse on one tank node as en rises stands in for that noise.
+
+### Kvco of the first VCO
+
+The first VCO had 57 MHz/V at the locked voltage at tt (band 3, 0.92 V), so the loop's unity-gain frequency was 0.61 MHz against the 1 MHz that the filter is sized for, and the lock rang for 3 us. Over 0.5 to 1.2 V the least Kvco was about 50 MHz/V in band 0, and band 7 had about twice the Kvco of band 0, because Kvco grows with the cube of the frequency when a fixed varactor tunes a smaller total capacitance.
+
+The varactors are now in three groups whose gate biases sit about 0.33 V apart (0.46, 0.64 and 0.82 vdd, each from a replica buffer in ctrl_buf), so the steep parts of their C-V curves lie side by side across 0.5 to 1.2 V. The own rows vco_kvco_low (0.85 or more) and vco_kvco_high (1.45 or less) span both end bands, and three attempts did not meet both at once:
+
+| Attempt | Varactors a side | Least Kvco ratio, 0.5 to 1.2 V, bands 0 and 7 (tt) | Greatest |
+|---|---|---|---|
+| one bias, source and drain on vss | 8 | 0.49 | 1.41 |
+| three biases | 15 | 1.14 | 2.27 |
+| three biases | 9 | 0.57 | 1.32 |
+
+Within one band the three-bias curve varies by about 1.25x over the window, and band 7 has about 1.7x the Kvco of band 0 at the same voltage (vco_tuning at tt), because the fixed varactor tunes a total capacitance that is smaller by (1129/911)^2. The two rows allow 1.45 / 0.85 = 1.7x in all, so a fixed varactor with a 21 % band range cannot meet both; it would take varactor units switched with the band code. The design keeps 9 varactors a side, which puts about 100 MHz/V at the 1 GHz bands, where the loop is sized, and leaves vco_kvco_low unmet on the pending list.
+
+### Gate bias of the varactor groups
+
+The first three-group VCO took its two outer gate biases from resistor ladders inside the VCO (150 to 300 kOhm). A test-mode reading at code 3 (tt) then drifted from 1005.9 MHz at 10 ns to 1000.8 MHz at 110 ns, and the trim read 1.5 % above the band bench. Two causes added up. The whole-macro decks started the tank from an initial condition of 1.1 V and 0.7 V, which charged the coupling capacitors away from their bias, and the ladder taps, at 60 to 75 kOhm, recharge them with a time constant near 0.8 us. The decks now start the tank with a 2 mA, 0.5 ns current kick from its operating point, and each gate bias comes from a replica buffer of its own in ctrl_buf, so it settles with the 10 kOhm gate resistor and its group's capacitance (about 50 ns).
+
+### Test-mode readings read fast
+
+With every bias in place, the loop bench still put the locked control voltage at 1.04 V (tt) while the whole loop locked at 1.16 V, and the gap was 0.12 to 0.15 V at all four corners. A 1.5 us test-mode run at code 3 and vtest = 0.9 V (tt) showed why: it read 986.8 MHz at 15 ns, 981.6 MHz at 100 ns and settled at 976.2 MHz after 400 ns. When the tank starts, the varactors' swing moves the mean of their AC-coupled gates, and the one-eighth replicas (15 uA tails) and 10 kOhm gate resistors took about 400 ns to restore it. Every reading that started 10 to 15 ns after the kick was up to 1 % fast, so the trim chose a code one step low at tt, and the loop and vctrl benches put the locked voltage 0.12 V low.
+
+Two changes fixed it. The replicas are now half the main buffer's size (60 uA tails, 1.5 pF), which restores the taps in about 100 ns at a cost of 0.2 mA. The whole-macro readings now run as a tester does: one test-mode run settles for 200 ns and then steps through its readings, the band code upward for the trim (each code settled 10 ns and read over one div_out period) and vtest from 0.3 to 1.5 V for the tuning curve (each level settled 8 ns and read over 20 VCO periods). A reading at 200 ns is within about 0.1 % of the settled frequency. The locked voltage and Kvco now come from that curve. At tt the loop bench now puts the locked voltage at 0.875 V and the whole loop settles near 0.84 V (CI run), a gap of about 35 mV or 0.3 % of frequency that the readings do not yet explain. Halving the gate resistors as well would settle the gates twice as fast, but it added 7 % to the tank's loss and stretched the start-up at ss_cold in band 0 from 67 ns to 167 ns, so the resistors stayed at 10 kOhm.
+
+### Band switches settled slowly after opening
+
+Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % above code 3, while the band bench (each code from its own operating point) has a 2.9 % step there. Going from code 3 to 4 opens bit 2's switch, whose nodes are then pulled up to the bit through the 20 kOhm bias resistors against the 1.8 pF bank capacitor, a time constant of 36 ns; a reading 10 ns after the step saw the switch still near 0 V. Each bit's resistor now scales against its capacitor (20, 10 and 5 kOhm for bits 0, 1 and 2), so every bit settles with about 9 ns, and the trim settles each code for 40 ns. A closed switch shorts its resistors, so the lower values load the tank only in the upper bands, where the start-up has the most margin.
+
+### Power-down current of the clock buffer
 
 The supply bench read 116.7 uA with en low at tt. An operating point with each block on its own supply source put 289 uA in vco_buf and about 2 uA in every other block together: the buffer's class-A input stages and its squarers sit at their trip points whether the tank runs or not, and nothing in the buffer followed en. en now cuts the p side's amplifier NMOS (a footer) and the n side's amplifier PMOS (a header), so sq_p rests low and sq_n high, the state that the antiphase lock stage holds. Cutting the same device on both sides was rejected, because both squarers would then rest low and fight the lock stage. The supply bench reads 5.2 uA at tt afterwards, and in bench runs on the working tree vco_buf's duty moved from 49.8 to 49.4 % at tt, the divider still counts at 1.6 GHz at ss_hot and the VCO's start-up is within 1 ns of before.
 
-## Divider-delay deck crashed ngspice
+## Control buffer
+
+### Level shift of the control follower
+
+The first control follower was a PMOS source follower with a level shift of 0.36 V at tt and 0.6 V at ss_cold. At ss_cold its output reaches the 1.71 V rail above vctrl = 0.95 V, so the 0.5 to 1.2 V input range is lost. Any single-device follower fails one end of the range. ctrl_buf is now a unity-gain buffer with complementary input pairs (NMOS for the top of the range, PMOS for the bottom), whose output stage drives the varactor wells. Its offset is under 11 mV over 0.5 to 1.2 V and its loop has about 87 deg of phase margin at tt (benches ctrl_buf and ctrl_buf_loop). vrep comes from a one-eighth replica of the same buffer that follows a fixed fraction of vdd, so the buffer's offset and drift appear in both vtune and vrep and cancel in the varactors' bias.
+
+## Release sequencer
+
+### Test mode held the dividers in reset
+
+The first release sequencer held the PFD and both dividers in reset while test_en = 1, as the block table first read. div_out then never toggles in test mode, and the trim has nothing to read. Freeing only the dividers would let them run on when test_en falls, and the loop would start with up to a reference period of phase error. test_en now resets the PFD alone. When it falls, the PFD stays in reset, both dividers are reset for one reference cycle, and all three are released together just after a ref_clk rising edge.
+
+### Divider reset after test mode was short
+
+The divider reset after test_en fell was asserted through the first synchronising flip-flop and an inverter and released through the second, so it lasted one reference cycle less one gate delay, under the 40 ns it needs. The fall of test_en now asserts the reset directly, and only the release is synchronous. The reset lasts 48 to 79 ns depending on the phase of test_en.
+
+### Release counter leaked at ff, 85 C
+
+At ff, 1.71 V and 85 C (a crossing run, doc/corners.md) the release sequencer never finished its eight-cycle count. The third counter stage is clocked by q2, which stays high for 80 ns, and the off clock PMOS of its pull-up stack (0.84/0.15 um) leaked about 13 nA into the floating x node, which rose 0.46 V in 40 ns and corrupted the stage's output. The clocked PMOS of every pull-up and precharge stack in the sequencer is now 0.5 um long, which cuts that leakage to a few pA without touching the paths from a clock edge to an output. Two rows at ff_cold with `at = {vdd = 1.71, temp = 85}` keep the case in sign-off.
+
+## Dividers
+
+### Divider-delay deck crashed ngspice
 
 The loop model's divider-delay deck (release, buffer and dividers with a 1 GHz tank stand-in) made ngspice exit with a segmentation fault during its operating point whenever the release sequencer's ready node had an initial condition or a node set. With the whole-macro decks' solver options (trapezoidal integration and a 1 GOhm shunt on every node) it runs in 26 s of CPU at tt.
 
-## R3 and C3 from the filter's AC response
+## Loop model
+
+### R3 and C3 from the filter's AC response
 
 The control buffer's input is not a plain capacitance: R3 C3, read from vctrl/vcp, rises from 1.78 ns at 1 MHz to 3.0 ns at 100 MHz as the follower's gain falls, and below 10 MHz the current balance cannot split C1 from C3. The model's filter values therefore come from two AC runs, the second with a 1 pF capacitor added on vctrl, and R3 C3 is read only up to 3 MHz, around the crossover. At tt this gives R3 = 26.87 kOhm and C3 = 66.3 fF against the 27 kOhm and about 65 fF of the sizing, C1 = 1.364 pF with the test gate's junction, R2 = 31.48 kOhm, C2 = 21.35 pF and the buffer's pole at 56 MHz (lock bench at tt on the working tree).
 
-## Faults in the loop model found by its tests
+### Faults in the loop model found by its tests
 
 The model's first cut passed a lock run at tt but failed eight of its own tests:
 
@@ -175,26 +159,62 @@ The model's first cut passed a lock run at tt but failed eight of its own tests:
 
 A comment that began with the word Verilator was read by Verilator as one of its own directives and stopped the build, so that comment was reworded.
 
-## The PFD fault and the loop model
-
-The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um long instead of 0.15 um. On a patched copy pfd_reset reads 359.8 to 434.6 ps at tt (limit 350 ps), so the fault check catches it on the PFD's own bench. The loop model takes its reset pulse from the same deck at offset 0 (381.4 ps with the fault, 230.3 ps without), and with every other parameter of a tt spur bench run on the working tree the model's spur moves from -136.7 to -127.7 dBc and its static offset from 0.21 to 0.34 ps. The spur bench itself could not be run on the patched copy: the whole macro's operating point in the trim deck failed at tt (dynamic gmin, true gmin and source stepping), as it had at ff_cold, 85 C, 1.71 V with the PFD's drivers written as a subcircuit, and ngspice fell back to a transient operating point that was stopped after 24 minutes. The fault check reruns only the PFD bench, so CI does not meet it, but it is a second sign that the macro's operating point depends on its netlist's order; node sets for the filter and VCO nodes in the whole-macro decks remain the next step.
-
-## vctrl runs reached their time limit in a CI run
-
-The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches now have 60 minutes, the spur bench 45 and the supply bench 30, and no other simulation runs beside CI.
-
-## Operating point of the whole macro with the PFD in reset
-
-Twice the whole macro's operating point failed in every way ngspice tries (dynamic gmin, true gmin and source stepping) on a netlist that differed from a passing one only in the PFD: the curve deck at ff_cold, 85 C, 1.71 V with the PFD's output chains written as a subcircuit (commit 0bfb3a9), and the trim deck at tt on the copy with the PFD fault. Both decks were rebuilt outside the benches from the CI run of commit a6f8adc, and both failed again as they had. Without the sequencer's .ic both found an operating point, but a .nodeset in place of the .ic left the sequencer unreleased at ff_cold, 85 C, 1.71 V (ready at 0.07 V), so the .ic stays. Every whole-macro run starts in test mode, where the PFD is held in reset, and a node set of that reset state (up, dn and the NAND's inputs low, upb, dnb, rst_pfd and the NAND's output high) let both decks converge in gmin stepping: the ff_cold deck with the sequencer released (ready at 1.71 V, ready_b at 0 V), and the tt fault deck at the same supply current, to six digits, as the deck without the fault. `scripts/pll.py` now writes that node set into every whole-macro deck. A node set is only the solver's first guess, so a deck that converged before should find the same operating point; the CI run of the commit that adds it is compared with that of commit a6f8adc. With the node set, `signoff sim signoff/tulsyn.toml spur --corner tt` ran on the patched copy to the end (2026-12-24): the reset pulse reads 381.4 ps and the model's spur -127.71 dBc, against -136.67 dBc without the fault; at ff_cold the spur bench on the product gave -131.31 dBc and band code 2, as in the CI run of commit a6f8adc.
-
-## Loop model on an older Verilator
+### Loop model on an older Verilator
 
 The machine has two Verilators: 5.046 first on PATH, and the distribution's 5.032. With 5.032 the loop model did not build, because it rejects assigning a whole unpacked array of reals (the filter's matrix exponential and its state update). Those copies are now element by element, and the model builds on both. The controller's testbench still stops on 5.032 at its first reset with "Active region did not converge", on 5.046 it passes, and the cause in 5.032's scheduler was not traced. `.ci/run` now stops with a message when the Verilator on PATH is older than 5.046.
 
-## Records run emptied by the tuning-curve run
+### Records run emptied by the tuning-curve run
 
 `make records` ran the model records and the tuning curves with the same `--out` folder, and `signoff sim` empties that folder first, so the curves run removed the records before `scripts/records_table.py` read them. The two runs now have folders of their own, build/records/model and build/records/curves. doc/model_records.md was written from runs of their own and is not affected.
 
-## Figures that moved between the CI runs of commits a6f8adc and 8c85b9c
+## CI
+
+### Lock runs timed out in a CI run
+
+A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench has 90 minutes.
+
+### CI's CPU above the first landing's
+
+The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8 cores), where the review measured the first landing at 231 core-minutes on another machine; the first landing's user CPU on this machine was not recorded. The vctrl bench takes 7736 s of it: each of the four settings of a process runs its own trim at 27 C and 1.8 V, which gives the same code four times, because benches share no results; then each runs a tuning curve of 335 to 566 s. The extracted Monte Carlo of the pump (120 runs, 3653 s) and the PFD benches (2157 s) are new since the first landing. Cutting the curve's levels to the span that the vctrl rows read, and a trim that reads each code's second test level inside its own staircase, are the next steps.
+
+### vctrl runs reached their time limit in a CI run
+
+The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches now have 60 minutes, the spur bench 45 and the supply bench 30, and no other simulation runs beside CI.
+
+### Figures that moved between the CI runs of commits a6f8adc and 8c85b9c
 
 Against the CI run of commit a6f8adc, whose decks had no node set of the PFD (Operating point of the whole macro with the PFD in reset), 23 of the values of the fresh-clone CI run of commit 8c85b9c moved. The largest are the lock run at ff_cold (lock time 1.84 to 1.88 us, one reference cycle, and -5.20 to -5.51 ppm) and the loop bandwidth at tt (1.062 to 1.064 MHz). The operating point of the ff_cold lock deck differs by under 1e-16 V at every node, so the lock run's figures move by that much with the solver's path. Lock time grew from 1.36 to 1.64 us to 1.80 to 2.12 us with the PFD's tapered drivers, so the stretch row misses at ss_cold.
+
+## Benches
+
+### Operating point of the whole macro
+
+The first whole-macro decks spent 8 s of CPU on every operating point, before the transient started. ngspice's direct Newton and both kinds of gmin stepping failed and only source stepping converged. The cause is the dynamic nodes of the TSPC flip-flops and of the release sequencer, which float while ref_clk is low and have no DC path. The decks now go straight to source stepping (`noopiter gminsteps=0`), which converges in about 1.5 s, and the release sequencer's state is set with `.ic` on `ready` and `ready_b`. That shortcut failed at other corners: at tt, -40 C, 1.71 V and at ss, 27 C, 1.8 V source stepping did not converge, ngspice fell back to a transient operating point (10 us of the whole macro by default), and one 50 ns reading ran for 20 minutes of CPU before it was stopped. ngspice's whole sequence (direct Newton, gmin stepping, source stepping) failed as well at ss, 27 C. The decks now keep that whole sequence and add a 1 GOhm shunt from every node to ground (`rshunt=1e9`), with which dynamic gmin stepping converged at all five settings tried (tt at 27 C and -40 C, ss at 85 C and -40 C, ff at -40 C) in 10 to 12 s a run. The shunt leaks about 1 nA a node; by estimate the loop's static phase moves by about 1 ps and a divider's dynamic node by under 1 % in a reference cycle.
+
+### Integration method and the trim reading
+
+A test-mode reading with gear integration and 20 ps steps gave 22.718 MHz at code 0 (tt), 0.27 % below a run with 10 ps steps (22.780 MHz). Gear's numerical damping slows the tank, and a 0.3 % error is a tenth of a band step, so the trim could pick the wrong code near a boundary. The trapezoidal method at 20 ps steps reads 22.780 MHz (within 25 ppm of the fine run) at half the CPU time, so every whole-macro deck uses it.
+
+### Bench faults
+
+- The divider bench's measure of the fifth falling edge asked for an edge that never came, so its duty figure was never found.
+- ngspice's control-section vectors are lost when `tran` or `linearize` opens a new plot, so loops that count across runs keep their counts in shell variables.
+- `signoff sim --at vdd=1.71,temp=85` reads as a list of vdd values; two `--at` options are needed.
+
+### The tuning curve read behind the static curve
+
+The loop bench put the locked control voltage at 0.875 V (tt) while the whole loop settled at 0.841 V. The tuning curve was a staircase of 13 levels from 0.3 to 1.5 V, each settled for 8 ns and read over 20 VCO periods. A step of vtune moves the varactors' AC-coupled gates with it, and the 10 kOhm gate resistors take them back to their bias with a time constant of about 50 ns, so a fast staircase reads the frequency of a lower voltage than it applies. The same band at tt read 0.875 V rising, 0.813 V falling, and 0.842 V with 150 ns of settling at each level, against 0.841 V in the whole loop. Each level now settles for 200 ns, the levels lie 0.2 V apart from 0.4 V and the staircase ends one level after the highest frequency that its bench reads, and the locked voltage is read from a monotone cubic (PCHIP) through the points. The loop bench then reads 0.8443 V at tt.
+
+The same gate recovery acts in the closed loop. For a fast change of vtune only about four fifths of the static Kvco acts until the gates recover, which is a lag of about 3 deg at 1 MHz that the loop bench's static Kvco does not count. The transistor lock run includes it.
+
+### Static offset of the PFD bench
+
+The first pfd_gain bench read a static offset of 95 ps at tt, of which about 83 ps came from its inputs: the divider stand-in carried the div_out pin and its wire (32 fF) while ref carried 8 fF, so div_out reached the PFD about 55 ps later and with a slower edge. That skew only shifts the locked phase. Both PFD inputs are now driven and loaded alike, and the offset is the PFD's and the pump's own.
+
+### Operating point lost when the PFD's drivers became a subcircuit
+
+Writing the PFD's four three-inverter output chains once, as a subcircuit with the same devices, gave the same pfd and pfd_gain figures at tt to the last digit, but in the fresh-clone CI run of commit 0bfb3a9 the vctrl bench's tuning-curve deck at ff_cold, 85 C, 1.71 V found no operating point (dynamic gmin, true gmin and source stepping all failed), fell back to a transient operating point and did not finish within the bench's 30 minutes; vctrl_range, vctrl_worst_fast and vctrl_worst_slow then had no value there. The same deck converged in the two CI runs before, with the chains written out flat. The cause is the whole macro's operating point at that setting resting on how ngspice orders the nodes, not on the PFD. The flat chains are back, so the netlist is the one that passed; making that operating point robust (node sets for the filter and VCO nodes in the curve deck) is the next step, before the chains are written once again.
+
+### Operating point of the whole macro with the PFD in reset
+
+Twice the whole macro's operating point failed in every way ngspice tries (dynamic gmin, true gmin and source stepping) on a netlist that differed from a passing one only in the PFD: the curve deck at ff_cold, 85 C, 1.71 V with the PFD's output chains written as a subcircuit (commit 0bfb3a9), and the trim deck at tt on the copy with the PFD fault. Both decks were rebuilt outside the benches from the CI run of commit a6f8adc, and both failed again as they had. Without the sequencer's .ic both found an operating point, but a .nodeset in place of the .ic left the sequencer unreleased at ff_cold, 85 C, 1.71 V (ready at 0.07 V), so the .ic stays. Every whole-macro run starts in test mode, where the PFD is held in reset, and a node set of that reset state (up, dn and the NAND's inputs low, upb, dnb, rst_pfd and the NAND's output high) let both decks converge in gmin stepping: the ff_cold deck with the sequencer released (ready at 1.71 V, ready_b at 0 V), and the tt fault deck at the same supply current, to six digits, as the deck without the fault. `scripts/pll.py` now writes that node set into every whole-macro deck. A node set is only the solver's first guess, so a deck that converged before should find the same operating point; the CI run of the commit that adds it is compared with that of commit a6f8adc. With the node set, `signoff sim signoff/tulsyn.toml spur --corner tt` ran on the patched copy to the end (2026-12-24): the reset pulse reads 381.4 ps and the model's spur -127.71 dBc, against -136.67 dBc without the fault; at ff_cold the spur bench on the product gave -131.31 dBc and band code 2, as in the CI run of commit a6f8adc.
