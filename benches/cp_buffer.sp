@@ -12,16 +12,11 @@ vground vss 0 0
 iref vdd ibias 10u
 
 * Bias block with its other outputs loaded
-xbias ibias vdd ib_cp ib_vco ib_ctrl vdd vss bias
-xvcoload ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xctrlload ib_ctrl ib_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include parts/loaded_bias.sp
 
 * PFD stand-in drivers, both off at first
 .param up_on=0 dn_on=0
-.subckt driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends driver
+.include parts/driver.sp
 vupin upin 0 {vdd*(1-up_on)}
 vupbin upbin 0 {vdd*up_on}
 vdnin dnin 0 {vdd*(1-dn_on)}

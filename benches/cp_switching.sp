@@ -6,15 +6,10 @@ vground vss 0 0
 iref vdd ibias 10u
 
 * Bias block with its other outputs loaded
-xbias ibias vdd ib_cp ib_vco ib_ctrl vdd vss bias
-xvcoload ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xctrlload ib_ctrl ib_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include parts/loaded_bias.sp
 
 * PFD stand-in drivers with 50 ps input edges
-.subckt driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends driver
+.include parts/driver.sp
 vupin upin 0 pwl(0 {vdd} 200n {vdd} 200.05n 0 260n 0 260.05n {vdd} 420n {vdd} 420.05n 0 480n 0 480.05n {vdd})
 vupbin upbin 0 pwl(0 0 200n 0 200.05n {vdd} 260n {vdd} 260.05n 0 420n 0 420.05n {vdd} 480n {vdd} 480.05n 0)
 vdnin dnin 0 pwl(0 {vdd} 320n {vdd} 320.05n 0 380n 0 380.05n {vdd} 420n {vdd} 420.05n 0 480n 0 480.05n {vdd})

@@ -6,10 +6,7 @@ vground vss 0 0
 vtester vtest 0 {vdd/2}
 
 * Test enable drivers
-.subckt driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends driver
+.include parts/driver.sp
 xdriveoff vdd test_off vdd vss driver
 xdriveon vss test_on vdd vss driver
 

@@ -8,9 +8,7 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref vdd ibias 10u
-xbias ibias vdd ib_cp ib_vco ib_ctrl vdd vss bias
-xvcoload ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xctrlload ib_ctrl ib_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include parts/loaded_bias.sp
 
 * reference through its source impedance, rising at 10, 50, 90, 130 (measured) and 170 ns (held);
 * the edges are listed so that the last one of either input can be left out

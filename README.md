@@ -190,7 +190,7 @@ The tuning curve that the loop and vctrl benches read is taken the same way, wit
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `tulsyn.sp` is the top level |
-| benches/ | ngspice decks, and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
+| benches/ | ngspice decks, the parts that several decks include (`benches/parts/`), and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
 | scripts/ | the trim procedure, measurements, the whole-macro decks, the block runs that give the loop model its parameters, the model's driver and the datasheet's generator |
 | model/ | the loop model and its run bench |
 | rtl/, flow/ | the control logic, its testbenches and register map, and its OpenROAD configuration |
