@@ -24,7 +24,7 @@ from scripts.spice import ROOT, Corner, Runner
 SOURCE_FILES = ("benches/model_records.py", "scripts/__init__.py", "scripts/blocks.py", "scripts/loop_model.py",
                 "scripts/measure.py", "scripts/pll.py", "scripts/records.py", "scripts/spice.py", "scripts/trim.py",
                 "model/tulsyn_loop.sv", "model/tulsyn_loop_params.svh", "model/tulsyn_loop_tb.sv", "spice/tulsyn.sp",
-                "benches/pfd.sp")
+                "benches/pfd_tb.sp")
 
 
 def files_digest():

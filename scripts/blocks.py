@@ -255,7 +255,7 @@ def band_table(runner, corner, codes, label="bands"):
 
 def reset_pulse_s(runner, corner):
     """PFD reset pulse into the pump with equal edges, from the PFD's own bench deck."""
-    text = (ROOT / "benches" / "pfd.sp").read_text()
+    text = (ROOT / "benches" / "pfd_tb.sp").read_text()
     body, count = re.subn(r"(?m)^\.param offset=\S+", ".param offset=0", text.split("\n", 1)[1])
     if count != 1:
         raise SimulationError("the PFD deck does not set its offset once")

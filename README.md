@@ -173,7 +173,7 @@ The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from t
 
 `model/tulsyn_loop.sv` is a real-number SystemVerilog model of the loop for Verilator. Its PFD is event-driven with the reset pulse that the PFD's own bench measures, its pump currents are tables against the output voltage with UP on, DN on and both off (so mismatch and leakage are in them), the filter's state (C1, R2 with C2, R3 with C3, and the control buffer's pole) is updated exactly between events by a matrix exponential, each band is a frequency and a Kvco at vdd/2, and the divider counts the VCO's phase with its measured delay. No part of it is fitted to a transistor lock run.
 
-Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD deck, the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
+Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD's testbench (`benches/pfd_tb.sp`), the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
 
 ## Control logic
 
@@ -190,7 +190,7 @@ The tuning curve that the loop and vctrl benches read is taken the same way, wit
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `tulsyn.sp` is the top level |
-| benches/ | ngspice decks, the parts that several decks include (`benches/parts/`), and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
+| benches/ | ngspice decks (a deck named after a block ends in `_tb`, such as `pfd_tb.sp`), the parts that several decks include (`benches/parts/`), and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
 | scripts/ | the trim procedure, measurements, the whole-macro decks, the block runs that give the loop model its parameters, the model's driver and the datasheet's generator |
 | model/ | the loop model and its run bench |
 | rtl/, flow/ | the control logic, its testbenches and register map, and its OpenROAD configuration |
