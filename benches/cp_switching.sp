@@ -26,9 +26,11 @@ vout out 0 0.9
 .control
 set num_threads=1
 save i(vout) i(vsupply) v(up) v(dn)
+
+* Switch UP, then DN, then both together
 tran 5p 520n 0 10p
 
-* Time from each switch edge to 90% of the current
+* Time each switch edge to 90% of the current
 meas tran up_edge when v(up)=0.9 rise=1 from=190n
 meas tran up_arrive when i(vout)=90u rise=1 from=190n
 meas tran dn_edge when v(dn)=0.9 rise=1 from=310n
@@ -36,7 +38,7 @@ meas tran dn_arrive when i(vout)=-90u fall=1 from=310n
 let up_on_ps = (up_arrive - up_edge)*1e12
 let dn_on_ps = (dn_arrive - dn_edge)*1e12
 
-* Average currents, both off and both on
+* Average the currents with both off and both on
 meas tran leak avg i(vout) from=150n to=200n
 meas tran idle avg i(vsupply) from=150n to=200n
 meas tran busy avg i(vsupply) from=450n to=480n

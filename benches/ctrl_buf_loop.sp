@@ -30,6 +30,8 @@ xcoil_ref lp_ref ln_ref coil
 .control
 set num_threads=1
 save v(vtune) v(feedback)
+
+* Sweep the loop gain
 ac dec 40 1k 10g
 
 * Find the unity-gain point of the loop

@@ -29,6 +29,8 @@ xcoil lp ln coil
 .control
 set num_threads=1
 save v(vrep) v(feedback)
+
+* Sweep the loop gain
 ac dec 40 1k 10g
 
 * Find the unity-gain point of the loop

@@ -18,6 +18,8 @@ xcoil lp ln coil
 .control
 set num_threads=1
 save v(vctrl) v(vtune) v(vrep_lo) v(vrep) v(vrep_hi) i(vcontrol) i(vdd_ctrl)
+
+* Read the supply current and the replica outputs
 op
 let supply = -i(vdd_ctrl)*1e6
 let replica_lo = v(vrep_lo)

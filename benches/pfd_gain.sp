@@ -1,17 +1,17 @@
 * PFD gain into the real pump: net charge per reference cycle against a small phase offset
-* offset in ps, div_out late is positive (UP first); fine is the largest step in ps near the measured edges
+* Offset in ps, div_out late is positive (UP first); fine is the largest step in ps near the measured edges
 .param offset=10 edge=1n fine=2
-* last edge of each input: the measured run ends with DN held on, the offset-0 run with UP held on
+* Last edge of each input: the measured run ends with DN held on, the offset-0 run with UP held on
 .param last_ref=0 last_div=1
 
-* supplies and the real bias block, its other outputs loaded as in cp_match
+* Supplies and the real bias block, its other outputs loaded as in cp_match
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref vdd ibias 10u
 .include parts/loaded_bias.sp
 
-* reference through its source impedance, rising at 10, 50, 90, 130 (measured) and 170 ns (held);
-* the edges are listed so that the last one of either input can be left out
+* Reference through its source impedance, rising at 10, 50, 90, 130 (measured) and 170 ns (held)
+* The edges are listed so that the last one of either input can be left out.
 vref ref_src 0 pwl(0 0 10n 0 {10n+edge} {vdd} 30n {vdd} {30n+edge} 0
 + 50n 0 {50n+edge} {vdd} 70n {vdd} {70n+edge} 0
 + 90n 0 {90n+edge} {vdd} 110n {vdd} {110n+edge} 0
@@ -21,7 +21,7 @@ rref ref_src ref_clk 1k
 xref_buf ref_clk ref vdd vss ref_buf
 cw_ref ref vss 8f
 
-* divider output stand-in, driven like the reference
+* Divider output stand-in, driven like the reference
 vdiv div_src 0 pwl(0 0 {10n+offset*1p} 0 {10n+edge+offset*1p} {vdd} {30n+offset*1p} {vdd} {30n+edge+offset*1p} 0
 + {50n+offset*1p} 0 {50n+edge+offset*1p} {vdd} {70n+offset*1p} {vdd} {70n+edge+offset*1p} 0
 + {90n+offset*1p} 0 {90n+edge+offset*1p} {vdd} {110n+offset*1p} {vdd} {110n+edge+offset*1p} 0
@@ -33,13 +33,13 @@ xdiv_drive div_clk div_out vdd vss ref_buf
 * div_out also carries its pin, which only shifts the locked phase.
 cw_div div_out vss 8f
 
-* reset held at power-up, then released for good
+* Reset held at power-up, then released for good
 vrst rst_src 0 pwl(0 0 5n 0 6n {vdd})
 xmp_rst rst rst_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_rst rst rst_src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_rst rst vss 6f
 
-* detector and pump, the pump's output held at vdd/2 by the ammeter vout
+* Detector and pump, the pump's output held at vdd/2 by the ammeter vout
 xpfd ref div_out rst up upb dn dnb vdd vss pfd
 cw_up up vss 3f
 cw_upb upb vss 3f
@@ -48,8 +48,9 @@ cw_dnb dnb vss 3f
 xcp up upb dn dnb out ib_cp vdd vss cp
 vout out 0 {vdd/2}
 
-* step limit near the edges of cycles 3 and 4: a breakpoint every {fine} ps for 3 ns, off the whole
-* picoseconds of the input edges; no corner of one pulse meets the next pulse's start
+* Limit the time step near the edges of cycles 3 and 4
+* Each source gives a breakpoint every {fine} ps for 3 ns, off the whole picoseconds of the input
+* edges, and no corner of one pulse meets the next pulse's start.
 vtick3 tick3 0 pulse(0 1m 89.8003n {fine*1p} {fine*1p} {fine*1p} {4*fine*1p} {750/fine})
 rtick3 tick3 0 1meg
 vtick4 tick4 0 pulse(0 1m 129.8003n {fine*1p} {fine*1p} {fine*1p} {4*fine*1p} {750/fine})
@@ -59,22 +60,26 @@ rtick4 tick4 0 1meg
 set num_threads=1
 save i(vout) v(up) v(dn) v(ref_src) v(div_src) v(ref) v(div_out) v(vdd)
 
+* Measure the offset run and the offset-0 run
 * Each run reads the 4th cycle (edges at 130 ns) over exactly one reference period, 120 to 160 ns,
 * and the 3rd cycle the same way to show the inner nodes are settled, then the held current.
 * A failed meas keeps its old value, so every figure starts from a value no event can give.
-
 * Run 1 holds the offset and leaves out the last reference edge, so DN is held on from 170 ns.
 * Run 2 is at offset 0 and leaves out the last divider edge, so UP is held on from 170 ns.
 * The held current is negative in run 1 and positive in run 2, and run 1's figures are kept in
 * shell variables, because each tran opens a new plot.
 * A 20 ps largest step stopped ngspice-45 with 'timestep too small' at the 90 ns edge at offset 30 ps.
 foreach run 1 2
+
+  * Move run 2 to offset 0 and leave out the last divider edge
   if $run = 2
     alterparam offset=0
     alterparam last_ref=1
     alterparam last_div=0
     reset
   end
+
+  * Find the edges, the charge of cycles 3 and 4 and the held current
   tran 10p 190n 0 10p
   let half = v(vdd)[0]/2
   let t_end = time[length(time)-1]
@@ -96,6 +101,8 @@ foreach run 1 2
   meas tran q integ i(vout) from=120n to=160n
   meas tran q3 integ i(vout) from=80n to=120n
   meas tran i_held avg i(vout) from=180n to=190n
+
+  * Check the run
   let found = (t_end gt 189.9n) and (t_ref gt 125n) and (t_div gt 125n) and (t_refin gt t_ref) and (t_divin gt t_div) and (t_up gt t_refin) and (t_dn gt t_divin) and (t_up lt 135n) and (t_dn lt 135n) and (q ne 1) and (q3 ne 1)
   if not found
     echo "error: run $run stopped at $&t_end s or lost an edge: ref $&t_ref div $&t_div ref in $&t_refin div in $&t_divin up $&t_up dn $&t_dn"
@@ -114,6 +121,8 @@ foreach run 1 2
     echo "error: run $run held no pump current, $&i_held A"
     quit 1
   end
+
+  * Keep run 1's figures
   if $run = 1
     let offset_s = t_div - t_ref
     set q_off = "$&q"
@@ -122,7 +131,7 @@ foreach run 1 2
   end
 end
 
-* Icp is the mean of the held UP and DN currents
+* Average the held UP and DN currents for Icp
 let q_zero = q
 let q_off = $q_off
 let offset_s = $offset_s
@@ -140,14 +149,15 @@ echo "q_zero_fc = $&q_zero_fc"
 echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"
 
-* static offset; input_skew_ps is how much later div_out crosses vdd/2 at the PFD than ref does at
-* offset 0, and reads 0 while both inputs are driven and loaded alike
+* Report the static offset and the input skew
+* input_skew_ps is how much later div_out crosses vdd/2 at the PFD than ref does at offset 0, and
+* reads 0 while both inputs are driven and loaded alike.
 let pfd_offset_ps = 1e12*q_zero/icp
 let input_skew_ps = 1e12*(t_divin - t_refin)
 echo "pfd_offset_ps = $&pfd_offset_ps"
 echo "input_skew_ps = $&input_skew_ps"
 
-* incremental gain, undefined at offset 0
+* Report the incremental gain, which offset 0 leaves undefined
 if abs(offset_s) gt 0.5p
   let pfd_gain = (q_off - q_zero)/(icp*offset_s)
   echo "pfd_gain = $&pfd_gain"

@@ -2,31 +2,31 @@
 .param offset=0.1 period=40
 .param edge=1n
 
-* supplies and pump bias
+* Supplies and pump bias
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias ib 0 10u
 
-* reference through its source impedance
+* Reference through its source impedance
 vref ref_src 0 pulse(0 {vdd} 10n {edge} {edge} {period/2*1n} {period*1n})
 rref ref_src ref_clk 1k
 xref_buf ref_clk ref vdd vss ref_buf
 cw_ref ref vss 8f
 
-* divider output stand-in, a copy of div8's output stage size
+* Divider output stand-in, a copy of div8's output stage size
 vdiv div_src 0 pulse(0 {vdd} {10n+offset*1n} {edge} {edge} {period/2*1n} {period*1n})
 rdiv div_src div_clk 1k
 xdiv_drive div_clk div_out vdd vss ref_buf
 cw_div div_out vss 12f
 cpin div_out vss 20f
 
-* reset held at power-up, released, then asserted again for the hold check
+* Reset held at power-up, released, then asserted again for the hold check
 vrst rst_src 0 pwl(0 0 5n 0 6n {vdd} 70n {vdd} 71n 0)
 xmp_rst rst rst_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_rst rst rst_src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_rst rst vss 6f
 
-* detector, pump and filter held at mid-rail by the test gate
+* Detector, pump and filter held at mid-rail by the test gate
 xpfd ref div_out rst up upb dn dnb vdd vss pfd
 cw_up up vss 3f
 cw_upb upb vss 3f
@@ -40,9 +40,11 @@ xfilter vcp vctrl test_en vtest vdd vss loop_filter
 .control
 set num_threads=1
 save v(up) v(dn) v(rst) v(vdd)
+
+* Run two reference cycles, then hold the reset
 tran 2p 100n 0 20p
 
-* find the second cycle's edges
+* Find the second cycle's edges
 let half = v(vdd)[0]/2
 meas tran up_rise when v(up)=$&half rise=1 td=45n
 meas tran dn_rise when v(dn)=$&half rise=1 td=45n
@@ -51,7 +53,7 @@ meas tran dn_fall when v(dn)=$&half fall=1 td=45n
 meas tran up_held max v(up) from=75n to=100n
 meas tran dn_held max v(dn) from=75n to=100n
 
-* report the both-high width and the reset hold
+* Report the both-high width and the reset hold
 let found = (up_rise gt 45n) and (dn_rise gt 45n) and (up_fall gt up_rise) and (dn_fall gt dn_rise) and (up_fall lt 70n) and (dn_fall lt 70n)
 if found
   let start = up_rise

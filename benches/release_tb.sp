@@ -2,29 +2,29 @@
 .param phase=11
 .param freq=1e9 swing=0.3 common=0.75 tank_delay=0
 
-* supplies and pump bias
+* Supplies and pump bias
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias ib 0 10u
 
-* reference through its source impedance, rising at 10 ns + k x 40 ns
+* Reference through its source impedance, rising at 10 ns + k x 40 ns
 vref ref_src 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)
 rref ref_src ref_clk 1k
 
-* enable at 25 ns, test from 425 ns to a reference edge plus phase
+* Enable at 25 ns, test mode from 425 ns to a reference edge plus phase
 ven en_src 0 pwl(0 0 25n 0 26n {vdd})
 ren en_src en 1k
 vtest_en test_src 0 pwl(0 0 425n 0 426n {vdd} {530n+phase*1n} {vdd} {531n+phase*1n} 0)
 rtest_en test_src test_en 1k
 vtest vtest 0 {vdd/2}
 
-* tank stand-in at the weakest swing
+* Tank stand-in at the weakest swing
 vtank_p tank_p 0 sin({common} {swing} {freq} {tank_delay*1n} 0 0)
 vtank_n tank_n 0 sin({common} {swing} {freq} {tank_delay*1n} 0 180)
 rtank_p tank_p lp 250
 rtank_n tank_n ln 250
 
-* digital path of the macro
+* Digital path of the macro
 xref_buf ref_clk ref vdd vss ref_buf
 xrelease ref en test_en rst_pfd rst_div vdd vss release
 xpfd ref div_out rst_pfd up upb dn dnb vdd vss pfd
@@ -34,7 +34,7 @@ xvco_buf lp ln clk_div clk_out clk_out_b en vdd vss vco_buf
 xdiv5 clk_div rst_div div5_out vdd vss div5
 xdiv8 div5_out rst_div div_out vdd vss div8
 
-* output pins and estimated wire loads
+* Output pins and estimated wire loads
 cout clk_out vss 50f
 cout_b clk_out_b vss 50f
 cpin div_out vss 20f
@@ -54,11 +54,13 @@ cw_div_out div_out vss 12f
 .control
 set num_threads=1
 save v(vdd) v(en) v(test_en) v(ref) v(div_out) v(rst_pfd) v(rst_div) v(up) v(dn)
+
+* Run the enable, test mode and the release after it
 tran 20p 720n 0 50p
 let half = v(vdd)[0]/2
 let failed = 0
 
-* rising-edge flags of each signal, one a time step
+* Flag the rising edges of each signal, one a time step
 let steps = length(time)
 let later = time[1,steps-1]
 let hi = v(ref) gt half
@@ -68,7 +70,7 @@ let div_up = hi[1,steps-1]*(1 - hi[0,steps-2])
 let hi = (v(up) gt half) + (v(dn) gt half) gt 0
 let pfd_up = hi[1,steps-1]*(1 - hi[0,steps-2])
 
-* find the enable and the first release
+* Find the enable and the first release
 meas tran en_rise when v(en)=$&half rise=1
 meas tran first_div_release when v(rst_div)=$&half fall=1
 meas tran first_pfd_release when v(rst_pfd)=$&half fall=1
@@ -87,7 +89,7 @@ else
   let failed = 1
 end
 
-* find the test window and the release after it
+* Find the test window and the release after it
 meas tran test_rise when v(test_en)=$&half rise=1
 meas tran test_fall when v(test_en)=$&half fall=1
 meas tran test_pfd_reset when v(rst_pfd)=$&half rise=1 td=$&test_rise

@@ -1,28 +1,29 @@
 * VCO buffer duty cycle and tank load
-* drive of one tank node as the VCO runs it: vco_start at tt, band 4 (the trimmed code) reads
-* 0.42 V a side around 0.45 V; the load is a large-signal one and grows with the swing
+* Drive of one tank node as the VCO runs it
+* vco_start at tt in band 4 (the trimmed code) reads 0.42 V a side around 0.45 V. The load is a
+* large-signal one and grows with the swing.
 .param freq=1e9 swing=0.42 common=0.45
 
-* supplies
+* Supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* tank stand-in
+* Tank stand-in
 vtank_p tank_p 0 sin({common} {swing} {freq} 0 0 0)
 vtank_n tank_n 0 sin({common} {swing} {freq} 0 0 180)
-* the current is read by an ammeter, not from the few millivolts across the 250 Ohm
+* The current is read by an ammeter, not from the few millivolts across the 250 Ohm.
 rtank_p tank_p lp_r 250
 vsense_p lp_r lp 0
 rtank_n tank_n ln_r 250
 vsense_n ln_r ln 0
 
-* known kit capacitor on the same source, read the same way and against an .ac reading of itself
+* Known kit capacitor on the same source, read the same way and against an .ac reading of itself
 vcal tank_cal 0 sin({common} {swing} {freq} 0 0 0) ac 1
 rcal tank_cal cal_r 250
 vsense_cal cal_r cal 0
 xcal cal vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* buffer with its pins and the running dividers as loads
+* Buffer with its pins and the running dividers as loads
 xbuffer lp ln clk_div clk_out clk_out_b vdd vdd vss vco_buf
 cout clk_out vss 50f
 cout_b clk_out_b vss 50f
@@ -34,10 +35,12 @@ cpin div_out vss 32f
 .control
 set num_threads=1
 save v(vdd) v(lp) v(ln) v(cal) v(clk_out) v(clk_out_b) i(vsense_p) i(vsense_n) i(vsense_cal) i(vcal)
+
+* Drive the buffer for 40 ns
 tran 5p 40n 0 10p
 let half = v(vdd)[0]/2
 
-* duty cycle over ten periods after the coupling settles
+* Measure the duty cycle over ten periods after the coupling settles
 meas tran rise_p when v(clk_out)=$&half rise=1 td=28n
 meas tran fall_p when v(clk_out)=$&half fall=1 td=$&rise_p
 meas tran next_p when v(clk_out)=$&half rise=11 td=28n
@@ -56,7 +59,7 @@ end
 echo "clk_out_duty_pct = $&duty_p"
 echo "clk_out_b_duty_pct = $&duty_n"
 
-* fundamental admittance of each input over the last 20 periods
+* Find the fundamental admittance of each input over the last 20 periods
 linearize v(lp) v(ln) v(cal) i(vsense_p) i(vsense_n) i(vsense_cal)
 let omega = 2*pi*1e9
 let window = time ge 20n
@@ -82,7 +85,8 @@ set cal_tran = "$&cal_ff"
 set load_p = "$&load_p_ff"
 set load_n = "$&load_n_ff"
 
-* the same kit capacitor small-signal at 1 GHz: the transient reading must agree within 2 %
+* Check the transient reading against the kit capacitor at 1 GHz
+* The small-signal reading of the same capacitor must agree within 2 %.
 ac lin 1 1e9 1e9
 let cal_kit_ff = 1e15*imag(-i(vcal))/(2*pi*1e9)
 let cal_ff = $cal_tran

@@ -39,6 +39,8 @@ cload_div clk_div 0 20f
 .control
 set num_threads=1
 save v(lp) v(ln) v(en) v(vdd) i(vdd) i(vdd_vco)
+
+* Raise en and run 400 ns
 tran 5p 400n 0 5p
 let swing = v(lp)-v(ln)
 

@@ -36,10 +36,13 @@ ikick 0 lp pulse(0 1m 0 100p 100p 500p 1)
 .control
 set num_threads=1
 save v(lp) v(ln) v(vdd)
+
+* Read the supply at the operating point
 op
 set supply = "$&v(vdd)"
 setplot const
-* Step 0.1 V outside the window and 0.05 V inside it
+
+* Space the levels 0.1 V apart outside the window and 0.05 V apart inside it
 let points = 19 + floor(($supply - 1.2)/0.1 + 1e-6) + 1
 let levels = vector(points)
 let n = 0
