@@ -48,7 +48,7 @@ test: pytest signoff pending
 # signoff sim exits non-zero while any row of the lock bench is unmet (the
 # stretch lock time, the model's lock time), so its rows are printed and the
 # plot that the bench writes decides whether the target worked.
-lock: setup layout
+lock: setup layout model
 	-signoff sim signoff/tulsyn.toml lock --corner tt -j 1
 	mkdir -p build/lock
 	cp build/signoff/tulsyn.sim.lock/spec/lock/tt/lock.png build/lock/lock_tt.png

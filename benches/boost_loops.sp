@@ -109,5 +109,8 @@ if (dn_ugf gt 0) and (abs(dn_dc_phase) lt 30)
 else
   echo "error: DN booster loop lacks a unity crossing or has the wrong polarity"
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -153,5 +153,8 @@ if states_ok eq 3
 else
   echo "error: buffer loop gain lacks a unity crossing or has the wrong polarity"
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -35,5 +35,8 @@ reset
 op
 let dn_ua = -i(vout)*1e6
 echo "dn_ua = $&dn_ua"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

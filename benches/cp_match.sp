@@ -82,5 +82,8 @@ if (least_up gt 50e-6) and (least_dn gt 50e-6)
 else
   echo "error: pump current missing, up $&least_up dn $&least_dn"
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -59,5 +59,8 @@ echo "off_leak_na = $&leak_na"
 echo "idle_supply_ua = $&idle_ua"
 echo "both_on_supply_ua = $&both_ua"
 echo "both_on_net_ua = $&net_ua"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -53,5 +53,8 @@ let dc_gain = 20*log10(low)
 echo "ctrl_loop_gain_db = $&dc_gain"
 echo "ctrl_unity_mhz = $&crossing"
 echo "ctrl_phase_margin_deg = $&margin"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

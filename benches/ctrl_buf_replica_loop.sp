@@ -52,5 +52,8 @@ let dc_gain = 20*log10(low)
 echo "replica_loop_gain_db = $&dc_gain"
 echo "replica_unity_mhz = $&crossing"
 echo "replica_phase_margin_deg = $&margin"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

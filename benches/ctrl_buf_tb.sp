@@ -72,5 +72,8 @@ let pole = corner/1e6
 let buffer_gain = low
 echo "ctrl_pole_mhz = $&pole"
 echo "ctrl_gain = $&buffer_gain"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

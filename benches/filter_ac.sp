@@ -69,5 +69,8 @@ if (vcp_end gt 0) and (hold gt 0)
   echo "settle_test_mv = $&settle"
   echo "hold_mv = $&hold"
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -164,5 +164,8 @@ if abs(offset_s) gt 0.5p
 else
   echo "no pfd_gain at offset 0, where the incremental gain is 0/0"
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

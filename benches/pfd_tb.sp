@@ -74,5 +74,8 @@ if dn_held gt up_held
   let held_max_v = dn_held
 end
 echo "reset_held_max_v = $&held_max_v"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

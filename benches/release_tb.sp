@@ -124,5 +124,8 @@ end
 if failed
   quit 1
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -64,5 +64,8 @@ foreach code 0 1 2 3 4 5 6 7
   end
   destroy all
 end
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

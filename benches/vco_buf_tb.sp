@@ -99,5 +99,8 @@ if abs(cal_ff/cal_kit_ff - 1) gt 0.02
 end
 echo "tank_load_p_ff = $&load_p_ff"
 echo "tank_load_n_ff = $&load_n_ff"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

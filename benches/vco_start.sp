@@ -84,5 +84,8 @@ echo "tank_common_v = $&common"
 echo "supply_ma = $&current"
 echo "vco_ma = $&core_current"
 echo "vco_mw = $&core_power"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

@@ -154,5 +154,8 @@ echo "kvco_min_ratio = $&ratio_min"
 echo "kvco_max_ratio = $&ratio_max"
 echo "f_band0_mhz = $&f_band0"
 echo "f_band7_mhz = $&f_band7"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end

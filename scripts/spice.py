@@ -123,8 +123,10 @@ class Runner:
         print(f"{name}: running at {corner or 'the given corner'}" + (f", {expect}" if expect else ""), flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.monotonic()
+        # Decks read the project's root as $ROOT, as signoff gives it to its own decks
+        environment = {"ROOT": str(ROOT)} | dict(os.environ)
         result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
-                                cwd=self.folder, stdin=subprocess.DEVNULL,
+                                cwd=self.folder, stdin=subprocess.DEVNULL, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
