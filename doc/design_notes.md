@@ -32,6 +32,8 @@ pfd_gain and pfd_offset stand on the pending list with these figures. The next s
 
 In the CI run of commit 7749f02 the lock time reads 1.80 to 2.08 us over the four corners, against 1.36 to 1.64 us in the bench runs before the PFD's drivers were tapered and the pump's drives were spaced, so lock_time_stretch (2 us, a stretch row that gates nothing) misses at ss_cold. The frequency error at 3 us is still within 100 ppm everywhere (-39.7 ppm at worst). In the lock plot at tt, vctrl falls to about 0.77 V in the first cycles after release, where the first landing's plot fell to about 0.825 V, and the loop then recovers over a longer undershoot. The cause was not traced in this run; the next step is to compare the first cycles after release (the release phase and the PFD's first pulses) before and after the change.
 
+The first cycles after release were then compared with the loop model's, which starts from the same trimmed code, release and block parameters but has ideal switch timing (lock bench at ss_cold in the fresh-clone CI run of commit ea62eb7, band 5, released at 83.3 ns). Both runs enter 1000 ppm at 0.56 us and 200 ppm at 0.56 to 0.60 us, and then both creep along the same tail: the phase error between div_out and ref is -0.42 ns (transistors) and -0.96 ns (model) eight cycles after release and decays toward zero over about 1.5 us, so the 10-cycle mean stays above 100 ppm until 2.12 us (transistors) and 2.32 us (model). That tail is the slow closed-loop pole beside the filter's zero, which the design review's R4 found to set the lock time (2.4 us at tt and 3.0 us at ss_hot in its budget), and the model, whose switching is ideal, is the slower of the two. The PFD's and the pump's transients therefore do not make the miss. They do make the one difference in the first cycles: in the transistor run vctrl stands 33 mV below the model's at the first divider edge (0.823 against 0.855 V) and dips to 0.748 V, which is the fall to about 0.77 V seen in the plots, but both runs meet within 1 mV by the tenth cycle. The runs of the netlist before the PFD's drivers were tapered were not repeated, so the earlier 1.64 us is not explained further. The stretch row gates nothing, and no design change was made for it; moving the zero for a faster tail would cost phase margin at ss_hot (R19).
+
 ### The PFD fault and the loop model
 
 The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um long instead of 0.15 um. On a patched copy pfd_reset reads 359.8 to 434.6 ps at tt (limit 350 ps), so the fault check catches it on the PFD's own bench. The loop model takes its reset pulse from the same deck at offset 0 (381.4 ps with the fault, 230.3 ps without), and with every other parameter of a tt spur bench run on the working tree the model's spur moves from -136.7 to -127.7 dBc and its static offset from 0.21 to 0.34 ps. The spur bench itself could not be run on the patched copy: the whole macro's operating point in the trim deck failed at tt (dynamic gmin, true gmin and source stepping), as it had at ff_cold, 85 C, 1.71 V with the PFD's drivers written as a subcircuit, and ngspice fell back to a transient operating point that was stopped after 24 minutes. The fault check reruns only the PFD bench, so CI does not meet it, but it is a second sign that the macro's operating point depends on its netlist's order; node sets for the filter and VCO nodes in the whole-macro decks remain the next step.
@@ -185,6 +187,25 @@ The CI run of commit 428ebec shared the machine with a records run on two cores,
 
 Against the CI run of commit a6f8adc, whose decks had no node set of the PFD (Operating point of the whole macro with the PFD in reset), 23 of the values of the fresh-clone CI run of commit 8c85b9c moved. The largest are the lock run at ff_cold (lock time 1.84 to 1.88 us, one reference cycle, and -5.20 to -5.51 ppm) and the loop bandwidth at tt (1.062 to 1.064 MHz). The operating point of the ff_cold lock deck differs by under 1e-16 V at every node, so the lock run's figures move by that much with the solver's path. Lock time grew from 1.36 to 1.64 us to 1.80 to 2.12 us with the PFD's tapered drivers, so the stretch row misses at ss_cold.
 
+### CI's cost cut lever by lever
+
+The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, and two reruns of it each ran a bench past its 60-minute limit. Each lever below was measured on one deck at one corner, side by side with the deck as it was, before it was kept. The runs were made on this machine while other simulations shared it (8 to 19 runs on 8 cores), so their CPU reads high, and only the ratios of runs made side by side are quoted.
+
+| Lever | Deck and corner | CPU before | CPU after | Ratio | Figures |
+|---|---|---|---|---|---|
+| Test-mode top level: the PFD held in reset, the idle pump and the release sequencer left out, their loads kept | trim staircase of all eight codes at vdd/2, tt | 582 s | 176 s | 3.3x | every code within 13 ppm of the whole macro |
+| the same | the same, ss_cold | 464 s | 137 s (with KLU) | 3.4x | within 2.6 ppm |
+| KLU on the test-mode top level | trim staircase, tt | 176 s | 150 s | 1.17x | the same readings to 1 ppm |
+| KLU on the whole macro | trim staircase, tt and ss_cold | 582 and 464 s | 472 and 374 s | 1.23x | the same readings to 1 ppm |
+| KLU on the whole loop | 0.79 us of the lock deck, tt, band 4 | 380 s | 270 s | 1.41x | div_out edges within 0.1 fs, the same final vctrl |
+| The pump's Monte Carlo alters its inputs in place instead of `alterparam` and `reset`, which parsed the model library again | cp_match, tt, two samples | 2.24 s a run | 1.34 s a run | 1.7x | the same eight figures to every printed digit |
+| The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
+| The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
+
+The test-mode comparison is kept as a record (`make test-mode-check`, the bench test_mode_check in records/records.toml). The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
+
+Two candidates were measured and not taken. A bracket of curve levels around 1 GHz instead of the staircase from 0.4 V saves nothing at tt and one level of six at ff_cold, because the monotone cubic needs one level beyond each end of the span that the vctrl rows read (about 0.4 V wide) and the staircase already ends one level after the highest. KLU for the plain decks ran the release deck at tt in 106 s against 129 s (1.21x), but moved first_edge_error_ns from 1.109 to 1.1088 ns and en_first_edge_error_ns from 1.119 to 1.1162 ns; the decks stay on the default solver.
+
 ## Benches
 
 ### Operating point of the whole macro
@@ -218,3 +239,15 @@ Writing the PFD's four three-inverter output chains once, as a subcircuit with t
 ### Operating point of the whole macro with the PFD in reset
 
 Twice the whole macro's operating point failed in every way ngspice tries (dynamic gmin, true gmin and source stepping) on a netlist that differed from a passing one only in the PFD: the curve deck at ff_cold, 85 C, 1.71 V with the PFD's output chains written as a subcircuit (commit 0bfb3a9), and the trim deck at tt on the copy with the PFD fault. Both decks were rebuilt outside the benches from the CI run of commit a6f8adc, and both failed again as they had. Without the sequencer's .ic both found an operating point, but a .nodeset in place of the .ic left the sequencer unreleased at ff_cold, 85 C, 1.71 V (ready at 0.07 V), so the .ic stays. Every whole-macro run starts in test mode, where the PFD is held in reset, and a node set of that reset state (up, dn and the NAND's inputs low, upb, dnb, rst_pfd and the NAND's output high) let both decks converge in gmin stepping: the ff_cold deck with the sequencer released (ready at 1.71 V, ready_b at 0 V), and the tt fault deck at the same supply current, to six digits, as the deck without the fault. `scripts/pll.py` now writes that node set into every whole-macro deck. A node set is only the solver's first guess, so a deck that converged before should find the same operating point; the CI run of the commit that adds it is compared with that of commit a6f8adc. With the node set, `signoff sim signoff/tulsyn.toml spur --corner tt` ran on the patched copy to the end (2026-12-24): the reset pulse reads 381.4 ps and the model's spur -127.71 dBc, against -136.67 dBc without the fault; at ff_cold the spur bench on the product gave -131.31 dBc and band code 2, as in the CI run of commit a6f8adc.
+
+### Operating point with the test_en synchronizer floating
+
+The node set of the PFD did not cure the whole macro's operating point. In the CI run of commit 8c85b9c the vctrl bench's tuning-curve deck at ff_cold, 85 C, 1.71 V again failed in dynamic gmin, true gmin and source stepping, and ngspice fell back to a transient operating point ("Note: Transient op started") that used more than 28 minutes of CPU. The cause is in the release sequencer. The outputs of its test_en synchronizer (t1_b and t2_b) are dynamic nodes that float while ref is low, as it is at time 0, and the decks set only ready and ready_b. At ff and 85 C leakage lifts t1_b and t2_b to about 1.05 V, so rst_pfd falls and the PFD sits half out of reset with its flip-flops and reset loop near mid-rail, where the stepping cannot follow. ngspice's node report after the failed stepping marks the PFD's DN flip-flop, its UP state nodes and div8's last stage. With the shunt lowered to 0.5 to 0.7 GOhm the same deck converged with t1_b at 0.83 to 0.93 V and rst_pfd falling from 1.53 to 0.33 V, and from 0.75 GOhm up every stepping method failed. Holding either synchronizer output at 0 V alone let the deck converge in 7.6 s with rst_pfd at 1.71 V. No block oscillates there.
+
+Test mode holds both outputs low, so every whole-macro deck now sets them to 0 V in the sequencer's .ic, and so does the loop model's divider-delay deck, which starts in test mode too. Copies of the decks that run only the transient's own operating point (ngspice applies .ic only there) were run on commit 01d3885. The tuning-curve deck at tt, ss_hot and ff_cold at 1.71 and 1.89 V and -40 and 85 C, the trim deck at the four corners and on the copy with the PFD fault, and the lock deck at the four corners all converged in dynamic gmin stepping, in 2.5 to 10 s of CPU each. Before the change the curve deck at ff_cold and 85 C fell back to a transient operating point at both supplies, and at ss_hot, 85 C, 1.89 V only source stepping converged. Where both versions converged, the nodes of the filter, control buffer, VCO and bias agree to the six digits of the log. The earlier failures that came and went with the PFD's netlist probably had the same cause, but those netlists were not run again.
+
+`signoff sim signoff/tulsyn.toml vctrl --corner ff_cold --at temp=85 --at vdd=1.71` on commit 01d3885 (whole macro) gives locked_v 0.9712 V, worst_fast_v 0.7015 V and worst_slow_v 0.9861 V with 767 s of CPU, against 0.9713, 0.7017 and 0.9862 V from the same command on commit d3eefc9. At tt, 1.89 V, -40 C the bench gives 0.8640, 0.7512 and 1.0849 V both before and after the change.
+
+Every ngspice run of a command bench now fails when its log shows "Transient op", so a failed operating point stops the bench at once instead of running a transient operating point that can leave a latch metastable.
+
+The same runs showed that the clock buffer's antiphase lock stage (sq_p and sq_n) lands in either of its stable states or at its metastable point in the operating point, depending on the solver's path; the first tank cycles set it, and no reading moved with it. The mode fixes no state for it, so it is left to the circuit.
