@@ -1,11 +1,11 @@
 * Release sequencer
 .subckt release ref en test_en rst_pfd rst_div vdd vss
 
-* invert en for the resets
+* Invert en for the resets
 xmp_en_b en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 xmn_en_b en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* count eight reference cycles from en
+* Count eight reference cycles from en
 xmp_d_1 s1_1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
 xmp_clk1_1 x_1 ref s1_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_1 x_1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -42,7 +42,7 @@ xmp_y_3 q3 y_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xmn_clk3_3 q3 q2 dn_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 xmn_y_3 dn_3 y_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 
-* flag the last count
+* Flag the last count
 xmp_term1 term_s1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, static
 xmp_term2 term_s2 q2 term_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, static
 xmp_term3 term q3 term_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, static
@@ -50,7 +50,7 @@ xmn_term1 term q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmn_term2 term q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmn_term3 term q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* hold ready once set
+* Hold ready once set
 xmp_ready_s1 ready_s1 ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, 25 MHz needs no more
 xmp_ready_s2 ready_s2 term ready_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three
 xmp_clk1_r x_r ref ready_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor pull-up stack of three, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
@@ -67,7 +67,7 @@ xmn_y_r dn_r y_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmp_ready ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 xmn_ready ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* synchronize test_en
+* Synchronize test_en
 xmp_d_t1 s1_t1 test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
 xmp_clk1_t1 x_t1 ref s1_t1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_t1 x_t1 test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -90,7 +90,7 @@ xmp_y_t2 t2_b y_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmn_clk3_t2 t2_b ref dn_t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 xmn_y_t2 dn_t2 y_t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output stack of two, minimum
 
-* assert rst_pfd unless running and out of test
+* Assert rst_pfd unless running and out of test
 xmp_pfd_en rst_pfd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static
 xmp_pfd_ready rst_pfd ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static
 xmp_pfd_t1 rst_pfd t1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand pull-up, static
@@ -100,7 +100,7 @@ xmn_pfd_ready pfd_s1 ready pfd_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0
 xmn_pfd_t1 pfd_s2 t1_b pfd_s3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of four
 xmn_pfd_t2 pfd_s3 t2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of four, last to switch on release
 
-* assert rst_div unless running, and from the fall of test_en to the release
+* Assert rst_div unless running, and from the fall of test_en to the release
 * The reset is asserted by test_en itself, so it lasts at least one full reference cycle whatever the phase of the fall. Only its release is synchronous.
 xmp_div_en rst_div en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up
 xmp_div_ready rst_div ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pull-up
@@ -110,5 +110,67 @@ xmn_div_en rst_div en div_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872
 xmn_div_ready div_s1 ready div_s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three
 xmn_div_t2 div_s2 t2_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three, last to switch on release
 xmn_div_test div_s2 test_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds rst_div low during test
+
+* Load the inner nets with estimated wiring
+* The en inverter, the three counter flops and the NOR sit in one row pair, and the rst_div
+* and rst_pfd gates, the two test_en flops and the ready flop mirror them below, the ready flop
+* under the NOR, about 26 by 10 um. A stack node is a 1 um jumper. The ports carry their wiring
+* at the top level.
+* Routes are metal 1 at 0.2 fF/um, the mean of a minimum track with a neighbour at minimum
+* spacing on one side and on both (0.16 and 0.23 fF/um, the neighbour taken as ground, in
+* Magic's extraction with the kit's sky130A tech file).
+Cw_en_b en_b vss 5.2f $ 26 um at 0.2 fF/um
+Cw_q1 q1 vss 4f $ 20 um at 0.2 fF/um
+Cw_q2 q2 vss 3f $ 15 um at 0.2 fF/um
+Cw_q3 q3 vss 2f $ 10 um at 0.2 fF/um
+Cw_term term vss 1.6f $ 8 um at 0.2 fF/um
+Cw_ready_b ready_b vss 0.6f $ 3 um at 0.2 fF/um
+Cw_ready ready vss 5.2f $ 26 um at 0.2 fF/um
+Cw_t1_b t1_b vss 2.4f $ 12 um at 0.2 fF/um
+Cw_t1 t1 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_t2_b t2_b vss 2f $ 10 um at 0.2 fF/um
+Cw_x_1 x_1 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_1 y_1 vss 1f $ 5 um at 0.2 fF/um
+Cw_x_2 x_2 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_2 y_2 vss 1f $ 5 um at 0.2 fF/um
+Cw_x_3 x_3 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_3 y_3 vss 1f $ 5 um at 0.2 fF/um
+Cw_x_r x_r vss 1f $ 5 um at 0.2 fF/um
+Cw_y_r y_r vss 1f $ 5 um at 0.2 fF/um
+Cw_x_t1 x_t1 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_t1 y_t1 vss 1f $ 5 um at 0.2 fF/um
+Cw_x_t2 x_t2 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_t2 y_t2 vss 1f $ 5 um at 0.2 fF/um
+Cw_s1_1 s1_1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_1 pr_1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_1 ev_1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_1 dn_1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_2 s1_2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_2 pr_2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_2 ev_2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_2 dn_2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_3 s1_3 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_3 pr_3 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_3 ev_3 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_3 dn_3 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ready_s1 ready_s1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ready_s2 ready_s2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_r pr_r vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_r ev_r vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_r dn_r vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_t1 s1_t1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_t1 ev_t1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_t1 dn_t1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_t2 s1_t2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_t2 ev_t2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_t2 dn_t2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_term_s1 term_s1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_term_s2 term_s2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pfd_s1 pfd_s1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pfd_s2 pfd_s2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pfd_s3 pfd_s3 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_div_s1 div_s1 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_div_s2 div_s2 vss 0.2f $ 1 um at 0.2 fF/um
+Cw_div_s4 div_s4 vss 0.2f $ 1 um at 0.2 fF/um
 
 .ends release
