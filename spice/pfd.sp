@@ -5,7 +5,7 @@
 xmp_hold_up hold_up clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, opened by clear so the reset draws no current
 xmp_pre_up pre_up ref hold_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, a 20 ns low phase needs no more
 xmn_clear_up pre_up clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ discharges pre fast, trims the reset pulse at ss and -40 C
-xmp_set_up state_up pre_up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls state high in the reset path
+xmp_set_up state_up pre_up vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls state high in the reset path, 1.25x so that the loop's wiring keeps the pulse under 350 ps at ss_cold
 xmn_clk_up state_up ref stack_up vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, wide so that state is settled low before the reset comes, whatever the offset
 xmn_pre_up stack_up pre_up vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, as wide as its partner
 
@@ -35,7 +35,7 @@ xmn_upb upb upb2 vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.15 ad=4.5675 as=4.5
 xmp_hold_dn hold_dn clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, opened by clear so the reset draws no current
 xmp_pre_dn pre_dn div hold_dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, a 20 ns low phase needs no more
 xmn_clear_dn pre_dn clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ discharges pre fast, trims the reset pulse at ss and -40 C
-xmp_set_dn state_dn pre_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls state high in the reset path
+xmp_set_dn state_dn pre_dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ pulls state high in the reset path, 1.25x so that the loop's wiring keeps the pulse under 350 ps at ss_cold
 xmn_clk_dn state_dn div stack_dn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, wide so that state is settled low before the reset comes, whatever the offset
 xmn_pre_dn stack_dn pre_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stack of two, as wide as its partner
 
@@ -66,7 +66,7 @@ xmn_both_up both_b mid_up both_s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.
 xmn_both_dn both_s mid_dn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nand pull-down stack of two, as wide as its partner
 
 * Delay the reset against the dead zone
-* No delay stage is placed here. The loop from both outputs high through clear and back already holds UP and DN together for 202 to 318 ps over the corners at the outputs (bench pfd), beyond the pump's turn-on, and an added stage would push the slow corner towards 350 ps.
+* No delay stage is placed here. The loop from both outputs high through clear and back already holds UP and DN together for 209 to 331 ps over the corners at the outputs (bench pfd), beyond the pump's turn-on, and an added stage would push the slow corner towards 350 ps.
 
 * Merge the external reset
 xmp_rst_b rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, small
