@@ -213,5 +213,8 @@ foreach bit_a 0 1
   end
 end
 echo "div5_stuck_states = $stuck"
+
+* Report the run's CPU
+shell sh $ROOT/scripts/run_cpu.sh
 .endc
 .end
