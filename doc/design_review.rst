@@ -3,7 +3,11 @@ Design review
 
 The plan of tulsyn was reviewed before any circuit existed, and a second
 reading of the plan and the specification followed once the first circuits
-were planned. Each finding below was worked as a concrete case. The table
+were planned. A third reading took the landing in which every row stands,
+reran its CI twice on a clean clone and timed the trim deck with each
+solver lever; its findings on CI's cost and the set-up are R21 to R27 and
+R30 (R20, R28 and R29 belong to the spur and noise work that follows).
+Each finding below was worked as a concrete case. The table
 keeps the failing case, its severity, the fix that the design took (or the
 reason for none) and the bench or row of this project that covers it. Rows
 named in the last column are printed by ``signoff run signoff/tulsyn.toml``.
@@ -256,3 +260,93 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        ss_hot a part half a band step fast starts 179 mV below vdd/2 and
        ends its 3 us run at -88.3 ppm, one half a step slow starts 126 mV
        above and ends at +56.8 ppm; at ss_cold -88.8 and +46.1 ppm
+   * - R21
+     - CI took 97 minutes and 657 core-minutes, and two reruns each ran a
+       bench past its 60-minute limit (loop at tt, vctrl at ff_cold,
+       85 C), so no time limit had room.
+     - blocks every later change
+     - Levers measured one by one on one deck at one corner before they
+       were kept (design notes, CI's cost cut lever by lever): the
+       test-mode readings on a top level without the idle PFD, pump and
+       sequencer (3.3 to 3.4x, within 13 ppm of the whole macro), KLU in
+       the whole-macro decks (1.2 to 1.4x, same readings), the loop model
+       built once by make, the pump's Monte Carlo without a reparse, and
+       R21a. Every time limit is at least twice its bench's longest run.
+     - the cost table that ``.ci/run`` prints from every run's own log;
+       README, Cost, from the CI run of commit {CI_COMMIT}: {CI_WALL}
+       minutes and {CI_CORE} core-minutes
+   * - R21a
+     - At ff_cold, 85 C, 1.71 V the curve deck's operating point failed
+       and ngspice silently ran a transient operating point for more than
+       28 minutes of CPU; latches may start metastable.
+     - blocks CI, hides wrong states
+     - The release sequencer's test_en synchronizer outputs (t1_b, t2_b)
+       float while ref is low, leak to about 1 V at ff, 85 C and take the
+       PFD half out of reset. Test mode holds them low, so the whole-macro
+       decks set them with the sequencer's .ic.
+     - every ngspice run of a command bench fails on "Transient op" in its
+       log; the operating-point record in the design notes (Operating point
+       with the test_en synchronizer floating)
+   * - R22
+     - Wire loads sat on top-level nets only, and divider_speed read the
+       top of its sweep (1.6 GHz), a floor and not the divider's maximum.
+     - overstates margin
+     - Every inner net of div5, div8, pfd, vco_buf and release carries an
+       estimated load from a floorplan sketch at 0.2 fF/um of metal 1; the
+       PFD's set devices were widened to keep pfd_reset within 350 ps. The
+       divider bench sweeps until the divider itself miscounts.
+     - divider_speed reads 2.025 GHz at ss_hot (div5 miscounts at
+       2.05 GHz); design notes, Estimated wire loads inside the fast blocks
+   * - R23
+     - signoff's table labels every transistor row "on the schematic", the
+       extracted pump's rows included.
+     - wrong label
+     - signoff calls a row "on the schematic" when any cell of its bench
+       has no layout; no configuration key changes that. The README gives
+       each row's view.
+     - the pending row table_view_label, whose reason starts with 'tool:'
+   * - R24
+     - scripts/records_table.py imported from benches/, the one import
+       against the flow.
+     - structure
+     - What both use is in scripts/records.py.
+     - tests/test_imports.py
+   * - R25
+     - ``make lock`` overwrote the committed lock plot.
+     - a source changed by a run
+     - The plot is written under build/lock, and ``make datasheet`` copies
+       the plot of the run it reads into doc/.
+     - ``make lock`` on a fresh clone of commit f0536f3 with an empty
+       HOME left the work tree clean
+   * - R26
+     - Lock time grew to 2.12 us at ss_cold, cause untraced.
+     - unknown
+     - The transistors and the model with ideal switching both reach
+       200 ppm by 0.6 us and then follow the slow pole beside the filter's
+       zero (R4) to 2.12 and 2.32 us; the PFD's first pulses only pull vctrl
+       33 mV lower for a few cycles. No design change: the row is a stretch
+       row.
+     - design notes, Lock time past the stretch goal at ss_cold
+   * - R27
+     - Style: a false comment in the PFD gain deck, pins and register map
+       in two documents that differ, a driver pasted into eight decks,
+       benches named like blocks, silent long runs, notes by date.
+     - hard to carry on
+     - The gain deck's comment is true and its two runs share one set of
+       measures; the datasheet alone holds the pins, trim steps and
+       register map; the driver and the loaded bias block are included
+       from benches/parts; the decks of pfd, ctrl_buf, cp_buffer, release
+       and vco_buf end in _tb; every ngspice run of a command bench prints
+       what it runs and how long before it starts; the design notes are
+       grouped by block.
+     - the style reading at the next review
+   * - R30
+     - ``make lock``, the first command of the README, failed on a fresh
+       clone with an empty HOME: the lock bench found no pump layout,
+       because only ``make test`` drew it.
+     - blocks the first use
+     - ``make lock`` depends on the Python environment, the layout and the
+       model build.
+     - tests/test_make.py (a dry run of ``make lock`` in a fresh clone draws
+       the pump before the bench); ``make lock`` on a fresh clone of commit f0536f3 with an empty
+       HOME ran in 28 minutes to -14.05 ppm, 1.92 us and 5.62 mW at tt

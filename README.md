@@ -136,6 +136,8 @@ Other targets serve the design work and are not run by CI:
 | `make agreement` | prints the tuning curve's locked voltage (loop bench) against the whole loop's final vctrl (lock bench) at every corner, from the last `make test` |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
 | `make records` | runs the loop model's long records at the four corners (lock from every band code, both ends of the trim residual, a reference frequency step, the spur in every band) and the tuning curves of every band at tt; `doc/model_records.md` holds the recorded results |
+| `make model` | builds the loop model once with Verilator into `build/model`, as `make test` and `make lock` do before their benches |
+| `make test-mode-check` | reads every band code on the whole macro and on the test-mode top level at tt and ss_cold, and prints the largest difference |
 | `make datasheet` | writes the datasheet's characteristics table and plots from the last `make test` and `make records`, and copies that run's lock plot at tt to `doc/lock_tt.png` |
 | `make logic` | runs the control logic's testbench, reset test and flow at typical |
 
@@ -182,6 +184,8 @@ Every bench that runs the model takes its parameters from block runs at its own 
 ## Trim in simulation
 
 `scripts/trim.py` is the production procedure of the datasheet, and every bench that trims calls it. In simulation the tester's 15 us hold at vdd/2 is not run. The run starts from the operating point with every filter node at vdd/2 and the release sequencer's 8-cycle count done, kicks the tank, and lets the part settle for 200 ns, which brings the varactors' gate bias to within about 0.1 % of the frequency the hold would leave. It then steps the band code upward in the same run, settling each code for 40 ns and reading one whole div_out period, and it stops after the first code that reads above 25 MHz, as the tester does. The procedure then takes the readings it asks for.
+
+The lock bench trims the whole macro. Every other test-mode reading (the trims of the loop, vctrl and spur benches, the tuning curves, the loop model's band table and the supply pushing) runs on a test-mode top level that `scripts/pll.py` writes from `spice/tulsyn.sp`: it leaves out the blocks that are idle in test mode (the PFD held in reset, the idle pump, the release sequencer and the reference buffer that clocks them) and keeps their loads (the pump's reference diode on ib_cp, the sequencer's test-mode stack holding rst_div low, the PFD's gates on div_out). It read every band code within 13 ppm of the whole macro at tt and within 3 ppm at ss_cold, at about a third of the CPU (design notes, CI's cost cut lever by lever); `make test-mode-check` repeats that comparison.
 
 The tuning curve that the loop and vctrl benches read is taken the same way, with vtest stepped upward from 0.4 V in 0.2 V levels. Each level settles for 200 ns, because a step of vtune moves the varactors' AC-coupled gates with it and they return to their bias with a time constant of about 50 ns. The run ends one level after the highest frequency that the bench reads, and the locked voltage is read from a monotone cubic through the points.
 

@@ -142,6 +142,14 @@ At ff, 1.71 V and 85 C (a crossing run, doc/corners.md) the release sequencer ne
 
 The loop model's divider-delay deck (release, buffer and dividers with a 1 GHz tank stand-in) made ngspice exit with a segmentation fault during its operating point whenever the release sequencer's ready node had an initial condition or a node set. With the whole-macro decks' solver options (trapezoidal integration and a 1 GOhm shunt on every node) it runs in 26 s of CPU at tt.
 
+### Estimated wire loads inside the fast blocks
+
+The inner nets of div5, div8, pfd, vco_buf and release carried no wiring, and the divider bench stopped at 1.6 GHz, so divider_speed read the top of its sweep. Each block now has a floorplan sketch in its file and a capacitor to vss on every inner net, at 0.2 fF/um of metal 1, with the route length beside it. That figure is the mean of a minimum track with one neighbour at minimum spacing (0.16 fF/um) and with two (0.23 fF/um), from Magic's extraction of 100 um tracks with the kit's sky130A tech file; the OpenROAD platform's metal 1 figure is 0.172 fF/um. Each node inside a series stack counts as a 1 um jumper (0.2 fF). The loads come to 13 to 44 fF a block (release the most).
+
+With them the PFD's reset pulse read 352 to 367 ps at ss_cold, against 350 ps. The set PMOS of each flip-flop (xmp_set_up, xmp_set_dn) is now 2.1 um wide instead of 1.68 um, which gives 209 to 331 ps over the four corners; 2.52 um gave 197 ps at ff_cold, under the 200 ps floor. The planted PFD fault is still caught (371 to 548 ps on a patched copy at tt and ss_cold). pfd_gain moved to 0.98 to 1.38 and pfd_offset to -13.9 to -40.8 ps, both still unmet, and release_phase grew to 1.69 ns at ss_cold against its 2 ns limit.
+
+The divider bench now steps upward by 100 MHz until the count fails and then by 25 MHz from the last count that held, and checks clk_div at every step. It reads 2.025 GHz at ss_hot, where div5 drops a count at 2.05 GHz with a clean clock, and 2.6, 1.825 and 3.275 GHz at tt, ss_cold and ff_cold. At ss_cold the clock buffer fails first, at 1.6 GHz (its squarer no longer reaches the rail with the loads), so the bench reads the divider's own limit there with a direct clock; the macro runs the buffer at 1 GHz. A sweep that finds no failure prints no maximum. At ff_cold the bench's start-state part still falls back to a transient operating point and prints no lock-up figure, as before the loads; the divider's rows run at ss_hot only, so CI does not meet it, and it is open. These figures come from `signoff sim signoff/tulsyn.toml pfd pfd_gain release vco_buf vco_start divider --corner tt,ss_hot,ss_cold,ff_cold -j 3` on the netlists of commit 613fb28, against the same command on commit c17e4f1.
+
 ## Loop model
 
 ### R3 and C3 from the filter's AC response
@@ -202,7 +210,7 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
 
-The test-mode comparison is kept as a record (`make test-mode-check`, the bench test_mode_check in records/records.toml). The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
+The trim and lock comparisons above ran the project's own deck writers (`scripts/pll.py` on commit 0f6bac5) from a short script outside the repository, with the corner's header and netlist as signoff writes them. The test-mode comparison is now kept as a record bench, test_mode_check in records/records.toml (`make test-mode-check`, tt and ss_cold); it has not been run yet, so the figures above are those of the script. The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
 
 Two candidates were measured and not taken. A bracket of curve levels around 1 GHz instead of the staircase from 0.4 V saves nothing at tt and one level of six at ff_cold, because the monotone cubic needs one level beyond each end of the span that the vctrl rows read (about 0.4 V wide) and the staircase already ends one level after the highest. KLU for the plain decks ran the release deck at tt in 106 s against 129 s (1.21x), but moved first_edge_error_ns from 1.109 to 1.1088 ns and en_first_edge_error_ns from 1.119 to 1.1162 ns; the decks stay on the default solver.
 
