@@ -21,49 +21,54 @@ xdriveupb upbin upb vdd vss driver
 xdrivedn dnin dn vdd vss driver
 xdrivednb dnbin dnb vdd vss driver
 
-* Pump into a swept output
+* Pump into an output ramped from 0.5 to 1.2 V
+* The ramp is 10 mV a millisecond, slow enough to read the DC currents: ten times slower gives
+* the same figures to every printed digit. A DC sweep gives them too, but under the HSPICE
+* compatibility mode every one of its points falls back to gmin stepping, 30 times the CPU.
 xcp up upb dn dnb out ib_cp vdd vss cp
-vout out 0 0.9
+vout out 0 pwl(0 0.5 70m 1.2)
 
 .control
 set num_threads=1
+* Keep one point every 10 mV of the ramp
+option interp
 save i(vout) v(out) v(xcp.dummy) v(vdd)
 
-* Sweep UP alone
-dc vout 0.5 1.2 0.01
+* Ramp the output with UP alone
+tran 1m 70m
 let iup = i(vout)
 let upslip = abs(v(xcp.dummy) - v(out))
 
-* Sweep DN alone
+* Ramp the output with DN alone
 * The inputs are altered in place, because alterparam with reset would parse the model library again.
 let supply = v(vdd)[0]
 alter vupin dc = $&supply
 alter vupbin dc = 0
 alter vdnin dc = 0
 alter vdnbin dc = $&supply
-dc vout 0.5 1.2 0.01
+tran 1m 70m
 let idn = -i(vout)
 let dnslip = abs(v(xcp.dummy) - v(out))
 
 * Find the signed mismatch of largest magnitude
-let mismatch = 200*(dc1.iup - idn)/(dc1.iup + idn)
+let mismatch = 200*(tran1.iup - idn)/(tran1.iup + idn)
 let high = vecmax(mismatch)
 let low = vecmin(mismatch)
 let pick_low = abs(low) gt abs(high)
 let worst = pick_low*low + (1 - pick_low)*high
 
 * Read the currents at 0.5, 0.9 and 1.2 V
-let up_low = dc1.iup[0]*1e6
-let up_mid = dc1.iup[40]*1e6
-let up_high = dc1.iup[70]*1e6
+let up_low = tran1.iup[0]*1e6
+let up_mid = tran1.iup[40]*1e6
+let up_high = tran1.iup[70]*1e6
 let dn_low = idn[0]*1e6
 let dn_mid = idn[40]*1e6
 let dn_high = idn[70]*1e6
-let least_up = vecmin(dc1.iup)
+let least_up = vecmin(tran1.iup)
 let least_dn = vecmin(idn)
 
 * Find how far the dummy node strays from out
-let slip_mv = 1e3*vecmax(dc1.upslip)
+let slip_mv = 1e3*vecmax(tran1.upslip)
 let dn_slip_mv = 1e3*vecmax(dnslip)
 if dn_slip_mv gt slip_mv
   let slip_mv = dn_slip_mv

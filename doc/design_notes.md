@@ -207,6 +207,7 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | KLU on the whole macro | trim staircase, tt and ss_cold | 582 and 464 s | 472 and 374 s | 1.23x | the same readings to 1 ppm |
 | KLU on the whole loop | 0.79 us of the lock deck, tt, band 4 | 380 s | 270 s | 1.41x | div_out edges within 0.1 fs, the same final vctrl |
 | The pump's Monte Carlo alters its inputs in place instead of `alterparam` and `reset`, which parsed the model library again | cp_match, tt, two samples | 2.24 s a run | 1.34 s a run | 1.7x | the same eight figures to every printed digit |
+| The pump's output ramped at 10 mV a millisecond in a transient instead of a DC sweep, whose every point fell back to dynamic gmin stepping under signoff's HSPICE compatibility mode | cp_match, tt, two samples | 32.8 s a run | 1.0 s a run | 33x | the same eight figures to every printed digit except dn_1v2_ua at 100.343 against 100.344 uA on the 7 ms ramp; the 70 ms ramp of the deck and a 700 ms ramp give all eight; cp_mismatch -3.022749 against -3.02277 % |
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
 
