@@ -208,6 +208,9 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | KLU on the whole loop | 0.79 us of the lock deck, tt, band 4 | 380 s | 270 s | 1.41x | div_out edges within 0.1 fs, the same final vctrl |
 | The pump's Monte Carlo alters its inputs in place instead of `alterparam` and `reset`, which parsed the model library again | cp_match, tt, two samples | 2.24 s a run | 1.34 s a run | 1.7x | the same eight figures to every printed digit |
 | The pump's output ramped at 10 mV a millisecond in a transient instead of a DC sweep, whose every point fell back to dynamic gmin stepping under signoff's HSPICE compatibility mode | cp_match, tt, two samples | 32.8 s a run | 1.0 s a run | 33x | the same eight figures to every printed digit except dn_1v2_ua at 100.343 against 100.344 uA on the 7 ms ramp; the 70 ms ramp of the deck and a 700 ms ramp give all eight; cp_mismatch -3.022749 against -3.02277 % |
+| KLU in every deck, through the configuration's SPICE options | pfd_gain, tt, offset 10 ps | 138 s | 95 s | 1.45x | the same figures to every printed digit |
+| the same | release, ss_cold, phase 11, and its 85 C, 1.71 V setting | 200 and 202 s | 147 and 144 s | 1.37x | release_phase 1.6907 against 1.6952 ns; with the largest step at 25 ps both solvers give 1.6809 ns and at 10 ps both 1.6746 ns, so the 50 ps step of the deck reads 15 to 20 ps late and KLU's 4.5 ps is inside that error |
+| the same | vco_tuning and divider, tt | 438 and 226 s | 421 and 237 s | 1.04x and 0.95x | the same figures |
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
 
