@@ -216,7 +216,7 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 
 The trim and lock comparisons above ran the project's own deck writers (`scripts/pll.py` on commit 0f6bac5) from a short script outside the repository, with the corner's header and netlist as signoff writes them. The test-mode comparison is now kept as a record bench, test_mode_check in records/records.toml (`make test-mode-check`, tt and ss_cold); it has not been run yet, so the figures above are those of the script. The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
 
-Two candidates were measured and not taken. A bracket of curve levels around 1 GHz instead of the staircase from 0.4 V saves nothing at tt and one level of six at ff_cold, because the monotone cubic needs one level beyond each end of the span that the vctrl rows read (about 0.4 V wide) and the staircase already ends one level after the highest. KLU for the plain decks ran the release deck at tt in 106 s against 129 s (1.21x), but moved first_edge_error_ns from 1.109 to 1.1088 ns and en_first_edge_error_ns from 1.119 to 1.1162 ns; the decks stay on the default solver.
+Two candidates were measured and not taken. A bracket of curve levels around 1 GHz instead of the staircase from 0.4 V saves nothing at tt and one level of six at ff_cold, because the monotone cubic needs one level beyond each end of the span that the vctrl rows read (about 0.4 V wide) and the staircase already ends one level after the highest. KLU for the plain decks ran the release deck at tt in 106 s against 129 s (1.21x), but moved first_edge_error_ns from 1.109 to 1.1088 ns and en_first_edge_error_ns from 1.119 to 1.1162 ns, so it was first left out; the runs with a smaller largest step in the table above show that the deck's own time step moves those figures by more, and every deck now runs on KLU.
 
 ## Benches
 
