@@ -78,7 +78,9 @@ foreach code 0 7
   while n < points
     let level = levels[n]
     alter vcontrol dc = $&level
-    tran 5p 45n 0 5p
+    * Step at most 10 ps: the trapezoidal rule then reads every level about 250 ppm lower than
+    * at 5 ps, which the Kvco ratios, read from differences, do not see
+    tran 10p 45n 0 10p
     let swing = v(lp)-v(ln)
     let first = 0
     let last = 0

@@ -211,6 +211,7 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | KLU in every deck, through the configuration's SPICE options | pfd_gain, tt, offset 10 ps | 138 s | 95 s | 1.45x | the same figures to every printed digit |
 | the same | release, ss_cold, phase 11, and its 85 C, 1.71 V setting | 200 and 202 s | 147 and 144 s | 1.37x | release_phase 1.6907 against 1.6952 ns; with the largest step at 25 ps both solvers give 1.6809 ns and at 10 ps both 1.6746 ns, so the 50 ps step of the deck reads 15 to 20 ps late and KLU's 4.5 ps is inside that error |
 | the same | vco_tuning and divider, tt | 438 and 226 s | 421 and 237 s | 1.04x and 0.95x | the same figures |
+| Largest step of the VCO tuning deck 10 ps instead of 5 ps | vco_tuning, tt | 377 s | 219 s | 1.72x | kvco_min_ratio 0.573 against 0.5734, kvco_max_ratio 1.316 against 1.318, no sign change; every level reads 189 to 375 ppm lower, the trapezoidal rule's frequency error |
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
 
