@@ -12,72 +12,72 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit 8c85b9c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-24 at 11:21 UTC, exit 0, verdict SIGNOFF OPEN with every failure on the pending list). How the figures moved between CI runs is kept in the design notes.
+Every figure below comes from the fresh-clone CI run of commit 254508c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-25 at 02:07 UTC, exit 0, SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the macro's, with every failure on the pending list). How the figures moved between CI runs is kept in the design notes.
 
-The pump is the extracted drawn cell in every bench that holds it whole; the other blocks are schematics with estimated wire loads, and the model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included, because it labels a row so whenever any block of its bench has no layout.
+The pump is the extracted drawn cell in every bench that holds it whole. The other blocks are schematics with estimated wire loads on the top-level nets and on the inner nets of div5, div8, pfd, vco_buf and release. The model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included, because it labels a row so whenever any block of its bench has no layout (pending row table_view_label).
 
 ### Rows of the specification
 
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
-| lock_typical | 100 ppm or less | -14.1 ppm | tt | schematic, extracted pump | met |
-| lock | 100 ppm or less | -43.9 ppm (-43.9 to -5.5) | ss_cold | schematic, extracted pump | met |
-| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.88 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
-| locked_power | 9 mW or less | 5.62 mW | tt | schematic, extracted pump | met |
+| lock_typical | 100 ppm or less | -11.3 ppm | tt | schematic, extracted pump | met |
+| lock | 100 ppm or less | -27.8 ppm (-27.8 to -11.3) | ss_hot | schematic, extracted pump | met |
+| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.80 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
+| locked_power | 9 mW or less | 5.68 mW | tt | schematic, extracted pump | met |
 | phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.064 MHz | tt | as above | met |
-| third_pole | 5 or more | 46.9 (46.9 to 100.3) | ss_hot | as above | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met |
+| third_pole | 5 or more | 47.0 (47.0 to 100.3) | ss_hot | as above | met |
 | cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met |
 | boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met |
 | boost_dn_stability | 60 deg or more | 78.0 deg (78.0 to 87.3) | ff_cold, 1.2 V | as above | met |
-| vctrl_range | 0.5 to 1.2 V | 0.749 to 1.117 V | ff_cold, 85 C, 1.89 V (highest) | schematic, extracted pump | met |
+| vctrl_range | 0.5 to 1.2 V | 0.750 to 1.118 V | ff_cold, 85 C, 1.89 V (highest) | schematic in test mode | met |
 | vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
-| divider_speed | 1.15 GHz or more | 1.6 GHz (top of the sweep) | ss_hot | schematic | met |
-| ref_spur | -50 dBc or less | -131.3 dBc (-137.2 to -131.3) | ff_cold | loop model, extracted pump's parameters | met |
+| divider_speed | 1.15 GHz or more | 2.025 GHz (div5 miscounts at 2.05 GHz) | ss_hot | schematic | met |
+| ref_spur | -50 dBc or less | -130.8 dBc (-136.3 to -130.8) | ff_cold | loop model, extracted pump's parameters | met |
 | ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met |
-| model_lock_time | 20 % or less | 4.2 % (2.00 us against 1.92 us) | tt | loop model against schematic, extracted pump | met |
+| model_lock_time | 20 % or less | 4.1 % (2.04 us against 1.96 us) | tt | loop model against schematic, extracted pump | met |
 | logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met |
 | logic_reset | no unknown output | 0 | | RTL in Icarus | met |
 | logic_slack_slow | 0 ns or more | 0.384 ns (hold; setup 21.1 ns) | ss, 100 C, 1.60 V, 5 % derate | routed sky130hd netlist | met |
 | logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
 | logic_route | no violation | 0 | | routed sky130hd layout | met |
 
-The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -82.8 to -60.5 dBc from the transistors' vtune and -87.8 to -56.8 dBc from the model's (datasheet).
+The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -88.6 to -56.6 dBc from the model's.
 
 ### Own rows
 
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
-| model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -3.6) | ss_hot | loop model against schematic, extracted pump | met |
-| powerdown_current | 10 uA or less | 6.33 uA (4.37 to 6.33) | ff_cold | schematic, extracted pump | met |
-| supply_pushing | -200 to 200 MHz/V | -71.1 MHz/V (-71.1 to -62.0) | tt, 1.75 to 1.85 V | schematic, extracted pump | met |
+| model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -4.3) | ss_hot | loop model against schematic, extracted pump | met |
+| powerdown_current | 10 uA or less | 6.43 uA (4.40 to 6.43) | ff_cold | schematic, extracted pump | met |
+| supply_pushing | -200 to 200 MHz/V | -71.3 MHz/V (-71.3 to -61.9) | tt, 1.75 to 1.85 V | schematic in test mode | met |
 | cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
 | test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met |
 | vco_monotonic | no sign change of Kvco | 0 | all corners | schematic | met |
 | vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | schematic | unmet, pending |
-| vco_kvco_high | 1.45 or less | 1.55 (1.21 to 1.55) | ff_cold | schematic | unmet, pending |
+| vco_kvco_high | 1.45 or less | 1.55 (1.20 to 1.55) | ff_cold | schematic | unmet, pending |
 | loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | schematic | met |
 | ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | schematic | met |
 | ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met |
 | ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met |
 | ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.6235 V (0.6235 to 0.826) | ss_hot, -40 C, 1.71 V | schematic, extracted pump | met |
-| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.947 to 1.165) | ss_hot, 85 C, 1.89 V | schematic, extracted pump | met |
-| pfd_reset | 200 to 350 ps | 202.3 ps (202.3 to 318.1) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
-| pfd_gain | 0.8 to 1.2 | 1.44 (0.93 to 1.44) | ff_cold, -10 ps | as above | unmet, pending |
-| pfd_offset | -25 to 25 ps | -48.6 ps (-48.6 to -13.3) | ss_cold | as above | unmet, pending |
-| release_phase, release_phase_leak | -2 to 2 ns | 1.47 ns (-0.05 to 1.47); 1.02 ns at ff, 85 C, 1.71 V | ss_cold | schematic, extracted pump | met |
-| release_reset | 40 ns or more | 48.4 ns (48.4 to 78.7) | ss_cold | as above | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.623 V (0.623 to 0.826) | ss_hot, -40 C, 1.71 V | schematic in test mode | met |
+| vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.948 to 1.165) | ss_hot, 85 C, 1.89 V | schematic in test mode | met |
+| pfd_reset | 200 to 350 ps | 209.1 ps (209.1 to 330.8) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
+| pfd_gain | 0.8 to 1.2 | 1.38 (0.98 to 1.38) | ff_cold, 10 ps | as above | unmet, pending |
+| pfd_offset | -25 to 25 ps | -40.8 ps (-40.8 to -13.9) | ss_cold | as above | unmet, pending |
+| release_phase, release_phase_leak | -2 to 2 ns | 1.69 ns (0.07 to 1.69); 1.18 ns at ff, 85 C, 1.71 V | ss_cold, phase 31 | schematic, extracted pump | met |
+| release_reset | 40 ns or more | 48.5 ns (48.5 to 78.7) | ss_cold | as above | met |
 | release_test_count, release_test_idle, release_enable, release_enable_leak | as the rows | 2, 0, 8, 8 | all | as above | met |
 | div5_lockup | no stuck start state | 0 | ss_hot | schematic | met |
-| vco_buf_duty | 45 to 55 % | 49.1 % (49.1 to 49.5) | ss_cold | schematic | met |
-| vco_buf_load | 50 fF or less | 3.21 fF (1.05 to 3.21) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
+| vco_buf_duty | 45 to 55 % | 49.0 % (49.0 to 49.4) | ss_cold | schematic | met |
+| vco_buf_load | 50 fF or less | 3.44 fF (1.59 to 3.44) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
 
-supply_pushing reads the VCO at 0.9 V in band 4 between 1.75 and 1.85 V: -71.1 MHz/V at tt, -68.9 at ss_hot, -62.0 at ss_cold and -70.3 at ff_cold.
+The vctrl bench and the supply pushing read the part on the test-mode top level (Trim in simulation), where the PFD, the pump and the release sequencer are idle and only their loads are kept, so these rows hold no pump. supply_pushing reads the VCO at 0.9 V in band 4 between 1.75 and 1.85 V.
 
-The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability (57.7 deg at ff_cold, 1.2 V), the PFD's long NAND device by pfd_reset (294.6 to 534.1 ps over the four corners), and one Gray bit of the controller by logic_bench (6 failures). The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
+The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability, the PFD's long NAND device by pfd_reset, and one Gray bit of the controller by logic_bench. The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
-pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time grew past the stretch goal at ss_cold).
+pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
 
 ### Operating point of the typical part
 
@@ -86,35 +86,40 @@ Loop and lock benches of the same run.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trimmed band code | 4 | 5 | 5 | 2 |
-| locked control voltage from the tuning curve, loop bench | 0.844 V | 0.805 V | 0.787 V | 1.051 V |
-| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.841 V | 0.802 V | 0.785 V | 1.049 V |
-| final vctrl of the loop model from the same start | 0.837 V | 0.795 V | 0.779 V | 1.046 V |
+| locked control voltage from the tuning curve, loop bench | 0.844 V | 0.806 V | 0.788 V | 1.051 V |
+| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.842 V | 0.802 V | 0.786 V | 1.050 V |
+| final vctrl of the loop model from the same start | 0.838 V | 0.796 V | 0.780 V | 1.045 V |
 | Kvco at the locked voltage | 93.1 MHz/V | 96.1 MHz/V | 82.2 MHz/V | 91.6 MHz/V |
 | Icp (mean of UP and DN, extracted pump) | 101.4 uA | 101.9 uA | 99.8 uA | 100.6 uA |
-| unity-gain frequency | 1.064 MHz | 1.207 MHz | 0.988 MHz | 0.923 MHz |
 | phase margin | 59.9 deg | 56.3 deg | 59.0 deg | 59.5 deg |
-| lock time, transistors | 1.92 us | 1.92 us | 2.12 us | 1.88 us |
-| lock time, loop model | 2.00 us | 2.16 us | 2.32 us | 1.76 us |
-| frequency error at 3 us, transistors | -14.1 ppm | -23.2 ppm | -43.9 ppm | -5.5 ppm |
-| reference spur, loop model at steady state (spur bench) | -136.7 dBc | -137.2 dBc | -137.0 dBc | -131.3 dBc |
+| lock time, transistors | 1.96 us | 2.04 us | 2.12 us | 1.80 us |
+| lock time, loop model | 2.04 us | 2.20 us | 2.36 us | 1.72 us |
+| frequency error at 3 us, transistors | -11.3 ppm | -27.8 ppm | -16.7 ppm | -13.7 ppm |
+| reference spur, loop model at steady state (spur bench) | -135.7 dBc | -136.2 dBc | -136.3 dBc | -130.8 dBc |
 
-`doc/lock_tt.png` is the lock bench's plot at tt from the same run, with the loop model's run beside the transistors'. `make datasheet` copies it from the run that it reads, and `make lock` writes its own plot to `build/lock/lock_tt.png`. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
+`doc/lock_tt.png` is the lock bench's plot at tt, with the loop model's run beside the transistors'. `make datasheet` copies it from the run that it reads, and `make lock` writes its own plot to `build/lock/lock_tt.png`. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
 ### Cost
 
-CPU of one core for each part, as the command benches print it in the CI run of commit a6f8adc, which ran one ngspice run a core on 8 cores; the benches' CPU was not summed again for the run of 8c85b9c.
+`.ci/run` prints the CPU of every bench run from the run's own log, most costly first. In the CI run of commit 254508c `make test` took 3269 s of wall time (54.5 minutes) and 23734 s of user plus 125 s of system CPU (398 core-minutes) on 8 cores. The aim of 40 minutes and 300 core-minutes is not met (pending row ci_cost). The CI run of commit 8c85b9c took 97 minutes and 657 core-minutes.
 
-| Bench | CPU over all its corners or settings |
-|---|---|
-| lock: trim, the 3 us whole-loop run, the model's block runs and the model | 7475 s, 4 runs (block runs, the model's build and its run 273 to 392 s a corner; the model's 3 us run takes under 1 s) |
-| vctrl: trim and the tuning curve at each supply and temperature | 10062 s, 12 settings (each trims again at 27 C and 1.8 V) |
-| loop: trim and the tuning curve | 3078 s, 4 runs |
-| spur: trim, block runs, the model's build and 40 us of model time | 2458 s, 4 runs (the model's run 0.2 to 0.3 s) |
-| supply: power-down current and pushing | 600 s, 4 runs |
+| Bench | Runs | CPU over all runs | Longest run | What a run holds |
+|---|---|---|---|---|
+| lock | 4 | 7912 s | 2055 s (ff_cold) | trim of the whole macro 326 to 435 s, the 3 us whole-loop run 1395 to 1580 s, the model's block runs about 130 s |
+| release | 17 | 3481 s | 349 s | 720 ns of the release sequencer, dividers, PFD and pump |
+| pfd_gain | 28 | 3416 s | 155 s | two 190 ns runs of the PFD into the pump, one of them at offset 0 |
+| vctrl | 12 | 3230 s | 287 s | trim 82 to 99 s and the tuning curve 149 to 201 s on the test-mode top level |
+| vco_tuning | 4 | 1656 s | 440 s | 40 settled readings of the VCO alone |
+| loop | 4 | 1027 s | 298 s | trim and the tuning curve |
+| spur | 4 | 895 s | 240 s | trim, the model's block runs and 40 us of the model |
+| vco_start | 8 | 605 s | 85 s | |
+| flow | 1 | 300 s | 300 s | the control logic through OpenROAD |
+| supply | 4 | 296 s | 98 s | power-down current and pushing |
+| divider | 1 | 165 s | 165 s | |
+| cp_match | 120 | 158 s | 1.8 s | |
+| every other bench and the faults | 79 | 446 s | 62 s (the controller's testbench with the planted Gray-bit fault) | |
 
-The logic, logic_reset and flow benches print no CPU figure of their own; the Verilator testbench's run takes 0.4 s.
-
-The CI run of commit 8c85b9c took 5816 s of wall time for `make test` (1:37 for the whole `.ci/run`, inside CI's 120-minute limit) and 39408 s (657 core-minutes) of user CPU. The first landing's 231 core-minutes (design review R13) are not met: the vctrl bench alone takes 168 core-minutes, because each of its 12 settings trims again.
+Each run's CPU in that table was measured with all 8 cores busy, where the same deck takes about 1.5 times the CPU that it takes alone (the lock run at ss_cold: 932 s alone, 1448 s in CI). Every bench's time limit is at least twice its longest run in the table.
 
 ## Using it
 

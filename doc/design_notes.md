@@ -211,13 +211,37 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | KLU in every deck, through the configuration's SPICE options | pfd_gain, tt, offset 10 ps | 138 s | 95 s | 1.45x | the same figures to every printed digit |
 | the same | release, ss_cold, phase 11, and its 85 C, 1.71 V setting | 200 and 202 s | 147 and 144 s | 1.37x | release_phase 1.6907 against 1.6952 ns; with the largest step at 25 ps both solvers give 1.6809 ns and at 10 ps both 1.6746 ns, so the 50 ps step of the deck reads 15 to 20 ps late and KLU's 4.5 ps is inside that error |
 | the same | vco_tuning and divider, tt | 438 and 226 s | 421 and 237 s | 1.04x and 0.95x | the same figures |
-| Largest step of the VCO tuning deck 10 ps instead of 5 ps | vco_tuning, tt | 377 s | 219 s | 1.72x | kvco_min_ratio 0.573 against 0.5734, kvco_max_ratio 1.316 against 1.318, no sign change; every level reads 189 to 375 ppm lower, the trapezoidal rule's frequency error |
+| Largest step of the VCO tuning deck 10 ps instead of 5 ps | vco_tuning, tt | 377 s | 219 s | 1.72x | kvco_min_ratio 0.573 against 0.5734, kvco_max_ratio 1.316 against 1.318, no sign change; every level reads 189 to 375 ppm lower, close to the (2 pi f h)^2/12 that the trapezoidal rule predicts for the step's change |
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
 
 The trim and lock comparisons above ran the project's own deck writers (`scripts/pll.py` on commit 0f6bac5) from a short script outside the repository, with the corner's header and netlist as signoff writes them. The test-mode comparison is now kept as a record bench, test_mode_check in records/records.toml (`make test-mode-check`, tt and ss_cold); it has not been run yet, so the figures above are those of the script. The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
 
 Two candidates were measured and not taken. A bracket of curve levels around 1 GHz instead of the staircase from 0.4 V saves nothing at tt and one level of six at ff_cold, because the monotone cubic needs one level beyond each end of the span that the vctrl rows read (about 0.4 V wide) and the staircase already ends one level after the highest. KLU for the plain decks ran the release deck at tt in 106 s against 129 s (1.21x), but moved first_edge_error_ns from 1.109 to 1.1088 ns and en_first_edge_error_ns from 1.119 to 1.1162 ns, so it was first left out; the runs with a smaller largest step in the table above show that the deck's own time step moves those figures by more, and every deck now runs on KLU.
+
+### CI's cost after the levers
+
+The fresh-clone CI run of commit 254508c, the first with every lever above but the VCO tuning deck's step, took 54.5 minutes of wall time for `make test` and 398 core-minutes, against 97 minutes and 657 core-minutes for commit 8c85b9c. The table of `.ci/run` (README, Cost) was measured with all 8 cores busy, where a deck takes about 1.5 times the CPU that it takes alone: the lock run at ss_cold took 932 s alone and 1448 s in CI, and the pump's Monte Carlo, which ran 32.8 s a sample alone, ran 30 to 48 s in CI before its ramp. The run is throughput-bound, because the four lock runs end long before the rest: 398 core-minutes on 8 cores is 50 minutes.
+
+Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
+
+### The next cut to 200 core-minutes
+
+At 200 core-minutes two cores finish inside 120 minutes. From the table of the CI run of commit 254508c, the cut would come from:
+
+| Part | CPU in that run | Where the cut could come from |
+|---|---|---|
+| lock, 4 runs | 132 core-minutes | the 3 us run at a longer step with the VCO's frequency error corrected in the trim's reading, or a shorter settling tail once the slow closed-loop pole beside the filter's zero is moved (design review R4) |
+| release, 17 runs | 58 core-minutes | one run for the enable release and one for each test_en phase, each only as long as its own readings need, instead of 720 ns for each |
+| pfd_gain, 28 runs | 57 core-minutes | the offset-0 run is repeated in each of the seven settings of a corner; one deck a corner that runs every offset after a single offset-0 run would save 24 of the 56 runs |
+| vctrl, 12 settings | 54 core-minutes | each setting trims again at 27 C and 1.8 V; a trim shared by the settings of one process would save 36 of the 48 trims |
+| vco_tuning, 4 runs | 28 core-minutes | the 10 ps step taken after that run (1.72x) |
+
+With those cuts the total would be about 230 core-minutes; the lock bench's 3 us run is the part that decides whether 200 can be reached.
+
+### Lock figures after the wire loads
+
+The estimated wire loads inside div5, div8, the PFD, vco_buf and the release sequencer, and the PFD's wider set devices that came with them, moved the lock bench's frequency error at 3 us by more than the 5 ppm that a lever may move it: -43.9 to -16.7 ppm at ss_cold, -23.2 to -27.8 ppm at ss_hot, -5.5 to -13.7 ppm at ff_cold and -14.1 to -11.3 ppm at tt, from the CI run of commit 8c85b9c to that of 254508c. The CI run of commit ea62eb7, which had every lever of the lock bench but not the loads, still read -43.9 to -2.8 ppm over the corners. These are circuit changes, not levers, and the levers were each checked on the circuit before them (CI's cost cut lever by lever). At 3 us every corner is still in the slow tail of the closed-loop pole beside the filter's zero (Lock time grew past the stretch goal at ss_cold), where the last 10 cycles' mean error depends on the path that the first cycles took, so a change of the PFD's first pulses moves it by tens of ppm while the lock time at ss_cold stays 2.12 us.
 
 ## Benches
 
