@@ -52,7 +52,8 @@ def main():
     stop = TEST_EN_FALL + 4 * pll.REF_PERIOD + RUN_AFTER_RELEASE
     deck = pll.lock_deck(corner.preamble(), corner.vdd, result.code, TEST_EN_FALL, stop, "lock")
     runner.run("lock", deck, label="lock", expect=f"{stop * 1e6:.2f} us of the whole loop, the longest run of the bench")
-    time, (div_out, ref_clk, vctrl, rst_div, supply, vtune) = measure.read_wrdata(corner.folder / "lock.txt", 6)
+    time, (div_out, ref_clk, vctrl, rst_div, supply, vtune, ref) = measure.read_wrdata(
+        corner.folder / "lock.txt", len(pll.LOCK_SAVES))
     release = pll.release_time(time, rst_div, corner.vdd)
     end = release + RUN_AFTER_RELEASE
     if end > time[-1]:
@@ -77,10 +78,15 @@ def main():
     plot(corner.folder, time, vctrl, window_ends, errors, release, record,
          f"tulsyn lock, {corner.name}, band {result.code}")
 
+    # Phase at the PFD's inputs over the last 10 reference cycles, transistors and model
+    phase_window = 10 * pll.REF_PERIOD
+    phase = measure.divider_lag_s(measure.crossings(time, ref, corner.vdd / 2), edges, end - phase_window, end)
+    model_end = record.release + RUN_AFTER_RELEASE
+    model_phase = measure.divider_lag_s(record.ref, record.div, model_end - phase_window, model_end)
+
     # Transistor estimate of the spur from vtune's ripple in the last microsecond
     kvco = params[f"band_{result.code}_kvco_hz_per_v"]
     spur = measure.spur_estimate_dbc(time, vtune, kvco, pll.REF_HZ, end - SPUR_WINDOW, end)
-    model_end = record.release + RUN_AFTER_RELEASE
     model_spur = measure.spur_estimate_dbc(record.samples[:, 0], record.samples[:, 2], kvco, pll.REF_HZ,
                                            model_end - SPUR_WINDOW, model_end)
 
@@ -92,6 +98,9 @@ def main():
     print(f"model_freq_error_ppm = {model_error:.3f}")
     print(f"model_final_vctrl_v = {model_vctrl:.4f}")
     print(f"model_vctrl_error_mv = {(model_vctrl - final_vctrl) * 1e3:.2f}")
+    print(f"pfd_phase_ps = {phase * 1e12:.3f}")
+    print(f"model_pfd_phase_ps = {model_phase * 1e12:.3f}")
+    print(f"model_static_offset_error_ps = {(model_phase - phase) * 1e12:.3f}")
     print(f"spur_estimate_dbc = {spur:.2f}")
     print(f"model_spur_estimate_dbc = {model_spur:.2f}")
     if locked_after is None:

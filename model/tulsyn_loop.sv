@@ -23,6 +23,7 @@ module tulsyn_loop (
   localparam int STATES = 6;
 
   localparam int MAX_POINTS = 64;
+  localparam int MAX_SWITCH = 256;
   localparam int TAYLOR_TERMS = 14;
 
   // Pump steps are short enough that the output voltage moves a few mV on
@@ -40,6 +41,12 @@ module tulsyn_loop (
   real up_on_a [MAX_POINTS];
   real dn_on_a [MAX_POINTS];
   real off_a [MAX_POINTS];
+  // Switching charge: the transistors' pump current over one reference period
+  // after a PFD event with equal edges, less the tables' current for the same
+  // ideal pulses, as charges at times after the event
+  int  switch_points;
+  real switch_t [MAX_SWITCH];
+  real switch_q [MAX_SWITCH];
   real band_v;
   real band_f0 [8];
   real band_kvco [8];
@@ -51,6 +58,10 @@ module tulsyn_loop (
   real cycles;
   logic up, dn;
   real reset_end_s;
+
+  // Switching charge still to come from the last PFD event
+  real switch_start_s;
+  int  switch_next;
 
   // Release sequencer
   logic released, dividers_run;
@@ -106,6 +117,15 @@ module tulsyn_loop (
       off_a[index] = need($sformatf("off_a_%0d", index));
       if (index > 0 && !(pump_v[index] > pump_v[index - 1]))
         $fatal(1, "loop model: pump_v_%0d does not rise", index);
+    end
+    switch_points = int'(need("switch_points"));
+    if (real'(switch_points) != need("switch_points") || switch_points < 0 || switch_points > MAX_SWITCH)
+      $fatal(1, "loop model: switch_points must be a whole number from 0 to %0d", MAX_SWITCH);
+    for (int index = 0; index < switch_points; index++) begin
+      switch_t[index] = need($sformatf("switch_t_s_%0d", index));
+      switch_q[index] = need($sformatf("switch_q_c_%0d", index));
+      if (switch_t[index] < 0 || (index > 0 && !(switch_t[index] > switch_t[index - 1])))
+        $fatal(1, "loop model: switch_t_s_%0d is negative or does not rise", index);
     end
     band_v = need("band_v");
     for (int code = 0; code < 8; code++) begin
@@ -312,6 +332,8 @@ module tulsyn_loop (
     if (!ready) return;
     horizon = state_s + ((up || dn) ? PUMP_STEP_S : IDLE_STEP_S);
     if (reset_end_s >= 0 && reset_end_s < horizon) horizon = reset_end_s;
+    if (switch_next < switch_points && switch_start_s + switch_t[switch_next] < horizon)
+      horizon = switch_start_s + switch_t[switch_next];
     wake_crossing = 0;
     wake_s = horizon;
     if (en && dividers_run && band_known[band]) begin
@@ -357,8 +379,24 @@ module tulsyn_loop (
       dn = 0;
       reset_end_s = -1.0;
     end
+    inject_switch_charge(0);
     reschedule();
   endtask
+
+  // Put the switching charge that is due on C1, or all that is left when a
+  // new PFD event comes before the last one's period has ended
+  function automatic void inject_switch_charge(input bit all);
+    while (switch_next < switch_points &&
+           (all || state_s >= switch_start_s + switch_t[switch_next] - 1e-16)) begin
+      x[VCP] += switch_q[switch_next] / c1;
+      switch_next++;
+    end
+    vctrl = x[VCTRL];
+  endfunction
+
+  function automatic void drop_switch_charge();
+    switch_next = switch_points;
+  endfunction
 
   function automatic void reset_dividers();
     cycles = 0.0;
@@ -372,7 +410,14 @@ module tulsyn_loop (
     if (!ready || !released || !dividers_run || test_en || !en) return;
     if (is_up) up = 1;
     else dn = 1;
-    if (up && dn && reset_end_s < 0) reset_end_s = state_s + reset_pulse;
+    if (up && dn && reset_end_s < 0) begin
+      reset_end_s = state_s + reset_pulse;
+      // Start the switching charge at the later edge, where the reset begins
+      inject_switch_charge(1);
+      switch_start_s = state_s;
+      switch_next = 0;
+      inject_switch_charge(0);
+    end
   endfunction
 
   // Start from the state that a long hold at vtest leaves
@@ -392,6 +437,8 @@ module tulsyn_loop (
     up = 0;
     dn = 0;
     reset_end_s = -1.0;
+    switch_start_s = 0.0;
+    drop_switch_charge();
     generation = 0;
     divider_generation = 0;
     reset_dividers();
@@ -453,6 +500,7 @@ module tulsyn_loop (
       up = 0;
       dn = 0;
       reset_end_s = -1.0;
+      drop_switch_charge();
     end
     if (test_en) begin
       test_seen = 1;

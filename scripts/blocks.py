@@ -265,6 +265,94 @@ def reset_pulse_s(runner, corner):
     return measured(log, "reset_pulse_ps") * 1e-12
 
 
+SWITCH_DECK = """* tulsyn switching charge of the PFD into the pump at {vhold:g} V
+{blocks}
+vsupply vdd 0 {vdd:g}
+vground vss 0 0
+iref vdd ibias 10u
+.param offset=0 edge=1n fine=2 last_ref=1 last_div=1 vhold={vhold:g}
+{bias}
+{pfd_pump}
+{options}
+.control
+set num_threads=1
+save i(vout) v(ref) v(div_out) v(up) v(dn)
+tran 10p {stop:g} 0 10p
+wrdata switch.txt i(vout) v(ref) v(div_out) v(up) v(dn)
+.endc
+.end
+"""
+
+# Charge bins after a PFD event: fine through the edges and the reset, coarser
+# through the legs' recovery, then 1 ns to the end of the reference period.
+SWITCH_BINS = np.concatenate([np.linspace(0, 2e-9, 80, endpoint=False), np.linspace(2e-9, 6e-9, 40, endpoint=False),
+                              np.linspace(6e-9, 40e-9, 34, endpoint=False)])
+# Cycles 3 and 4 of the deck must carry the same charge, as pfd_gain checks
+SWITCH_SETTLED_C = 0.05e-15
+
+
+def part_text(name):
+    """A shared bench part from benches/parts, for a deck that the runner writes."""
+    return (ROOT / "benches" / "parts" / name).read_text()
+
+
+def switching_charge(runner, corner, vhold, pulse, volts, pump):
+    """Charges that the switching adds to the pump's tables after each PFD event.
+
+    The PFD drives the drawn pump with equal reference and divider edges, its
+    output held at vhold, as pfd_gain does at offset 0. Over one reference
+    period from the fourth reference edge at the PFD's input, the pump's
+    current less the tables' current for the same ideal pulses (UP and DN on
+    for the reset pulse from the edge, both off after it) is the switching
+    charge; it is summed into SWITCH_BINS. Returns the bins' mid-times, their
+    charges, and the transistors' and the tables' charge over the period.
+    """
+    period = 1 / pll.REF_HZ
+    deck = SWITCH_DECK.format(blocks=corner.blocks(), vdd=corner.vdd, vhold=vhold,
+                              bias=part_text("loaded_bias.sp"), pfd_pump=part_text("pfd_pump.sp"),
+                              options=".options klu", stop=175e-9)
+    runner.run("switch", deck, label="switching charge", expect="175 ns of the PFD into the pump")
+    time, (current, ref, div_out, up, dn) = measure.read_wrdata(runner.folder / "switch.txt", 5)
+    half = corner.vdd / 2
+    ref_edges = measure.crossings(time, ref, half)
+    div_edges = measure.crossings(time, div_out, half)
+    if ref_edges.size < 5 or div_edges.size < 5:
+        raise SimulationError("switching charge: the run holds fewer than five edges of each input")
+    start = ref_edges[3]
+    if abs(div_edges[3] - start) > 0.5e-12:
+        raise SimulationError(f"switching charge: the fourth edges differ by {(div_edges[3] - start) * 1e12:.2f} ps")
+    if start + period > time[-1]:
+        raise SimulationError("switching charge: the run ends before one period after the fourth edge")
+
+    # Charge of the transistors over cycles 3 and 4, which must agree
+    def charge(first, last):
+        grid = np.union1d(time[(time > first) & (time < last)], [first, last])
+        return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+    settled = charge(start - period, start)
+    whole = charge(start, start + period)
+    if abs(whole - settled) > SWITCH_SETTLED_C:
+        raise SimulationError(f"switching charge: cycle 3 carries {settled * 1e15:.3f} fC and cycle 4 "
+                              f"{whole * 1e15:.3f} fC, so the pump has not settled")
+
+    # Tables' current for the ideal pulses, on the model's piecewise-linear table
+    both = (np.interp(vhold, volts, pump["up"]) + np.interp(vhold, volts, pump["dn"])
+            - np.interp(vhold, volts, pump["off"]))
+    off = float(np.interp(vhold, volts, pump["off"]))
+    tables = both * pulse + off * (period - pulse)
+
+    # Transistor charge less the tables' charge in each bin
+    edges = np.append(SWITCH_BINS, period)
+    charges = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        ideal = both * max(0.0, min(last, pulse) - first) + off * max(0.0, last - max(first, pulse))
+        charges.append(charge(start + first, start + last) - ideal)
+    mids = (edges[:-1] + edges[1:]) / 2
+    print(f"switching charge at {vhold:.3f} V: transistors {whole * 1e15:.3f} fC over the period, tables "
+          f"{tables * 1e15:.3f} fC, added {sum(charges) * 1e15:.3f} fC", flush=True)
+    return mids, np.array(charges), whole, tables
+
+
 def divider_delay_s(runner, corner, freq=pll.VCO_HZ):
     """First divider edge after release, less N periods, from the releasing reference edge."""
     deck = DIVIDER_DECK.format(blocks=corner.blocks(), vdd=corner.vdd, freq=freq, options=pll.SOLVER_OPTIONS)
@@ -306,6 +394,8 @@ def model_params(runner, corner, codes):
           + f", buffer gain {buffer_gain:.4f}", flush=True)
     print(f"pfd: reset pulse {pulse * 1e12:.1f} ps", flush=True)
 
+    switch_t, switch_q, _, _ = switching_charge(runner, corner, vlock, pulse, volts, pump)
+
     params = {"vdd_v": corner.vdd, "ref_hz": pll.REF_HZ, "divide": pll.DIVIDE,
               "reset_pulse_s": pulse, "divider_delay_s": delay, **filter_params,
               "pump_points": len(volts)}
@@ -314,6 +404,10 @@ def model_params(runner, corner, codes):
         params[f"up_on_a_{index}"] = float(pump["up"][index])
         params[f"dn_on_a_{index}"] = float(pump["dn"][index])
         params[f"off_a_{index}"] = float(pump["off"][index])
+    params["switch_points"] = len(switch_t)
+    for index, (at, charge) in enumerate(zip(switch_t, switch_q)):
+        params[f"switch_t_s_{index}"] = float(at)
+        params[f"switch_q_c_{index}"] = float(charge)
     params["band_v"] = corner.vdd / 2
     for code, (hz, kvco) in bands.items():
         params[f"band_{code}_hz"] = hz

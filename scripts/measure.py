@@ -149,6 +149,20 @@ def lock_time(edges, target_hz, tolerance_ppm=100.0, cycles=10, start=0.0):
     return float(ends[last + 1] - start)
 
 
+def divider_lag_s(ref_edges, div_edges, start, stop):
+    """Mean time by which each divider edge in (start, stop] follows its nearest reference edge.
+
+    Positive when the divider is late, so that UP leads; the PFD's own phase.
+    """
+    ref_edges = _finite_array(ref_edges, "reference edges")
+    div_edges = _finite_array(div_edges, "divider edges")
+    chosen = div_edges[(div_edges > start) & (div_edges <= stop)]
+    if chosen.size == 0 or ref_edges.size == 0:
+        raise MeasurementError("no divider edge or no reference edge in the window")
+    nearest = ref_edges[np.abs(chosen[:, None] - ref_edges[None, :]).argmin(axis=1)]
+    return float(np.mean(chosen - nearest))
+
+
 def average_power_mw(time, supply_current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop], in mW.
 

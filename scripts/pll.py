@@ -380,20 +380,30 @@ def staircase(runner, corner, steps, node, divide, periods, settle, name, label,
     return freqs
 
 
-def lock_deck(preamble, vdd, band, test_en_fall, stop, name):
-    """Locked run: test_en falls, the release sequencer frees the loop."""
+LOCK_SAVES = ("v(div_out)", "v(ref_clk)", "v(xpll.vctrl)", "v(xpll.rst_div)", "i(vdd)", "v(xpll.vtune)",
+              "v(xpll.ref)")
+
+
+def lock_deck(preamble, vdd, band, test_en_fall, stop, name, saves=LOCK_SAVES, options=SOLVER_OPTIONS,
+              max_step=None):
+    """Locked run: test_en falls, the release sequencer frees the loop.
+
+    The run writes `saves` to NAME.txt; the lock bench reads LOCK_SAVES, the
+    reference at the PFD's input (xpll.ref) last.
+    """
     stimulus = Stimulus(band=band, vtest=vdd / 2, test_en_fall=test_en_fall)
+    vectors = " ".join(saves)
     return "\n".join([
         f"* tulsyn whole loop, band {band}",
         preamble,
         stimulus.lines(vdd),
         start_state(vdd),
-        SOLVER_OPTIONS,
-        ".save v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd) v(xpll.vtune)",
+        options,
+        f".save {vectors}",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"wrdata {name}.txt v(div_out) v(ref_clk) v(xpll.vctrl) v(xpll.rst_div) i(vdd) v(xpll.vtune)",
+        f"tran 5p {stop:.4e} 0 {max_step or MAX_STEP}",
+        f"wrdata {name}.txt {vectors}",
         ".endc",
         ".end",
         "",

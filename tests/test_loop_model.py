@@ -167,6 +167,32 @@ def test_static_offset_of_known_record(advance):
         loop_model.static_offset_s(record, 20e-6)
 
 
+def with_switch_charge(params, times, charges):
+    params = dict(params)
+    params["switch_points"] = len(times)
+    for index, (at, charge) in enumerate(zip(times, charges)):
+        params[f"switch_t_s_{index}"] = at
+        params[f"switch_q_c_{index}"] = charge
+    return params
+
+
+@pytest.mark.parametrize("times, charges", [
+    ([0.1e-9], [1e-15]),
+    ([0.0, 0.3e-9, 5e-9, 30e-9], [-0.4e-15, 0.9e-15, -0.2e-15, -0.8e-15]),
+], ids=["one-up-charge", "four-charges-net-down"])
+def test_static_offset_of_switching_charge(binary, tmp_path, times, charges):
+    # A net charge Q a period, added after each PFD event, is balanced by -Q / Icp of one leg alone
+    params = with_switch_charge(flat_params(), times, charges)
+    path = tmp_path / "switch.params"
+    loop_model.write_params(path, params, "Flat pump with a switching charge")
+    record = locked_run(binary, tmp_path, path, "switch", 30e-6)
+    measured = loop_model.static_offset_s(record, 15e-6)
+    expected = -sum(charges) / 100e-6
+    print(f"switching charge {sum(charges) * 1e15:+.2f} fC: advance {measured * 1e12:+.3f} ps, "
+          f"charge balance {expected * 1e12:+.3f} ps")
+    assert measured == pytest.approx(expected, abs=0.03e-12)
+
+
 def test_charge_balance_by_hand():
     # 4 uA more DN for 230 ps needs 9.2 ps of UP alone, and 6 uA more UP needs 13.8 ps of DN alone
     assert balanced_advance(100e-6, -104e-6, 0.0, 230e-12, PERIOD) == pytest.approx(9.2e-12, rel=1e-9)
@@ -213,6 +239,14 @@ def bad(edit, label, band=FLAT_BAND):
     bad(lambda text: "", "empty"),
     bad(replace_line("c1_f", "c1_f 1.3.2e-12"), "c1-two-points"),
     bad(replace_line("up_on_a_1", "up_on_a_1 -"), "current-sign-only"),
+    bad(drop_line("switch_points"), "switch-points-missing"),
+    bad(replace_line("switch_points", "switch_points 1"), "switch-charge-missing"),
+    bad(replace_line("switch_points", "switch_points 1.5"), "switch-points-fraction"),
+    bad(replace_line("switch_points", "switch_points 257"), "switch-points-too-many"),
+    bad(replace_line("switch_points", "switch_points 2\nswitch_t_s_0 1e-9\nswitch_q_c_0 1e-15\n"
+                                      "switch_t_s_1 1e-9\nswitch_q_c_1 1e-15"), "switch-times-not-rising"),
+    bad(replace_line("switch_points", "switch_points 1\nswitch_t_s_0 -1e-9\nswitch_q_c_0 1e-15"),
+        "switch-time-negative"),
     bad(None, "band-5-missing", band=5),
     bad(None, "band-11", band=11),
 ])
