@@ -180,7 +180,9 @@ The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from t
 
 `model/tulsyn_loop.sv` is a real-number SystemVerilog model of the loop for Verilator. Its PFD is event-driven with the reset pulse that the PFD's own bench measures, its pump currents are tables against the output voltage with UP on, DN on and both off (so mismatch and leakage are in them), the filter's state (C1, R2 with C2, R3 with C3, and the control buffer's pole) is updated exactly between events by a matrix exponential, each band is a frequency and a Kvco at vdd/2, and the divider counts the VCO's phase with its measured delay. No part of it is fitted to a transistor lock run.
 
-Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD's testbench (`benches/pfd_tb.sp`), the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder, builds the model from source and runs it. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
+The pump's switching charge is added to those tables. At each PFD event (the later of the two edges, where the reset starts) the model puts a train of charges on C1 over the next reference period: the drawn pump's current when the PFD drives it with equal edges, its output held at the locked voltage, less the tables' current for the same ideal pulses. The train holds the width difference of the PFD's outputs, the legs' switching transients and the recovery of the cascode and dummy nodes, summed into 25 ps bins through the first 2 ns, 100 ps bins to 6 ns and 1 ns bins to the end of the period.
+
+Every bench that runs the model takes its parameters from block runs at its own corner, in the same bench: the extracted pump's currents from a DC sweep, the trimmed band's frequency and Kvco from two settled test-mode readings (vdd/2 and 0.1 V below), the PFD's reset pulse from the PFD's testbench (`benches/pfd_tb.sp`), the switching charge from the PFD into the extracted pump (the netlist of `benches/parts/pfd_pump.sp`, which pfd_gain also runs), the divider's first-edge delay after the release, and the filter's values from two AC runs of the filter loaded by the control buffer and the varactors. The bench writes them to `loop.params` in its run folder and runs the model that `make model` built from source. The lock bench runs the model from the same trimmed code, start and release as the transistors and prints both lock times, both final control voltages, the phase of div_out against ref at the PFD's inputs over the last 10 reference cycles (model_static_offset compares the two) and an estimate of the spur from each run's last microsecond. The spur bench runs the model to steady state (40 us) and takes the larger 25 MHz sideband of the VCO's output from the model's phase over 8 reference periods.
 
 ## Control logic
 

@@ -152,6 +152,16 @@ The divider bench now steps upward by 100 MHz until the count fails and then by 
 
 ## Loop model
 
+### Switching charge in the model
+
+The model's pump was DC tables only, so its reference spur read -136.3 to -130.8 dBc (CI run of commit 254508c) while the PFD into the drawn pump has a static offset of -13.9 to -40.8 ps (pfd_offset). At lock about 1 to 4 fC a cycle flows one way as the width difference of the PFD's outputs and back as the switches' transients, and the tables saw neither. Every bench that runs the model now measures that charge at its corner: the PFD drives the extracted pump with equal edges (the netlist of pfd_gain, `benches/parts/pfd_pump.sp`), the pump's output is held at the voltage where the trimmed band reaches 1 GHz, and the pump's current over one whole reference period from the fourth edge, less the tables' current for ideal pulses of the reset pulse's width, goes into the parameter file as charges in 154 bins. The cycle before must carry the same charge within 0.05 fC, so the cascode and dummy nodes' recovery is inside the window. The model puts each bin's charge on C1 at its time after the PFD event, and puts what is left on C1 at once when the next event comes early.
+
+At tt, 0.837 V, the transistors carry -0.766 fC over the period and the tables -0.022 fC, so -0.744 fC is added (spur bench, `signoff sim signoff/tulsyn.toml spur --corner tt` on the code of commit da891cb). The model then locks with div_out 7.56 ps late, where the UP leg alone returns the charge, and its spur moves from -135.7 to -89.6 dBc, within the -80 to -91 dBc that a hand estimate through Z(25 MHz) and Kvco gives. The lock bench's model rows did not move at tt (model_vctrl -4.27 mV, model lock time 2.04 us). The tests of the model check that a known train of charges locks the flat pump at -Q/Icp within 0.03 ps.
+
+### Phase at the PFD's inputs, model against transistors
+
+model_static_offset compares the phase of div_out against ref at the PFD's inputs, mean of the last 10 reference cycles of the lock bench's 3 us run, between the model with the switching charge and the transistors. In the first run (`signoff sim signoff/tulsyn.toml lock --corner tt` on commit da891cb) the model reads -0.17 ps and the transistors -11.99 ps, 11.8 ps apart against 5 ps. At 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero (Lock time grew past the stretch goal at ss_cold): their frequency errors are -16.1 ppm (model) and -11.3 ppm (transistors), and a residual of 10 ppm over a tail of about 1 us is about 10 ps of phase. The model's own steady state is 7.56 ps (spur bench), so its tail adds -7.7 ps at 3 us. The transistors' steady phase, from their charge at offset 0 and their PFD gain of 1.04 to 1.24 at tt (pfd_gain), is 6.1 to 7.3 ps, so their tail adds about -19 ps. The miss is therefore the difference of the two tails and not of the static offsets, which differ by about 1 ps. The model's PFD has a gain of exactly 1, while with the transistors' gain above 1 a given charge is returned at a smaller offset; that is a cause that the next attempt can take up, with a gain table from the switching-charge deck at a few offsets. The row stands on the pending list with its figure after this one recorded attempt.
+
 ### R3 and C3 from the filter's AC response
 
 The control buffer's input is not a plain capacitance: R3 C3, read from vctrl/vcp, rises from 1.78 ns at 1 MHz to 3.0 ns at 100 MHz as the follower's gain falls, and below 10 MHz the current balance cannot split C1 from C3. The model's filter values therefore come from two AC runs, the second with a 1 pF capacitor added on vctrl, and R3 C3 is read only up to 3 MHz, around the crossover. At tt this gives R3 = 26.87 kOhm and C3 = 66.3 fF against the 27 kOhm and about 65 fF of the sizing, C1 = 1.364 pF with the test gate's junction, R2 = 31.48 kOhm, C2 = 21.35 pF and the buffer's pole at 56 MHz (lock bench at tt on the working tree).
