@@ -160,7 +160,14 @@ At tt, 0.837 V, the transistors carry -0.766 fC over the period and the tables -
 
 ### Phase at the PFD's inputs, model against transistors
 
-model_static_offset compares the phase of div_out against ref at the PFD's inputs, mean of the last 10 reference cycles of the lock bench's 3 us run, between the model with the switching charge and the transistors. In the first run (`signoff sim signoff/tulsyn.toml lock --corner tt` on commit da891cb) the model reads -0.17 ps and the transistors -11.99 ps, 11.8 ps apart against 5 ps. At 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero (Lock time grew past the stretch goal at ss_cold): their frequency errors are -16.1 ppm (model) and -11.3 ppm (transistors), and a residual of 10 ppm over a tail of about 1 us is about 10 ps of phase. The model's own steady state is 7.56 ps (spur bench), so its tail adds -7.7 ps at 3 us. The transistors' steady phase, from their charge at offset 0 and their PFD gain of 1.04 to 1.24 at tt (pfd_gain), is 6.1 to 7.3 ps, so their tail adds about -19 ps. The miss is therefore the difference of the two tails and not of the static offsets, which differ by about 1 ps. The model's PFD has a gain of exactly 1, while with the transistors' gain above 1 a given charge is returned at a smaller offset; that is a cause that the next attempt can take up, with a gain table from the switching-charge deck at a few offsets. The row stands on the pending list with its figure after this one recorded attempt.
+model_static_offset compares the phase of div_out against ref at the PFD's inputs, mean of the last 10 reference cycles of the lock bench's 3 us run, between the model with the switching charge and the transistors. In the first run (`signoff sim signoff/tulsyn.toml lock --corner tt` on commit da891cb) the model reads -0.17 ps and the transistors -11.99 ps, 11.8 ps apart against 5 ps. At 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero (Lock time grew past the stretch goal at ss_cold): their frequency errors are -16.1 ppm (model) and -11.3 ppm (transistors), and a residual of 10 ppm over a tail of about 1 us is about 10 ps of phase. The model's own steady state is 7.56 ps (spur bench), so its tail adds -7.7 ps at 3 us. The transistors' steady phase, from their charge at offset 0 and their PFD gain of 1.04 to 1.24 at tt (pfd_gain), is 6.1 to 7.3 ps, so their tail adds about -19 ps. The miss is therefore the difference of the two tails and not of the static offsets, which differ by about 1 ps. The phase of the same two runs, mean of the 10 cycles before each time after release:
+
+| After release | 1.0 us | 1.5 us | 2.0 us | 2.5 us | 2.8 us | 3.0 us |
+|---|---|---|---|---|---|---|
+| transistors | -415.3 ps | -141.9 ps | -36.7 ps | -20.3 ps | -14.5 ps | -12.0 ps |
+| model | -343.0 ps | -131.1 ps | -43.5 ps | -12.7 ps | -3.4 ps | -0.5 ps |
+
+The model's PFD has a gain of exactly 1 and the transistors' is above 1. A copy of the model that adds the gain's excess as charge on the earlier edge's leg (outside the repository, on the same parameter file) moved the model's phase at 3 us only from -0.17 to -0.35 ps with a gain of 1.24, and its steady phase from 7.56 to 6.09 ps, so the PFD's gain is not the cause. The transistors' last microsecond closes more slowly than the model's, which points at the loop's slow pole (the varactor gates' recovery, The tuning curve read behind the static curve, acts in the transistors alone) rather than at the PFD. The row stands on the pending list with its figure after this one recorded attempt.
 
 ### R3 and C3 from the filter's AC response
 
