@@ -36,9 +36,10 @@ CHARACTERISTICS = [
     ("cp_mismatch", "Pump UP/DN mismatch over 0.5 to 1.2 V, mean and 3 sigma", "extracted pump, 30 samples"),
     ("pfd_reset", "PFD reset pulse", "schematic PFD into the extracted pump"),
     ("pfd_offset", "PFD and pump static offset", "schematic PFD into the extracted pump"),
-    ("ref_spur", "Reference spur", "loop model, extracted pump parameters"),
+    ("ref_spur", "Reference spur", "loop model with the switching charge, extracted pump parameters"),
     ("model_lock_time", "Model lock time against the transistors", "loop model and transistors"),
     ("model_vctrl", "Model locked vctrl against the transistors", "loop model and transistors"),
+    ("model_static_offset", "Model phase at the PFD against the transistors, end of a 3 us lock", "loop model and transistors"),
     ("divider_speed", "Divider maximum input frequency at ss, 1.71 V, 85 C", "schematic"),
     ("vco_startup", "VCO start-up from en", "schematic"),
     ("vco_buf_duty", "clk_out duty cycle into 50 fF", "schematic"),
@@ -155,7 +156,7 @@ def spur_plot(spec, png, corner="tt"):
     levels = [abs(np.mean(output * np.exp(-1j * k * angle))) for k in harmonics]
     dbc = 20 * np.log10(np.maximum(levels, 1e-15) / levels[4])
     plt, (fig, axis) = figure()
-    axis.stem(harmonics * 25, dbc, bottom=-160, basefmt=" ", label="model, steady state")
+    axis.stem(harmonics * 25, dbc, bottom=-160, basefmt=" ", label="model with the switching charge, steady state")
     for name, style, label in (("spur_estimate_dbc", "-", "transistors, last 1 us of 3 us"),
                                ("model_spur_estimate_dbc", "--", "model, last 1 us of 3 us")):
         axis.axhline(figure_from_log(lock_log, name), ls=style, color="0.4", lw=0.8, label=label)
