@@ -260,6 +260,22 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        ss_hot a part half a band step fast starts 179 mV below vdd/2 and
        ends its 3 us run at -88.3 ppm, one half a step slow starts 126 mV
        above and ends at +56.8 ppm; at ss_cold -88.8 and +46.1 ppm
+   * - R20
+     - The model's pump was DC tables only, so ref_spur read -136 to -131
+       dBc while the PFD into the drawn pump has a static offset of -14 to
+       -41 ps; the charge that flows each cycle as the width difference and
+       back as the switches' transients was not seen.
+     - a spur figure no designer would accept
+     - Every bench that runs the model measures the PFD into the extracted
+       pump with equal edges at the locked voltage over one whole reference
+       period, and the model puts the transistors' charge less the tables'
+       on C1 after each PFD event, in 154 time bins. A new own row,
+       model_static_offset, compares the model's phase at the PFD's inputs
+       with the transistors' at the end of the lock bench's 3 us run.
+     - ref_spur at every corner from the spur bench (-89.6 dBc at tt in
+       ``signoff sim`` of the code of commit da891cb); model_static_offset,
+       pending with 11.8 ps at tt; the transistor spur record (``make
+       spur-record``, doc/model_records.md)
    * - R21
      - CI took 97 minutes and 657 core-minutes, and two reruns each ran a
        bench past its 60-minute limit (loop at tt, vctrl at ff_cold,
