@@ -87,6 +87,10 @@ def main():
     # Transistor estimate of the spur from vtune's ripple in the last microsecond
     kvco = params[f"band_{result.code}_kvco_hz_per_v"]
     spur = measure.spur_estimate_dbc(time, vtune, kvco, pll.REF_HZ, end - SPUR_WINDOW, end)
+    # Half-reference line of vtune over the last 12 of its periods, the same way
+    half_ref = pll.REF_HZ / 2
+    half_window = 12 / half_ref
+    half_spur = measure.spur_estimate_dbc(time, vtune, kvco, half_ref, end - half_window, end)
     model_spur = measure.spur_estimate_dbc(record.samples[:, 0], record.samples[:, 2], kvco, pll.REF_HZ,
                                            model_end - SPUR_WINDOW, model_end)
 
@@ -103,6 +107,7 @@ def main():
     print(f"model_static_offset_error_ps = {(model_phase - phase) * 1e12:.3f}")
     print(f"spur_estimate_dbc = {spur:.2f}")
     print(f"model_spur_estimate_dbc = {model_spur:.2f}")
+    print(f"half_ref_spur_estimate_dbc = {half_spur:.2f}")
     if locked_after is None:
         print("lock: the 10-cycle mean is still outside 100 ppm at the end of the run, so no lock time")
     else:
