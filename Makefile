@@ -9,7 +9,7 @@ PACKAGES := numpy scipy control pytest matplotlib
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records model test-mode-check
+.PHONY: all setup test pytest signoff pending lock clean layout layout-plot agreement logic datasheet records model test-mode-check spur-record
 
 all: test
 
@@ -66,6 +66,15 @@ records: setup
 	signoff sim records/records.toml curves --corner tt --at band=0,1,2,3,4,5,6,7 -j 4 --out build/records/curves || status=1; \
 	$(PYTHON) scripts/records_table.py build/records/model --out doc/model_records.md || status=1; \
 	exit $$status
+
+# Transistor spur record at tt, run by hand and never by CI
+# The record takes about 40 minutes of one core. Its figures are in the bench's log, and the
+# plot of both spectra is copied into doc/. RECORD_AT passes settings, for example
+# RECORD_AT="--at max_step=10p --at reltol=1e-4" for a finer record.
+RECORD_AT ?=
+spur-record: setup layout model
+	signoff sim records/records.toml spur_record --corner tt $(RECORD_AT) -j 1 --out build/records/spur
+	cp build/records/spur/spec/spur_record/tt/spur_record_tt.png doc/spur_record_tt.png
 
 # Test-mode top level against the whole macro at tt and ss_cold, run by hand and never by CI
 test-mode-check: setup layout
