@@ -195,6 +195,20 @@ def analyse(folder, settings):
               f"12.5 MHz {tie[0] * 1e15:.1f} fs {ripple_lines[0] * 1e6:.2f} uV, "
               f"25 MHz {tie[1] * 1e15:.1f} fs {ripple_lines[1] * 1e6:.2f} uV", flush=True)
 
+    # Timing error over one reference period, measured and from vtune alone
+    edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+    measured, _ = spectrum.interval_error(edges)
+    factor = spectrum.line_at(lines, "vtune_factor", pll.REF_HZ)
+    predicted = spectrum.predicted_error(edges, time, waves["vtune"], kvco, lines["vco_hz"], factor)
+    measured_fold, periods = spectrum.fold(measured, pll.DIVIDE)
+    predicted_fold, _ = spectrum.fold(predicted, pll.DIVIDE)
+    figure("fold_periods", periods, 0)
+    figure("fold_tie_pp_fs", np.ptp(measured_fold) * 1e15, 2)
+    figure("fold_vtune_pp_fs", np.ptp(predicted_fold) * 1e15, 2)
+    figure("fold_gap_rms_fs", np.sqrt(np.mean((measured_fold - predicted_fold) ** 2)) * 1e15, 2)
+    np.savetxt(folder / "fold.txt", np.column_stack([np.arange(pll.DIVIDE), measured_fold, predicted_fold]),
+               header="edge measured_s predicted_from_vtune_s")
+
     # Cycle by cycle in the window
     rows = cycle_table(time, waves, vdd, start, stop)
     figure("ref_delay_alternation_fs", alternation(rows["ref_delay"]) * 1e15, 1)

@@ -165,3 +165,24 @@ def plot(path, spectra, title):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
+
+
+def predicted_error(edges, time, vtune, kvco_hz_per_v, vco_hz, factor=1.0):
+    """Timing error of each edge that vtune's ripple alone would give, straight-line fit removed."""
+    edges = np.asarray(edges, dtype=float)
+    ripple = np.asarray(vtune, dtype=float) - np.interp(edges[0], time, vtune)
+    steps = np.diff(time) * (ripple[1:] + ripple[:-1]) / 2
+    integral = np.concatenate([[0.0], np.cumsum(steps)])
+    error = -kvco_hz_per_v * factor * np.interp(edges, time, integral) / vco_hz
+    index = np.arange(edges.size)
+    return error - np.polyval(np.polyfit(index, error, 1), index)
+
+
+def fold(values, per_period):
+    """Mean of `values` at each position in a period of `per_period` samples, and the periods used."""
+    values = np.asarray(values, dtype=float)
+    periods = values.size // per_period
+    if periods < 2:
+        raise MeasurementError("a fold needs two whole periods or more")
+    shaped = values[:periods * per_period].reshape(periods, per_period)
+    return shaped.mean(axis=0), periods

@@ -76,3 +76,20 @@ def test_line_off_the_grid():
     lines = {"freq_hz": spectrum.frequency_grid(1e6, 2e6, 0.5e6), "tie_s": np.zeros(3)}
     with pytest.raises(MeasurementError):
         spectrum.line_at(lines, "tie_s", 1.25e6)
+
+
+def test_error_predicted_from_vtune():
+    # A clock frequency-modulated by a 25 MHz ripple through 100 MHz/V
+    kvco, ripple, step = 100e6, 20e-6, 1e-12
+    time = np.arange(0.0, 1.2e-6, step)
+    vtune = 0.84 + ripple * np.cos(2 * np.pi * REF_HZ * time)
+    cycles = VCO_HZ * time + kvco * ripple * np.sin(2 * np.pi * REF_HZ * time) / (2 * np.pi * REF_HZ)
+    edges = crossings(time, np.sin(2 * np.pi * cycles), 0.0)
+    edges = edges[edges > 0.2e-6]
+    measured, period = spectrum.interval_error(edges)
+    predicted = spectrum.predicted_error(edges, time, vtune, kvco, 1 / period)
+    peak = kvco * ripple / (2 * np.pi * REF_HZ * VCO_HZ)
+    print(f"FM record: timing error {np.ptp(measured) / 2 * 1e15:.1f} fs peak against {peak * 1e15:.1f} fs")
+    assert np.max(np.abs(measured - predicted)) < 0.02 * peak
+    folded, periods = spectrum.fold(measured[:40 * 20], 40)
+    assert periods == 20 and np.ptp(folded) == pytest.approx(2 * peak, rel=0.05)
