@@ -357,6 +357,21 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        what it runs and how long before it starts; the design notes are
        grouped by block.
      - the style reading at the next review
+   * - R28
+     - The review's 6 us transistor record showed a line at 12.5 MHz, half
+       the reference, of about -66 to -68 dBc, larger than the 25 MHz line,
+       which the model has no mechanism to make.
+     - an unseen spur of the product
+     - The circuit makes it: the release sequencer's counter keeps
+       toggling on ref after release, its first stage loads ref with a
+       charge that depends on its state, and the reference edge at the PFD
+       alternates by 4.0 ps at tt and 4.7 ps at ss_hot. A new own row,
+       spur_half_ref, reads the line from vtune in the lock bench's last
+       0.96 us at every corner. Stopping the counter once ready is set
+       would remove it; that change is not made yet.
+     - spur_half_ref at every corner; the transistor spur record
+       (doc/model_records.md) and the design notes (Half-reference line
+       from the release counter)
    * - R30
      - ``make lock``, the first command of the README, failed on a fresh
        clone with an empty HOME: the lock bench found no pump layout,
