@@ -108,16 +108,16 @@ def cycle_table(time, waves, vdd, start, stop):
     div = div[(div >= start) & (div <= stop)]
     rows = {}
 
-    # Reference at the PFD against the source's ideal edges
+    # Time the reference at the PFD against the source's ideal edges
     ideal = pll.REF_DELAY + pll.EDGE / 2 + pll.REF_PERIOD * np.round((ref - pll.REF_DELAY) / pll.REF_PERIOD)
     rows["ref_delay"] = ref - ideal
 
-    # Divider periods and lag
+    # Time the divider's periods and its lag
     rows["div_period"] = np.diff(div)
     count = min(ref.size, div.size)
     rows["div_lag"] = div[:count] - ref[:count]
 
-    # PFD pulse widths
+    # Measure the PFD's pulse widths
     for name in ("up", "dn"):
         rise = measure.crossings(time, waves[name], half)
         fall = measure.crossings(time, waves[name], half, rising=False)
@@ -126,7 +126,7 @@ def cycle_table(time, waves, vdd, start, stop):
         count = min(rise.size, fall.size)
         rows[f"{name}_width"] = fall[:count] - rise[:count]
 
-    # First counter stage of the release sequencer
+    # Sample the release counter's first stage before each reference edge
     rows["q1_high"] = np.array([np.interp(edge - 1e-9, time, waves["q1"]) > half for edge in ref], dtype=float)
     return rows
 
@@ -147,7 +147,7 @@ def analyse(folder, settings):
     release = pll.release_time(time, waves["rst_div"], vdd)
     figure("release_ns", release * 1e9, 2)
 
-    # Window of the last whole reference periods, ending on the last reference edge
+    # Take the last whole reference periods, ending on the last reference edge
     ref_edges = measure.crossings(time, waves["ref"], vdd / 2)
     stop = float(ref_edges[-1])
     start = stop - WINDOW_PERIODS * pll.REF_PERIOD
@@ -164,7 +164,7 @@ def analyse(folder, settings):
                                 lines["vtune_factor"], lines["vtune_dbc"], lines["vtune_static_dbc"]]),
                header="freq_hz tie_s tie_dbc vtune_v kvco_factor vtune_dbc vtune_static_dbc")
 
-    # Carrier and the lines at the reference and half of it
+    # Print the carrier and the lines at the reference and half of it
     figure("record_vco_mhz", lines["vco_hz"] / 1e6, 6)
     figure("record_freq_error_ppm", (lines["vco_hz"] / pll.VCO_HZ - 1) * 1e6, 3)
     figure("record_clock_edges", lines["edges"], 0)
@@ -178,24 +178,34 @@ def analyse(folder, settings):
     figure("record_reading_gap_db", spectrum.line_at(lines, "tie_dbc", pll.REF_HZ)
            - spectrum.line_at(lines, "vtune_dbc", pll.REF_HZ), 2)
 
-    # Largest line of each reading
+    # Find the largest line of each reading
     for key in ("tie_dbc", "vtune_dbc"):
         index = int(np.argmax(lines[key]))
         print(f"record: largest {key} line {lines[key][index]:.2f} dBc at {freqs[index] / 1e6:g} MHz", flush=True)
 
-    # Half-reference line in each whole microsecond after release
+    # Read the lines of the release counter's later stages, off the grid
+    edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+    measured, _ = spectrum.interval_error(edges)
+    for divide in (4, 8):
+        freq = pll.REF_HZ / divide
+        tie = spectrum.hann_lines(edges, measured, [freq], start, stop)[0]
+        volts = spectrum.hann_lines(time, waves["vtune"], [freq], start, stop, detrend=True)[0]
+        print(f"record: reference / {divide} ({freq / 1e6:g} MHz), {tie * 1e15:.1f} fs, {volts * 1e6:.2f} uV",
+              flush=True)
+
+    # Read both lines in each whole microsecond after release
     for begin in np.arange(release + 1e-6, stop - 1e-6 + 1e-12, 1e-6):
         end = begin + 1e-6
         edges = clock_edges[(clock_edges >= begin) & (clock_edges <= end)]
         error, _ = spectrum.interval_error(edges)
         tie = spectrum.hann_lines(edges, error, [HALF_REF_HZ, pll.REF_HZ], begin, end)
-        grid, ripple = spectrum.uniform(time, waves["vtune"], begin, end, 25 * spectrum.POINTS_PER_PERIOD)
-        ripple_lines = spectrum.hann_lines(grid, ripple, [HALF_REF_HZ, pll.REF_HZ], begin, end)
+        ripple_lines = spectrum.hann_lines(time, waves["vtune"], [HALF_REF_HZ, pll.REF_HZ], begin, end,
+                                           detrend=True)
         print(f"record: {(begin - release) * 1e6:.2f} to {(end - release) * 1e6:.2f} us after release, "
               f"12.5 MHz {tie[0] * 1e15:.1f} fs {ripple_lines[0] * 1e6:.2f} uV, "
               f"25 MHz {tie[1] * 1e15:.1f} fs {ripple_lines[1] * 1e6:.2f} uV", flush=True)
 
-    # Timing error over one reference period, measured and from vtune alone
+    # Fold the timing error over one reference period, measured and from vtune alone
     edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
     measured, _ = spectrum.interval_error(edges)
     factor = spectrum.line_at(lines, "vtune_factor", pll.REF_HZ)
@@ -209,7 +219,7 @@ def analyse(folder, settings):
     np.savetxt(folder / "fold.txt", np.column_stack([np.arange(pll.DIVIDE), measured_fold, predicted_fold]),
                header="edge measured_s predicted_from_vtune_s")
 
-    # Cycle by cycle in the window
+    # Compare alternate cycles in the window
     rows = cycle_table(time, waves, vdd, start, stop)
     figure("ref_delay_alternation_fs", alternation(rows["ref_delay"]) * 1e15, 1)
     figure("div_period_alternation_fs", alternation(rows["div_period"]) * 1e15, 1)
@@ -224,7 +234,7 @@ def analyse(folder, settings):
         for key, values in rows.items():
             handle.write(f"{key} " + " ".join(f"{value:.6e}" for value in values) + "\n")
 
-    # Model beside the record
+    # Print the model beside the record
     figure("model_spur_dbc", settings["model_spur_dbc"], 2)
     if settings.get("model_leaky_spur_dbc") is not None:
         figure("model_leaky_spur_dbc", settings["model_leaky_spur_dbc"], 2)
@@ -251,19 +261,19 @@ def main():
     print(f"record: sources {commit()}, corner {corner.name}, largest step {max_step}, "
           f"reltol {reltol or 'of the header'}", flush=True)
 
-    # Trim by the production procedure
+    # Trim the part by the production procedure
     result = pll.trim_part(runner, corner, whole=True)
     code = result.code
     figure("band_code", code, 0)
 
-    # Operating point without the shunt
+    # Check the operating point without the shunt
     options = PLAIN_OPTIONS + (f" reltol={reltol}" if reltol else "")
     shunt = not operating_point_holds(runner, corner, code, options)
     if shunt:
         print("record: the operating point needs the 1 GOhm shunt, so the record runs with it", flush=True)
         options = pll.SOLVER_OPTIONS + (f" reltol={reltol}" if reltol else "")
 
-    # Loop model at the corner
+    # Run the loop model at the corner
     params, params_path, binary = blocks.corner_model(runner, corner, [code], "benches/spur_record.py")
     _, model_spur = loop_model.spur_run(binary, corner.folder, params_path, code, corner.vdd)
     kvco = params[f"band_{code}_kvco_hz_per_v"]
@@ -285,7 +295,7 @@ def main():
                 "model_spur_dbc": model_spur, "model_leaky_spur_dbc": leaky_spur}
     (corner.folder / "record.json").write_text(json.dumps(settings, indent=1) + "\n")
 
-    # Whole loop from release
+    # Run the whole loop from release
     stop = TEST_EN_FALL + 4 * pll.REF_PERIOD + RUN_AFTER_RELEASE
     deck = pll.lock_deck(corner.preamble(), corner.vdd, code, TEST_EN_FALL, stop, "record", saves=SAVES,
                          options=options, max_step=max_step)

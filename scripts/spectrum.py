@@ -15,10 +15,6 @@ from scripts.measure import MeasurementError
 GATE_FOLLOW = 0.2
 GATE_TAU_S = 50e-9
 
-# Least uniform grid points a reference period for the control-voltage spectrum
-POINTS_PER_PERIOD = 400
-
-
 def read_columns(path, count):
     """Time and `count` vectors from a wrdata file written with wr_singlescale."""
     try:
@@ -50,12 +46,13 @@ def interval_error(edges):
     return edges - (offset + slope * index), float(slope)
 
 
-def hann_lines(time, values, freqs, start, stop):
+def hann_lines(time, values, freqs, start, stop, detrend=False):
     """Peak amplitude of each sinusoid in `freqs` in samples over [start, stop], Hann window.
 
-    The samples may be spaced unevenly, as edges are, as long as they are dense
-    against the highest frequency asked for. The window spans the whole of
-    [start, stop], which should hold a whole number of the lowest line's periods.
+    The samples may be spaced unevenly, as edges or a simulator's own time
+    points are, and each counts for half the gap on either side. The window
+    spans the whole of [start, stop], which should hold a whole number of the
+    lowest line's periods. `detrend` removes a straight line before the window.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -66,25 +63,24 @@ def hann_lines(time, values, freqs, start, stop):
     phase = (time - start) / (stop - start)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * phase)
 
-    # Sample weights for an uneven spacing, half the gap on either side
+    # Weight each sample by half the gap on either side, for an uneven spacing
     spacing = np.empty_like(time)
     spacing[1:-1] = (time[2:] - time[:-2]) / 2
-    spacing[0] = time[1] - time[0]
-    spacing[-1] = time[-1] - time[-2]
+    spacing[0] = (time[1] - time[0]) / 2
+    spacing[-1] = (time[-1] - time[-2]) / 2
+    if detrend:
+        values = values - np.polyval(np.polyfit(phase, values, 1, w=np.sqrt(spacing)), phase)
     weights = window * spacing
     values = values - np.sum(weights * values) / np.sum(weights)
 
+    # Project a few lines at a time, to bound the memory of a long record
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    rotation = np.exp(-2j * np.pi * np.outer(freqs, time - start))
-    return 2 * np.abs(rotation @ (weights * values)) / np.sum(weights)
-
-
-def uniform(time, values, start, stop, points):
-    """Samples of `values` on `points` even steps over [start, stop), linear trend removed."""
-    grid = start + (stop - start) * np.arange(points) / points
-    resampled = np.interp(grid, time, values)
-    trend = np.polyval(np.polyfit(grid - start, resampled, 1), grid - start)
-    return grid, resampled - trend
+    lines = np.empty(freqs.size)
+    weighted = weights * values
+    for first in range(0, freqs.size, 8):
+        rotation = np.exp(-2j * np.pi * np.outer(freqs[first:first + 8], time - start))
+        lines[first:first + 8] = 2 * np.abs(rotation @ weighted) / np.sum(weights)
+    return lines
 
 
 def gate_factor(freq_hz, follow=GATE_FOLLOW, tau_s=GATE_TAU_S):
@@ -118,10 +114,8 @@ def record_spectra(clock_edges, time, vtune, start, stop, freqs, kvco_hz_per_v):
     vco_hz = 1 / period
     tie = hann_lines(edges, error, freqs, start, stop)
 
-    periods = (stop - start) * float(np.min(freqs))
-    points = max(int(round((stop - start) * float(np.max(freqs)) * 20)), int(round(periods)) * POINTS_PER_PERIOD)
-    grid, ripple = uniform(time, vtune, start, stop, points)
-    ripple_lines = hann_lines(grid, ripple, freqs, start, stop)
+    # Take vtune at the simulator's own points, because a resampled grid aliases its fast steps
+    ripple_lines = hann_lines(time, vtune, freqs, start, stop, detrend=True)
     factor = gate_factor(freqs)
     return {
         "freq_hz": np.asarray(freqs, dtype=float),

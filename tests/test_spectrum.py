@@ -93,3 +93,17 @@ def test_error_predicted_from_vtune():
     assert np.max(np.abs(measured - predicted)) < 0.02 * peak
     folded, periods = spectrum.fold(measured[:40 * 20], 40)
     assert periods == 20 and np.ptp(folded) == pytest.approx(2 * peak, rel=0.05)
+
+
+def test_line_of_narrow_pulses_on_uneven_points():
+    # A pump-like ripple: 250 ps pulses every reference period, at a simulator's uneven time points
+    width, height = 250e-12, 1e-3
+    coarse = np.arange(0.0, 2e-6, 20e-12)
+    fine = np.concatenate([k / REF_HZ + np.linspace(-50e-12, width + 50e-12, 31) for k in range(1, 50)])
+    time = np.unique(np.concatenate([coarse, fine]))
+    inside = ((time * REF_HZ) % 1.0) * (1 / REF_HZ)
+    vtune = np.where(inside < width, height, 0.0)
+    expected = 2 * height * width * REF_HZ * np.sinc(width * REF_HZ)
+    line = spectrum.hann_lines(time, vtune, [REF_HZ], 0.0, 2e-6, detrend=True)[0]
+    print(f"pulse train: {line * 1e6:.3f} uV against {expected * 1e6:.3f} uV")
+    assert line == pytest.approx(expected, rel=0.02)
