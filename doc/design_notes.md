@@ -38,6 +38,14 @@ The first cycles after release were then compared with the loop model's, which s
 
 The planted PFD fault draws one NMOS of the detector's NAND pull-down 1.5 um long instead of 0.15 um. On a patched copy pfd_reset reads 359.8 to 434.6 ps at tt (limit 350 ps), so the fault check catches it on the PFD's own bench. The loop model takes its reset pulse from the same deck at offset 0 (381.4 ps with the fault, 230.3 ps without), and with every other parameter of a tt spur bench run on the working tree the model's spur moves from -136.7 to -127.7 dBc and its static offset from 0.21 to 0.34 ps. The spur bench itself could not be run on the patched copy: the whole macro's operating point in the trim deck failed at tt (dynamic gmin, true gmin and source stepping), as it had at ff_cold, 85 C, 1.71 V with the PFD's drivers written as a subcircuit, and ngspice fell back to a transient operating point that was stopped after 24 minutes. The fault check reruns only the PFD bench, so CI does not meet it, but it is a second sign that the macro's operating point depends on its netlist's order; node sets for the filter and VCO nodes in the whole-macro decks remain the next step.
 
+### Half-reference line from the release counter
+
+The transistor spur record (Loop model records, Transistor spur record) shows its largest line at 12.5 MHz, half the reference, at -67.2 to -70.7 dBc at tt and -62.5 to -64.6 dBc at ss_hot, with the clk_out and vtune readings within 2.1 dB of each other. The circuit makes it. The reference edge at the PFD's input comes 4.04 ps later in one cycle than in the next at tt (4.70 ps at ss_hot), the UP and DN pulse widths alternate with it, and the pump's charge then alternates every reference cycle. Halving the largest step and setting reltol to 1e-4 left the alternation at 4.09 ps, so the time step does not make it. The dividers do not make it either. div_out's alternate periods differ by 0.46 to 0.90 ps, about four times the line's own timing error at 12.5 MHz, which is what the line's phase modulation gives.
+
+The source is the release sequencer's three-stage counter. Its first stage is a TSPC toggle clocked by ref, and nothing stops it once the loop is released, so q1 toggles every reference cycle for as long as en is high. The clocked devices of that stage load ref with a charge that depends on their state, and so ref_buf's edge alternates. A deck of ref_buf, the sequencer and the PFD alone at tt (2 ps largest step, 1.2 us) reads an alternation of 4.08 ps with the counter running and 0.1 fs with the first stage's data input tied low, where q1 holds its level. The PFD, its reset and the sequencer's synchronizers run in both decks, so none of them adds to the line.
+
+To remove the line, stop the counter once ready is set, for example with ready gating the first stage's data so that q1 holds, which also saves the counter's power. Clocking the sequencer from a buffer of its own on ref_clk would do as well, because the PFD's reference net would then carry no load that changes from cycle to cycle. Neither change has been made yet.
+
 ## Charge pump
 
 ### The pump's dummy buffer could not carry a pump current
@@ -176,6 +184,10 @@ The machine has two Verilators: 5.046 first on PATH, and the distribution's 5.03
 ### Records run emptied by the tuning-curve run
 
 `make records` ran the model records and the tuning curves with the same `--out` folder, and `signoff sim` empties that folder first, so the curves run removed the records before `scripts/records_table.py` read them. The two runs now have folders of their own, build/records/model and build/records/curves. doc/model_records.md was written from runs of their own and is not affected.
+
+### Floor of the transistor spur record
+
+The spur record reads the 25 MHz sideband from clk_out's time-interval error and from vtune's ripple (Loop model records, Transistor spur record). At tt the two readings differ by 19.1 dB at the lock deck's 20 ps largest step and by 9.8 dB at 10 ps with reltol 1e-4. vtune's line stays at 9.9 uV (-95.8 dBc with 0.80 of the static Kvco), while the timing error's line falls from 46.7 to 16.0 fs. The excess is the simulator's own. ngspice ends a step at every corner of the reference pulse, the first clk_out crossing after the reference edge is interpolated across that shortened step, and the tank's simulated phase steps once a period. Both parts shrink with the step. The vtune reading is therefore the record's figure, and it stands 6.2 dB below the model's -89.6 dBc from the same parameter file. A reading of the timing error below the vtune figure would need a finer step than 10 ps (more than 80 minutes of one core for 6 us) or a reference source without corners.
 
 ## CI
 
