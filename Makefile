@@ -68,7 +68,7 @@ records: setup
 	exit $$status
 
 # Transistor spur record at tt, run by hand and never by CI
-# The record takes about 40 minutes of one core. Its figures are in the bench's log, and the
+# The record takes about 45 minutes of one core. Its figures are in the bench's log, and the
 # plot of both spectra is copied into doc/. RECORD_AT passes settings, for example
 # RECORD_AT="--at max_step=10p --at reltol=1e-4" for a finer record.
 RECORD_AT ?=
