@@ -187,7 +187,7 @@ The machine has two Verilators: 5.046 first on PATH, and the distribution's 5.03
 
 ### Floor of the transistor spur record
 
-The spur record reads the 25 MHz sideband from clk_out's time-interval error and from vtune's ripple (Loop model records, Transistor spur record). At tt the two readings differ by 19.1 dB at the lock deck's 20 ps largest step and by 9.8 dB at 10 ps with reltol 1e-4. vtune's line stays at 9.9 uV (-95.8 dBc with 0.80 of the static Kvco), while the timing error's line falls from 46.7 to 16.0 fs. The excess is the simulator's own. ngspice ends a step at every corner of the reference pulse, the first clk_out crossing after the reference edge is interpolated across that shortened step, and the tank's simulated phase steps once a period. Both parts shrink with the step. The vtune reading is therefore the record's figure, and it stands 6.2 dB below the model's -89.6 dBc from the same parameter file. A reading of the timing error below the vtune figure would need a finer step than 10 ps (more than 80 minutes of one core for 6 us) or a reference source without corners.
+The spur record reads the 25 MHz sideband from clk_out's time-interval error and from vtune's ripple (Loop model records, Transistor spur record). At tt the two readings differ by 19.1 dB at the lock deck's 20 ps largest step and by 9.8 dB at 10 ps with reltol 1e-4. vtune's line stays at 9.9 uV (-95.8 dBc with 0.80 of the static Kvco), while the timing error's line falls from 46.7 to 16.0 fs. The excess is the simulator's own. ngspice ends a step at every corner of the reference pulse, the first clk_out crossing after the reference edge is interpolated across that shortened step, and the tank's simulated phase steps at the reference's rising and falling edges (by -64 and -28 fs in the zero crossings of lp - ln at 20 ps, where the PFD acts only on the rising edge). Both parts shrink with the step. The vtune reading is therefore the record's figure, and it stands 6.2 dB below the model's -89.6 dBc from the same parameter file. A reading of the timing error below the vtune figure would need a finer step than 10 ps (more than 80 minutes of one core for 6 us) or a reference source without corners.
 
 ## CI
 

@@ -163,7 +163,7 @@ Every column was run from benches/spur_record.py and scripts/spectrum.py as comm
 
 ### Floor of the record
 
-At 25 MHz the two readings of the tt record differ by 19.1 dB at a 20 ps largest step, and by 9.8 dB at 10 ps and reltol 1e-4. vtune's line does not move between the two (9.87 and 9.92 uV), while the timing error's line falls from 46.7 to 16.0 fs, so the difference is the clk_out reading's own floor. Its cause is the reference source's breakpoints. ngspice ends a step at each corner of the reference pulse, so once a period the first clk_out crossing after the reference edge is interpolated across a shorter, shifted step. In the timing error folded over one reference period that edge alone reads -908 fs (20 ps) or -146 fs (10 ps, reltol 1e-4). The other 39 edges of the fold rise by about 210 fs (20 ps) or 50 fs (10 ps) across the period and fall back at that edge, which is a step of the simulated tank's phase once a period that the loop's mean frequency turns into a sawtooth. vtune's ripple alone accounts for 12.5 fs peak to peak of the fold. Both parts shrink with the step, which physical coupling would not, and every other clk_out crossing in these records spans exactly one largest step. The record's figure at 25 MHz is therefore the vtune reading, -95.8 dBc at tt, against the model's -89.6 dBc. A record finer than 10 ps was not run, because the 10 ps record took 80 minutes of one core.
+At 25 MHz the two readings of the tt record differ by 19.1 dB at a 20 ps largest step, and by 9.8 dB at 10 ps and reltol 1e-4. vtune's line does not move between the two (9.87 and 9.92 uV), while the timing error's line falls from 46.7 to 16.0 fs, so the difference is the clk_out reading's own floor. Its cause is the reference source's breakpoints. ngspice ends a step at each corner of the reference pulse, so once a period the first clk_out crossing after the reference edge is interpolated across a shorter, shifted step. In the timing error folded over one reference period that edge alone reads -908 fs (20 ps) or -146 fs (10 ps, reltol 1e-4). The other 39 edges of the fold rise by about 210 fs (20 ps) or 50 fs (10 ps) across the period and fall back at that edge, which is a step of the simulated tank's phase once a period that the loop's mean frequency turns into a sawtooth. vtune's ripple alone accounts for 12.5 fs peak to peak of the fold. The tt record at 20 ps was run once more with the tank nodes saved (the same deck, so the same solution and the same clk_out figures). The zero crossings of lp - ln, a sine, have no outlier at the first edge (5 fs), but their fold still steps by -64 fs at the reference's rising edge and by -28 fs at its falling edge, and their 25 MHz line reads 27.6 fs (-81.3 dBc). The PFD acts only on the rising edge, so the step at the falling edge is the simulator's. Both parts shrink with the step, which physical coupling would not, and every other clk_out crossing in these records spans exactly one largest step. The record's figure at 25 MHz is therefore the vtune reading, -95.8 dBc at tt, against the model's -89.6 dBc. A record finer than 10 ps was not run, because the 10 ps record took 80 minutes of one core.
 
 At ss_hot the loop had not reached steady state by the end of the record. vtune's 25 MHz line falls from 40.8 uV between 4 and 5 us after the release to 14.6 uV between 5 and 6 us, so its 2 us figure holds the last settling. At tt the two windows read 10.9 and 9.2 uV at 20 ps and 11.0 and 9.8 uV at 10 ps.
 
