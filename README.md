@@ -12,7 +12,7 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit 254508c (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-25 at 02:07 UTC, exit 0, SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the macro's, with every failure on the pending list). How the figures moved between CI runs is kept in the design notes.
+Every figure below comes from the fresh-clone CI run of commit c2b8d3e (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-25 at 04:09 UTC, exit 0, SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the macro's, with every failure on the pending list). Besides ref_spur and ref_spur_stretch, which now count the pump's switching charge, and the new rows model_static_offset and spur_half_ref, every row read the same as in the CI run of commit 254508c. How the figures moved between CI runs is kept in the design notes.
 
 The pump is the extracted drawn cell in every bench that holds it whole. The other blocks are schematics with estimated wire loads on the top-level nets and on the inner nets of div5, div8, pfd, vco_buf and release. The model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included, because it labels a row so whenever any block of its bench has no layout (pending row table_view_label).
 
@@ -33,7 +33,7 @@ The pump is the extracted drawn cell in every bench that holds it whole. The oth
 | vctrl_range | 0.5 to 1.2 V | 0.750 to 1.118 V | ff_cold, 85 C, 1.89 V (highest) | schematic in test mode | met |
 | vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
 | divider_speed | 1.15 GHz or more | 2.025 GHz (div5 miscounts at 2.05 GHz) | ss_hot | schematic | met |
-| ref_spur | -50 dBc or less | -130.8 dBc (-136.3 to -130.8) | ff_cold | loop model, extracted pump's parameters | met |
+| ref_spur | -50 dBc or less | -81.4 dBc (-98.8 to -81.4) | ff_cold | loop model with the switching charge, extracted pump's parameters | met |
 | ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met |
 | model_lock_time | 20 % or less | 4.1 % (2.04 us against 1.96 us) | tt | loop model against schematic, extracted pump | met |
 | logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met |
@@ -42,13 +42,15 @@ The pump is the extracted drawn cell in every bench that holds it whole. The oth
 | logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
 | logic_route | no violation | 0 | | routed sky130hd layout | met |
 
-The model's spur is that of ideal switch timing: the pump's currents, leakage, filter, band, reset pulse and divider delay are the transistors', but the charge that the switches and the PFD's edges inject is not modelled. The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -88.6 to -56.6 dBc from the model's.
+The model's spur counts the pump's switching charge, measured at each corner on the PFD into the extracted pump (Loop model). A 6 us transistor record of the whole loop at tt reads -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc (`make spur-record`, doc/model_records.md). The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -80.7 to -56.6 dBc from the model's.
 
 ### Own rows
 
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
 | model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -4.3) | ss_hot | loop model against schematic, extracted pump | met |
+| model_static_offset | -5 to 5 ps | 22.0 ps (8.8 to 22.0) | ss_cold | loop model with the switching charge against schematic, extracted pump | unmet, pending |
+| spur_half_ref | -50 dBc or less | -57.9 dBc (-78.6 to -57.9) | ss_cold | schematic, extracted pump | met |
 | powerdown_current | 10 uA or less | 6.43 uA (4.40 to 6.43) | ff_cold | schematic, extracted pump | met |
 | supply_pushing | -200 to 200 MHz/V | -71.3 MHz/V (-71.3 to -61.9) | tt, 1.75 to 1.85 V | schematic in test mode | met |
 | cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
@@ -77,7 +79,7 @@ The vctrl bench and the supply pushing read the part on the test-mode top level 
 
 The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability, the PFD's long NAND device by pfd_reset, and one Gray bit of the controller by logic_bench. The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
-pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. All four stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
+model_static_offset misses at every corner after one recorded attempt: at 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero, and the transistors' tail closes more slowly than the model's (design notes, Phase at the PFD's inputs, model against transistors). spur_half_ref comes from the release sequencer's counter, which keeps toggling on the reference after release (design notes, Half-reference line from the release counter). pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. These five stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
 
 ### Operating point of the typical part
 
@@ -95,7 +97,11 @@ Loop and lock benches of the same run.
 | lock time, transistors | 1.96 us | 2.04 us | 2.12 us | 1.80 us |
 | lock time, loop model | 2.04 us | 2.20 us | 2.36 us | 1.72 us |
 | frequency error at 3 us, transistors | -11.3 ppm | -27.8 ppm | -16.7 ppm | -13.7 ppm |
-| reference spur, loop model at steady state (spur bench) | -135.7 dBc | -136.2 dBc | -136.3 dBc | -130.8 dBc |
+| reference spur, loop model at steady state (spur bench) | -89.6 dBc | -98.8 dBc | -87.0 dBc | -81.4 dBc |
+| switching charge over one reference period beyond the pump's tables | -0.74 fC | -0.90 fC | -1.76 fC | -2.94 fC |
+| phase of div_out against ref at the PFD, end of the 3 us run, transistors | -12.0 ps | -32.3 ps | -29.8 ps | 20.6 ps |
+| the same, loop model | -0.2 ps | -16.1 ps | -7.9 ps | 29.3 ps |
+| half-reference sideband from vtune, last 0.96 us of the 3 us run | -71.3 dBc | -65.2 dBc | -57.9 dBc | -78.6 dBc |
 
 `doc/lock_tt.png` is the lock bench's plot at tt, with the loop model's run beside the transistors'. `make datasheet` copies it from the run that it reads, and `make lock` writes its own plot to `build/lock/lock_tt.png`. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
@@ -120,6 +126,8 @@ Loop and lock benches of the same run.
 | every other bench and the faults | 79 | 446 s | 62 s (the controller's testbench with the planted Gray-bit fault) | |
 
 Each run's CPU in that table was measured with all 8 cores busy, where the same deck takes about 1.5 times the CPU that it takes alone (the lock run at ss_cold: 932 s alone, 1448 s in CI). Every bench's time limit is at least twice its longest run in the table.
+
+The final CI run, of commit c2b8d3e, shared the machine with the spur record's two or three ngspice runs (`make spur-record`), so its figures are not the budget's: 3462 s of wall time (57.7 minutes) and 20534 s of CPU (342 core-minutes) for `make test`. Its longest lock run took 1897 s and its spur runs, which now measure the switching charge, up to 342 s.
 
 ## Using it
 

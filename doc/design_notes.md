@@ -164,7 +164,9 @@ The divider bench now steps upward by 100 MHz until the count fails and then by 
 
 The model's pump was DC tables only, so its reference spur read -136.3 to -130.8 dBc (CI run of commit 254508c) while the PFD into the drawn pump has a static offset of -13.9 to -40.8 ps (pfd_offset). At lock about 1 to 4 fC a cycle flows one way as the width difference of the PFD's outputs and back as the switches' transients, and the tables saw neither. Every bench that runs the model now measures that charge at its corner: the PFD drives the extracted pump with equal edges (the netlist of pfd_gain, `benches/parts/pfd_pump.sp`), the pump's output is held at the voltage where the trimmed band reaches 1 GHz, and the pump's current over one whole reference period from the fourth edge, less the tables' current for ideal pulses of the reset pulse's width, goes into the parameter file as charges in 154 bins. The cycle before must carry the same charge within 0.05 fC, so the cascode and dummy nodes' recovery is inside the window. The model puts each bin's charge on C1 at its time after the PFD event, and puts what is left on C1 at once when the next event comes early.
 
-At tt, 0.837 V, the transistors carry -0.766 fC over the period and the tables -0.022 fC, so -0.744 fC is added (spur bench, `signoff sim signoff/tulsyn.toml spur --corner tt` on the code of commit da891cb). The model then locks with div_out 7.56 ps late, where the UP leg alone returns the charge, and its spur moves from -135.7 to -89.6 dBc, within the -80 to -91 dBc that a hand estimate through Z(25 MHz) and Kvco gives. The lock bench's model rows did not move at tt (model_vctrl -4.27 mV, model lock time 2.04 us). The tests of the model check that a known train of charges locks the flat pump at -Q/Icp within 0.03 ps.
+At tt, 0.837 V, the transistors carry -0.766 fC over the period and the tables -0.022 fC, so -0.744 fC is added (spur bench, `signoff sim signoff/tulsyn.toml spur --corner tt` on the code of commit da891cb). The model then locks with div_out 7.56 ps late, where the UP leg alone returns the charge, and its spur moves from -135.7 to -89.6 dBc, within the -80 to -91 dBc that a hand estimate through Z(25 MHz) and Kvco gives. The lock bench's model rows did not move at tt (model_vctrl -4.27 mV, model lock time 2.04 us). The tests of the model check that a known train of charges locks the flat pump at -Q/Icp within 0.03 ps. In the fresh-clone CI run of commit c2b8d3e the spur bench reads -89.6 dBc at tt, -98.8 at ss_hot, -87.0 at ss_cold and -81.4 at ff_cold, where the switching charge is largest (-2.94 fC).
+
+The transistor spur record at tt (Loop model records, Transistor spur record) reads the 25 MHz sideband at -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc from the same parameter file, just outside the 6 dB that the two should agree within. The difference has not been traced yet. Two candidates are open: the bins put each bin's charge at its middle, so the dipole of the width difference and the reset is resolved to 25 ps, and the record holds the varactor gates' recovery, which the model's single buffer pole does not. The lock bench's own spur estimate (`measure.spur_estimate_dbc`) reads vtune by interpolation on 400 points a reference period, which read 24.9 uV at ss_hot against 22.6 uV on the simulator's own points in the record, about 1 dB high; it was left as it is, because the lock bench's figures would move with it.
 
 ### Phase at the PFD's inputs, model against transistors
 
