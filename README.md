@@ -150,6 +150,7 @@ Other targets serve the design work and are not run by CI:
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
 | `make records` | runs the loop model's long records at the four corners (lock from every band code, both ends of the trim residual, a reference frequency step, the spur in every band) and the tuning curves of every band at tt; `doc/model_records.md` holds the recorded results |
 | `make model` | builds the loop model once with Verilator into `build/model`, as `make test` and `make lock` do before their benches |
+| `make spur-record` | runs the whole loop at tt for 6 us after the release without the node shunt and reads the sidebands from 1 to 100 MHz from clk_out's time-interval error and from vtune, beside the loop model's spur (about 40 minutes of one core; `RECORD_AT="--at max_step=10p --at reltol=1e-4"` for a finer record, about 80); `doc/model_records.md` holds the recorded results |
 | `make test-mode-check` | reads every band code on the whole macro and on the test-mode top level at tt and ss_cold, and prints the largest difference |
 | `make datasheet` | writes the datasheet's characteristics table and plots from the last `make test` and `make records`, and copies that run's lock plot at tt to `doc/lock_tt.png` |
 | `make logic` | runs the control logic's testbench, reset test and flow at typical |
@@ -209,8 +210,8 @@ The tuning curve that the loop and vctrl benches read is taken the same way, wit
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `tulsyn.sp` is the top level |
-| benches/ | ngspice decks (a deck named after a block ends in `_tb`, such as `pfd_tb.sp`), the parts that several decks include (`benches/parts/`), and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py` and `curves.py` for the records outside CI) |
-| scripts/ | the trim procedure, measurements, the whole-macro decks, the block runs that give the loop model its parameters, the model's driver and the datasheet's generator |
+| benches/ | ngspice decks (a deck named after a block ends in `_tb`, such as `pfd_tb.sp`), the parts that several decks include (`benches/parts/`), and the Python command benches (`lock.py`, `loop.py`, `vctrl.py`, `spur.py`, `supply.py`, the logic's `logic.py`, `logic_reset.py` and `flow.py`, and `model_records.py`, `curves.py`, `test_mode_check.py` and `spur_record.py` for the records outside CI) |
+| scripts/ | the trim procedure, measurements, the spectra of the spur record, the whole-macro decks, the block runs that give the loop model its parameters, the model's driver and the datasheet's generator |
 | model/ | the loop model and its run bench |
 | rtl/, flow/ | the control logic, its testbenches and register map, and its OpenROAD configuration |
 | records/ | the configuration of the model's long records, run outside CI |
