@@ -289,8 +289,8 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        built once by make, the pump's Monte Carlo without a reparse, and
        R21a. Every time limit is at least twice its bench's longest run.
      - the cost table that ``.ci/run`` prints from every run's own log;
-       README, Cost, from the CI run of commit 254508c: 54.5
-       minutes and 398 core-minutes, from 97 and 657; the aim of 40 and
+       README, Cost, from the CI run of commit 599340c: 47.9
+       minutes and 349 core-minutes, from 97 and 657; the aim of 40 and
        300 is not met and stands on the pending list as ci_cost
    * - R21a
      - At ff_cold, 85 C, 1.71 V the curve deck's operating point failed

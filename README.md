@@ -107,27 +107,25 @@ Loop and lock benches of the same run.
 
 ### Cost
 
-`.ci/run` prints the CPU of every bench run from the run's own log, most costly first. In the CI run of commit 254508c `make test` took 3269 s of wall time (54.5 minutes) and 23734 s of user plus 125 s of system CPU (398 core-minutes) on 8 cores. The aim of 40 minutes and 300 core-minutes is not met (pending row ci_cost). The CI run of commit 8c85b9c took 97 minutes and 657 core-minutes.
+`.ci/run` prints the CPU of every bench run from the run's own log, most costly first. In the fresh-clone CI run of commit 599340c (started 2026-12-25 at 05:17 UTC, nothing else on the machine, exit 0, every figure the same as in the run of commit c2b8d3e above) `make test` took 2873 s of wall time (47.9 minutes) and 20839 s of user plus 100 s of system CPU (349 core-minutes) on 8 cores. The aim of 40 minutes and 300 core-minutes is not met (pending row ci_cost). The CI run of commit 254508c, before the VCO tuning deck's longer step and the switching-charge runs, took 54.5 minutes and 398 core-minutes, and that of commit 8c85b9c 97 minutes and 657 core-minutes.
 
 | Bench | Runs | CPU over all runs | Longest run | What a run holds |
 |---|---|---|---|---|
-| lock | 4 | 7912 s | 2055 s (ff_cold) | trim of the whole macro 326 to 435 s, the 3 us whole-loop run 1395 to 1580 s, the model's block runs about 130 s |
-| release | 17 | 3481 s | 349 s | 720 ns of the release sequencer, dividers, PFD and pump |
-| pfd_gain | 28 | 3416 s | 155 s | two 190 ns runs of the PFD into the pump, one of them at offset 0 |
-| vctrl | 12 | 3230 s | 287 s | trim 82 to 99 s and the tuning curve 149 to 201 s on the test-mode top level |
-| vco_tuning | 4 | 1656 s | 440 s | 40 settled readings of the VCO alone |
-| loop | 4 | 1027 s | 298 s | trim and the tuning curve |
-| spur | 4 | 895 s | 240 s | trim, the model's block runs and 40 us of the model |
-| vco_start | 8 | 605 s | 85 s | |
-| flow | 1 | 300 s | 300 s | the control logic through OpenROAD |
-| supply | 4 | 296 s | 98 s | power-down current and pushing |
-| divider | 1 | 165 s | 165 s | |
-| cp_match | 120 | 158 s | 1.8 s | |
-| every other bench and the faults | 79 | 446 s | 62 s (the controller's testbench with the planted Gray-bit fault) | |
+| lock | 4 | 7531 s | 1914 s | trim of the whole macro 326 to 405 s, the 3 us whole-loop run 1267 to 1437 s, the model's block runs with the switching charge about 150 s |
+| vctrl | 12 | 3363 s | 314 s | trim 99 to 100 s and the tuning curve 161 to 214 s on the test-mode top level |
+| release | 17 | 2694 s | 285 s | 720 ns of the release sequencer, dividers, PFD and pump |
+| pfd_gain | 28 | 2547 s | 107 s | two 190 ns runs of the PFD into the pump, one of them at offset 0 |
+| loop | 4 | 1012 s | 296 s | trim and the tuning curve |
+| spur | 4 | 1012 s | 261 s | trim, the model's block runs with the switching charge and 40 us of the model |
+| vco_tuning | 4 | 803 s | 207 s | 40 settled readings of the VCO alone |
+| vco_start | 8 | 509 s | 76 s | |
+| flow | 1 | 291 s | 291 s | the control logic through OpenROAD |
+| supply | 4 | 215 s | 60 s | power-down current and pushing |
+| divider | 1 | 150 s | 150 s | |
+| cp_match | 120 | 145 s | 1.8 s | |
+| every other bench and the faults | 79 | 398 s | 57 s (the controller's testbench with the planted Gray-bit fault) | |
 
-Each run's CPU in that table was measured with all 8 cores busy, where the same deck takes about 1.5 times the CPU that it takes alone (the lock run at ss_cold: 932 s alone, 1448 s in CI). Every bench's time limit is at least twice its longest run in the table.
-
-The final CI run, of commit c2b8d3e, shared the machine with the spur record's two or three ngspice runs (`make spur-record`), so its figures are not the budget's: 3462 s of wall time (57.7 minutes) and 20534 s of CPU (342 core-minutes) for `make test`. Its longest lock run took 1897 s and its spur runs, which now measure the switching charge, up to 342 s.
+Each run's CPU in that table was measured with all 8 cores busy, where the same deck takes about 1.5 times the CPU that it takes alone (the lock run at ss_cold: 932 s alone, 1448 s in CI). Every bench's time limit is at least twice its longest run in the table. The fresh-clone CI run of commit c2b8d3e, whose figures the tables above give, shared the machine with the spur record's ngspice runs and took 57.7 minutes and 342 core-minutes.
 
 ## Using it
 

@@ -254,6 +254,8 @@ Two candidates were measured and not taken. A bracket of curve levels around 1 G
 
 The fresh-clone CI run of commit 254508c, the first with every lever above but the VCO tuning deck's step, took 54.5 minutes of wall time for `make test` and 398 core-minutes, against 97 minutes and 657 core-minutes for commit 8c85b9c. The table of `.ci/run` (README, Cost) was measured with all 8 cores busy, where a deck takes about 1.5 times the CPU that it takes alone: the lock run at ss_cold took 932 s alone and 1448 s in CI, and the pump's Monte Carlo, which ran 32.8 s a sample alone, ran 30 to 48 s in CI before its ramp. The run is throughput-bound, because the four lock runs end long before the rest: 398 core-minutes on 8 cores is 50 minutes.
 
+The fresh-clone CI run of commit 599340c, with the VCO tuning deck's 10 ps step and the switching-charge runs of the lock and spur benches added, took 47.9 minutes and 349 core-minutes, with nothing else on the machine.
+
 Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
 
 ### The next cut to 200 core-minutes
