@@ -217,14 +217,10 @@ def spur_dbc(samples, ref_hz=REF_HZ):
 
 def static_offset_s(record, settle_s):
     """Mean time by which the reference edge leads the divider's edge after settle_s."""
-    leads = []
-    for div in record.div[record.div > record.release + settle_s]:
-        before = record.ref[record.ref <= div + 20e-9]
-        if before.size:
-            leads.append(div - before[-1])
-    if not leads:
-        raise ModelError("no divider edges after the settling time")
-    return float(np.mean(leads))
+    try:
+        return measure.divider_lag_s(record.ref, record.div, record.release + settle_s, math.inf)
+    except measure.MeasurementError:
+        raise ModelError("no divider edges after the settling time") from None
 
 
 # Transistor lock bench's start: test_en falls at 30 ns, reference edges from 2 ns
