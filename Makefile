@@ -90,19 +90,22 @@ datasheet: setup
 agreement: setup
 	$(PYTHON) scripts/agreement.py
 
-# Charge pump layout
-# Magic exits 0 even when the script stops on an error, so the old GDS is removed first
+# Drawn cells
+# Magic exits 0 even when the script stops on an error, so each old GDS is removed first
 # and the target fails unless a new one was written.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LAYOUT_CELLS := cp
 
 layout:
-	rm -f build/layout/cp.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp.tcl </dev/null
-	test -s build/layout/cp.gds
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
 
 # Crossing corners, run by hand and never by CI
 # Every group runs even when the one before it missed a row, and the target

@@ -1,22 +1,22 @@
-"""Charge pump layout picture"""
+"""Layout pictures of the drawn cells"""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/cp.gds"
-PNG = "doc/cp_layout.png"
 HEIGHT = 900
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"plot: {GDS} is missing, run make layout first")
+def plot(cell):
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"plot: {gds} is missing, run make layout first")
 
     # Load the layout with the kit's layer colours
     view = lay.LayoutView()
-    view.load_layout(GDS)
+    view.load_layout(gds)
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(properties)
     view.max_hier()
@@ -33,8 +33,14 @@ def main():
     # Keep the drawing's aspect ratio
     box = view.cellview(0).layout().top_cell().dbbox()
     width = int(HEIGHT * box.width() / box.height())
-    print(f"plot: writing {PNG}, {width} x {HEIGHT} pixels")
-    view.save_image(PNG, width, HEIGHT)
+    print(f"plot: writing {png}, {width} x {HEIGHT} pixels")
+    view.save_image(png, width, HEIGHT)
+
+
+def main():
+    cells = sys.argv[1:] or ["cp"]
+    for cell in cells:
+        plot(cell)
 
 
 if __name__ == "__main__":
