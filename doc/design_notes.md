@@ -166,7 +166,7 @@ The model's pump was DC tables only, so its reference spur read -136.3 to -130.8
 
 At tt, 0.837 V, the transistors carry -0.766 fC over the period and the tables -0.022 fC, so -0.744 fC is added (spur bench, `signoff sim signoff/tulsyn.toml spur --corner tt` on the code of commit da891cb). The model then locks with div_out 7.56 ps late, where the UP leg alone returns the charge, and its spur moves from -135.7 to -89.6 dBc, within the -80 to -91 dBc that a hand estimate through Z(25 MHz) and Kvco gives. The lock bench's model rows did not move at tt (model_vctrl -4.27 mV, model lock time 2.04 us). The tests of the model check that a known train of charges locks the flat pump at -Q/Icp within 0.03 ps. In the fresh-clone CI run of commit c2b8d3e the spur bench reads -89.6 dBc at tt, -98.8 at ss_hot, -87.0 at ss_cold and -81.4 at ff_cold, where the switching charge is largest (-2.94 fC).
 
-The transistor spur record at tt (Loop model records, Transistor spur record) reads the 25 MHz sideband at -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc from the same parameter file, just outside the 6 dB that the two should agree within. The difference has not been traced yet. Two candidates are open: the bins put each bin's charge at its middle, so the dipole of the width difference and the reset is resolved to 25 ps, and the record holds the varactor gates' recovery, which the model's single buffer pole does not. The lock bench's own spur estimate (`measure.spur_estimate_dbc`) reads vtune by interpolation on 400 points a reference period, which read 24.9 uV at ss_hot against 22.6 uV on the simulator's own points in the record, about 1 dB high; it was left as it is, because the lock bench's figures would move with it.
+The transistor spur record at tt (Loop model records, Transistor spur record) reads the 25 MHz sideband at -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc from the same parameter file. The record's figure takes 0.80 of the static Kvco at 25 MHz, the share of a fast vtune step that the varactor gates let through before their resistors restore them, while the model's VCO integrates the static Kvco times vtune and has no such share. That accounts for 1.9 dB of the difference, and the record's static-Kvco figure is -93.9 dBc. Like for like, the two vtune lines differ by 4.3 dB: the model's vtune carries 16.2 uV at 25 MHz (model samples of the spur bench at tt in the CI run of commit 599340c, the same parameter values as the record's) against 9.87 uV in the record, inside the 6 dB that the two should agree within. The bins, which put each bin's charge at its middle, cannot make the rest, because a 25 ps bin shifts a 25 MHz line's phase by under 0.23 degrees. The model therefore reads the spur 1.9 dB high by construction, on the safe side, and the remaining 4.3 dB of vtune ripple stays with the model's single buffer pole and its open-loop charge table, which were not traced further. The lock bench's own spur estimate (`measure.spur_estimate_dbc`) reads vtune by interpolation on 400 points a reference period, which read 24.9 uV at ss_hot against 22.6 uV on the simulator's own points in the record, about 1 dB high; it was left as it is, because the lock bench's figures would move with it.
 
 ### Phase at the PFD's inputs, model against transistors
 

@@ -161,6 +161,8 @@ The model's spur is the spur bench's figure (loop_model.spur_run after 40 us of 
 
 Every column was run from benches/spur_record.py and scripts/spectrum.py as committed in 33ce7b7, on its parent da891cb with those files not yet committed, at 27 C and the corner's own supply, and the analysis was then run again on the saved records with commit 6fbf116 (`benches/spur_record.py --again FOLDER`). The first analysis took vtune on a 500 ps grid, which aliased the pump's fast steps and read 13.29 uV (tt) and 176.9 uV (ss_hot) at 25 MHz.
 
+The model's VCO follows vtune with the static Kvco, so the record's static-Kvco row is the one to compare with the model's: at tt it reads -93.9 dBc, 4.3 dB below the model's -89.6 dBc, and the model's own vtune carries 16.2 uV at 25 MHz against the record's 9.9 uV (design notes, Switching charge in the model).
+
 ### Floor of the record
 
 At 25 MHz the two readings of the tt record differ by 19.1 dB at a 20 ps largest step, and by 9.8 dB at 10 ps and reltol 1e-4. vtune's line does not move between the two (9.87 and 9.92 uV), while the timing error's line falls from 46.7 to 16.0 fs, so the difference is the clk_out reading's own floor. Its cause is the reference source's breakpoints. ngspice ends a step at each corner of the reference pulse, so once a period the first clk_out crossing after the reference edge is interpolated across a shorter, shifted step. In the timing error folded over one reference period that edge alone reads -908 fs (20 ps) or -146 fs (10 ps, reltol 1e-4). The other 39 edges of the fold rise by about 210 fs (20 ps) or 50 fs (10 ps) across the period and fall back at that edge, which is a step of the simulated tank's phase once a period that the loop's mean frequency turns into a sawtooth. vtune's ripple alone accounts for 12.5 fs peak to peak of the fold. The tt record at 20 ps was run once more with the tank nodes saved (the same deck, so the same solution and the same clk_out figures). The zero crossings of lp - ln, a sine, have no outlier at the first edge (5 fs), but their fold still steps by -64 fs at the reference's rising edge and by -28 fs at its falling edge, and their 25 MHz line reads 27.6 fs (-81.3 dBc). The PFD acts only on the rising edge, so the step at the falling edge is the simulator's. Both parts shrink with the step, which physical coupling would not, and every other clk_out crossing in these records spans exactly one largest step. The record's figure at 25 MHz is therefore the vtune reading, -95.8 dBc at tt, against the model's -89.6 dBc. A record finer than 10 ps was not run, because the 10 ps record took 80 minutes of one core.
