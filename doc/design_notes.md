@@ -245,6 +245,8 @@ The CI run of commit 8c85b9c took 97 minutes of wall time and 657 core-minutes, 
 | Largest step of the VCO tuning deck 10 ps instead of 5 ps | vco_tuning, tt | 377 s | 219 s | 1.72x | kvco_min_ratio 0.573 against 0.5734, kvco_max_ratio 1.316 against 1.318, no sign change; every level reads 189 to 375 ppm lower, close to the (2 pi f h)^2/12 that the trapezoidal rule predicts for the step's change |
 | The loop model built once by `make model` | lock and spur benches | 45 to 51 s a run | 0 | | the same binary for every bench |
 | The test_en synchronizer's outputs in the sequencer's .ic (Operating point with the test_en synchronizer floating) | vctrl at ff_cold, 85 C, 1.71 V | over 1728 s of CPU for each curve | 211 s for the bench | over 8x | locked_v 0.9712 against 0.9713 V |
+| Largest step of pfd_gain 20 ps instead of 10 ps away from the fine steps, with a third train of 5 ps breakpoints around the held edge at 170 ns | pfd_gain, tt, offset 10 ps, both runs at once | 75.7 s | 59.9 s | 1.26x | pfd_gain 1.20963 against 1.20965, pfd_offset_ps -13.8993 in both; at offset -30 ps every corner reads pfd_gain within 1e-4 of the 10 ps run |
+| Largest step of the VCO start-up deck 10 ps instead of 5 ps | vco_start, ss_cold band 0 and tt band 7 | 52.8 and 53.5 s | 28.9 and 29.5 s | 1.83x | startup_ns 164.203 against 164.176 and 52.617 against 52.602, supply current within 0.12 % |
 
 The trim and lock comparisons above ran the project's own deck writers (`scripts/pll.py` on commit 0f6bac5) from a short script outside the repository, with the corner's header and netlist as signoff writes them. The test-mode comparison is now kept as a record bench, test_mode_check in records/records.toml (`make test-mode-check`, tt and ss_cold); it has not been run yet, so the figures above are those of the script. The whole-macro figures that the lock bench judges stay on the whole macro: its trim runs the production procedure on the whole macro at 27 C and 1.8 V, and its 3 us run holds every block with the extracted pump. The other benches read the trim, the tuning curve, the model's band table and the supply pushing on the test-mode top level, which `scripts/pll.py` writes from spice/tulsyn.sp by leaving out the PFD, the pump, the release sequencer and the reference buffer that clocks them. In their place the pump's reference diode takes ib_cp, the sequencer's test-mode stack holds rst_div low and 6 fF stand for the PFD's two gates on div_out. vcp carries no stand-in, because vtest holds it through the test gate in test mode. The vctrl bench therefore holds no pump, and the loop, spur and supply benches hold it only for their block runs and the power-down run.
 
@@ -255,6 +257,10 @@ Two candidates were measured and not taken. A bracket of curve levels around 1 G
 The fresh-clone CI run of commit 254508c, the first with every lever above but the VCO tuning deck's step, took 54.5 minutes of wall time for `make test` and 398 core-minutes, against 97 minutes and 657 core-minutes for commit 8c85b9c. The table of `.ci/run` (README, Cost) was measured with all 8 cores busy, where a deck takes about 1.5 times the CPU that it takes alone: the lock run at ss_cold took 932 s alone and 1448 s in CI, and the pump's Monte Carlo, which ran 32.8 s a sample alone, ran 30 to 48 s in CI before its ramp. The run is throughput-bound, because the four lock runs end long before the rest: 398 core-minutes on 8 cores is 50 minutes.
 
 The fresh-clone CI run of commit 599340c, with the VCO tuning deck's 10 ps step and the switching-charge runs of the lock and spur benches added, took 47.9 minutes and 349 core-minutes, with nothing else on the machine.
+
+Without the third train of breakpoints, a 20 ps largest step in pfd_gain stopped with 'timestep too small' at the held divider edge at 169.97 ns at offset -30 ps at every corner (`signoff sim signoff/tulsyn.toml pfd_gain --corner tt,ss_hot,ss_cold,ff_cold`), where no fine steps lay, so the deck now has fine steps there too.
+
+The release deck at ff_cold takes 2.2 times the CPU of the other corners (267 to 285 s against 113 to 130 s in the CI run of commit 599340c) with about the same number of time points. Its first 300 ns at ff_cold take 7.1 Newton iterations a time point against 4.4 at tt, and 3.7 with an ideal clock on clk_div in place of vco_buf, so the clock buffer driven by the deck's 0.3 V a side stand-in is what the solver finds hard. The buffer's lock stage pulls the two squarers together, and at ff_cold it is near enough to latching that each edge needs several iterations. No lever was taken there.
 
 Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
 
