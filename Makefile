@@ -97,12 +97,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := cp
 
-layout:
-	for cell in $(LAYOUT_CELLS); do \
-	  rm -f build/layout/$$cell.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl </dev/null || exit 1; \
-	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; \
-	done
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+layout-%:
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
+	test -s build/layout/$*.gds
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
