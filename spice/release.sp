@@ -6,9 +6,13 @@ xmp_en_b en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmn_en_b en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Count eight reference cycles from en
-xmp_d_1 s1_1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 25 MHz needs no more
-xmp_clk1_1 x_1 ref s1_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of two, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
+* Ready holds x_1 low and stops the count. A first stage that kept toggling loaded ref differently on
+* alternate cycles and moved the reference edge at the PFD by about 4 ps every other cycle, a line at 12.5 MHz.
+xmp_d_1 s1_1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of three, 25 MHz needs no more
+xmp_hold_1 s2_1 ready s1_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of three, off once ready is set
+xmp_clk1_1 x_1 ref s2_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack of three, 0.5 um long to hold x low through the clock's high phase at ff, 85 C
 xmn_d_1 x_1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmn_hold_1 x_1 ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of x low once ready is set, minimum
 xmp_rst_1 pr_1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 25 MHz needs no more
 xmp_clk2_1 y_1 ref pr_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stack of two, 0.5 um long to hold y low through the clock's high phase at ff, 85 C
 xmn_rst_1 y_1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static hold of y low, minimum
@@ -130,6 +134,7 @@ Cw_t1_b t1_b vss 2.4f $ 12 um at 0.2 fF/um
 Cw_t1 t1 vss 0.8f $ 4 um at 0.2 fF/um
 Cw_t2_b t2_b vss 2f $ 10 um at 0.2 fF/um
 Cw_x_1 x_1 vss 0.8f $ 4 um at 0.2 fF/um
+Cw_s2_1 s2_1 vss 0.2f $ 1 um at 0.2 fF/um
 Cw_y_1 y_1 vss 1f $ 5 um at 0.2 fF/um
 Cw_x_2 x_2 vss 0.8f $ 4 um at 0.2 fF/um
 Cw_y_2 y_2 vss 1f $ 5 um at 0.2 fF/um

@@ -44,7 +44,7 @@ The transistor spur record (Loop model records, Transistor spur record) shows it
 
 The source is the release sequencer's three-stage counter. Its first stage is a TSPC toggle clocked by ref, and nothing stops it once the loop is released, so q1 toggles every reference cycle for as long as en is high. The clocked devices of that stage load ref with a charge that depends on their state, and so ref_buf's edge alternates. A deck of ref_buf, the sequencer and the PFD alone at tt (2 ps largest step, 1.2 us) reads an alternation of 4.08 ps with the counter running and 0.1 fs with the first stage's data input tied low, where q1 holds its level. The PFD, its reset and the sequencer's synchronizers run in both decks, so none of them adds to the line.
 
-To remove the line, stop the counter once ready is set, for example with ready gating the first stage's data so that q1 holds, which also saves the counter's power. Clocking the sequencer from a buffer of its own on ref_clk would do as well, because the PFD's reference net would then carry no load that changes from cycle to cycle. Neither change has been made yet.
+The counter now stops once ready is set. Ready turns off a third device in the first stage's pull-up stack and holds its x node low through a minimum NMOS, so q1 falls at the next edge and stays low, and the stage clocked by ref passes the same states in every cycle. The lock bench at ss_cold, where the line was largest, reads half_ref_spur_estimate_dbc -91.98 dBc against -57.92 dBc before (`signoff sim signoff/tulsyn.toml lock --corner ss_cold` on commit 4abb5e6 with the change, against the CI run of commit 599340c). Its other figures moved little: the frequency error from -16.7 to -19.6 ppm, model_vctrl_error_mv from -6.32 to -6.31 mV, the lock time not at all, and the transistors' phase at the PFD from -29.8 to -34.6 ps, so model_static_offset moved from 22.0 to 26.7 ps. The release rows are met at every corner (`signoff sim signoff/tulsyn.toml release --corner tt,ss_hot,ss_cold,ff_cold`). release_phase at ss_cold moved from 1.691 to 1.700 ns against its 2 ns limit, and en_first_edge_error_ns at ff_cold, which no row reads, from 0.079 to 1.082 ns, one VCO period, because the sequencer's slightly later release there meets the tank stand-in's next edge. Clocking the sequencer from a buffer of its own on ref_clk would also have kept the PFD's reference net free of a load that changes from cycle to cycle, at the cost of a second skew between the two clocks.
 
 ## Charge pump
 
