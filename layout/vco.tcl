@@ -598,7 +598,7 @@ foreach {row_name groups} $rows {
         lassign $pin net pin_x
         if {($net eq "lp" && $pin_x > 0) || ($net eq "ln" && $pin_x < 0)} {set split 0}
     }
-    set tank_y [expr {$track_y + 0.5 + $tank_track_width / 2.0}]
+    set tank_y [expr {$track_y + 1.0 + $tank_track_width / 2.0}]
     set row_tank_nets {}
     foreach net $tank_nets {
         if {[lsearch $row_nets $net] < 0} continue
@@ -622,7 +622,7 @@ foreach {row_name groups} $rows {
                 rect m4 [expr {$pin_x - $half}] $pin_y [expr {$pin_x + $half}] $y_track
             } elseif {$layer eq "m4"} {
                 # Drop under the lower tank track on metal 3, clear of the bottom plate below
-                set jog_y [expr {$row_top + 0.4}]
+                set jog_y [expr {$row_top + 0.8}]
                 rect m4 [expr {$pin_x - $half}] $pin_y [expr {$pin_x + $half}] $jog_y
                 set cut [expr {max($width - 0.2, 0.32)}]
                 via_area_m3_m4 $pin_x $jog_y $cut 0.6
