@@ -65,6 +65,12 @@ set frequency = "$&f_band4_mhz"
 set level = "$&common"
 destroy all
 
+* Read the coil and the wiring before the coil is opened
+let coil_l = @l.xcoil.lcoil[inductance] + @l.xwire.lwire_p[inductance] + @l.xwire.lwire_n[inductance]
+let coil_r = @r.xcoil.rcoil[resistance] + @r.xwire.rwire_p[resistance] + @r.xwire.rwire_n[resistance]
+set series_l = "$&coil_l"
+set series_r = "$&coil_r"
+
 * Hold the tank nodes at the common level with the tail off
 echo "vco_cell: reading the tank's capacitance at 1 GHz"
 alter ven dc = 0
@@ -95,6 +101,8 @@ let c_ln = imag(y_nn)/omega - c_cross
 let c_diff = c_cross + c_lp*c_ln/(c_lp + c_ln)
 let y_diff = (y_pp - y_pn - y_np + y_nn)/4
 let core_q = imag(y_diff)/real(y_diff)
+let coil_q = omega*$series_l/$series_r
+let tank_q = 1/(1/core_q + 1/coil_q)
 let c_lp_ff = c_lp*1e15
 let c_ln_ff = c_ln*1e15
 let c_cross_ff = c_cross*1e15
@@ -106,6 +114,7 @@ echo "c_cross_ff = $&c_cross_ff"
 echo "c_diff_ff = $&c_diff_ff"
 echo "asymmetry_pct = $&asymmetry_pct"
 echo "core_q = $&core_q"
+echo "tank_q = $&tank_q"
 
 * Report the run's CPU
 shell sh $ROOT/scripts/run_cpu.sh
