@@ -124,6 +124,57 @@ Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % abo
 
 The supply bench read 116.7 uA with en low at tt. An operating point with each block on its own supply source put 289 uA in vco_buf and about 2 uA in every other block together: the buffer's class-A input stages and its squarers sit at their trip points whether the tank runs or not, and nothing in the buffer followed en. en now cuts the p side's amplifier NMOS (a footer) and the n side's amplifier PMOS (a header), so sq_p rests low and sq_n high, the state that the antiphase lock stage holds. Cutting the same device on both sides was rejected, because both squarers would then rest low and fight the lock stage. The supply bench reads 5.2 uA at tt afterwards, and in bench runs on the working tree vco_buf's duty moved from 49.8 to 49.4 % at tt, the divider still counts at 1.6 GHz at ss_hot and the VCO's start-up is within 1 ns of before.
 
+### Capacitors in drawable units
+
+The kit's MIM generator draws at most 30 by 30 um and clamps a larger request with only a message, so a 45 um coupling capacitor would come out at 1.8 pF instead of 4 pF. Each coupling capacitor is now four units of 22.5 um, and the fixed capacitor is two halves of 25 by 12.5 um with opposite orientation, so that lp and ln each carry one bottom plate. The extra perimeter adds about 1 % to each capacitor. The VCO rows moved as follows (`signoff sim signoff/tulsyn.toml vco_start vco_tuning vco_bands --corner tt,ss_hot,ss_cold,ff_cold -j 2` on the schematic, commit 7f9d1ab before and d42d60a after; the figures before are those of the CI run of commit c2b8d3e).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| start-up, band 0 (ns) | 122.4 to 122.5 | 125.1 to 126.4 | 164.2 to 165.7 | 139.7 to 139.8 |
+| start-up, band 7 (ns) | 52.6 to 52.7 | 113.6 to 114.8 | 52.6 to 52.7 | 55.4 to 55.4 |
+| least Kvco ratio, bands 0 and 7 | 0.573 to 0.573 | 0.454 to 0.452 | 0.501 to 0.500 | 0.463 to 0.463 |
+| greatest Kvco ratio, bands 0 and 7 | 1.316 to 1.314 | 1.204 to 1.198 | 1.334 to 1.330 | 1.548 to 1.546 |
+| code 0 at vdd/2 (MHz) | 909.8 to 908.9 | 874.8 to 873.3 | 874.5 to 873.0 | 950.1 to 949.7 |
+| code 4 at vdd/2 (MHz) | 1018.3 to 1017.1 | 984.0 to 982.0 | 987.3 to 985.3 | 1060.8 to 1060.3 |
+| code 7 at vdd/2 (MHz) | 1128.9 to 1127.2 | 1096.8 to 1094.1 | 1102.6 to 1099.8 | 1172.0 to 1171.4 |
+
+Kvco kept its sign at every corner, and vco_kvco_low and vco_kvco_high stay unmet as before.
+
+### Drawing the VCO core
+
+`layout/vco.tcl` draws the core as rows, mirrored about the axis between lp and ln. The cross-coupled pairs are four units a device in the order P N N P, N P P N with dummies at the ends, which is common centroid and maps onto itself when the axis swaps lp and ln. The tail is two halves on the axis, each bank switch sits on the axis between its capacitors, and the varactor groups, their gate resistors and their coupling units are mirrored, with the capacitors right of the axis flipped. The MOS units keep one orientation on both sides, so their risers are not exact mirror images, and in the rows where both tank nets reach across the axis ln's track runs above lp's. lp and ln run on 3 um metal 4 tracks above each row to 10 um metal 5 straps, which end in the two pins at the top edge. The cell is 226.5 by 354.7 um (80320 um2).
+
+- Every multi-finger device under 0.26 um of gate length (the pairs' NMOS, the tail and the switches) shorted its drain to its source or gate. The generator then alternates the gate contacts between top and bottom, moves the stripes up and widens the pitch to 0.48 um at l = 0.15 um, and the drain bar below the device crossed the bottom contacts. Such devices now take their drains on a metal 2 strap low on the stripes and a second gate bar below them.
+- LVS found a band bit's inverter unconnected, because some contact cuts were missing, with only "Via1 width must be at least 0.26um" in Magic's log. A row that started off the 5 nm grid rounded both edges of a cut's box to different sides. Each row now starts on a 10 nm grid and each cut's box keeps its exact size.
+- The metal 3 jog that takes ln under the lp track in the fixed capacitors' row was 1.2 um from a capacitor, against 1.34 um (capm.11). It now sits 1.6 um above the capacitor.
+
+### Band 4 on the drawn core
+
+The cell's own row, vco_cell_band4, reads band 4 at vtune = 0.85 V with the wiring element and the lumped coil (`benches/vco_cell.sp`), against 1004.6 MHz on the schematic at tt. The gate biases come from an operating point of ctrl_buf alone at tt with vctrl = 0.8527 V, and vco_buf's input load is 2.8 fF a side from its own bench at tt. The extracted core reads 939.5 MHz, 6.5 % low, so the row is missed and the cell is not signed off.
+
+| Figure at tt, band 4 | Schematic | Extracted |
+|---|---|---|
+| frequency (MHz) | 1004.6 | 939.5 |
+| lp to ground (fF) | 1997.2 | 2487.1 |
+| ln to ground (fF) | 1998.4 | 2497.8 |
+| lp to ln (fF) | 2050.7 | 2252.5 |
+| differential (fF) | 3049.6 | 3498.8 |
+| lp less ln against the differential | -0.04 % | -0.31 % |
+| core's Q at 1 GHz, tail off | 118 | 359 |
+| tank's Q with the coil and wiring | 8.41 | 8.84 |
+
+The figures come from `signoff sim signoff/vco.toml vco_cell --corner tt`, with `--schematic` for the first column, on commit 916ebe2. The capacitances are read at 1 GHz from small AC voltages on lp and ln, held at the tank's common level with the tail off and the coil opened.
+
+The extraction adds 449 fF to the differential capacitance. Runs of the same deck on copies of the extracted netlist, each with one class of wiring capacitors removed, put the frequency up by 2.2 % without the metal 4 to metal 3 overlap inside each MIM capacitor (0.084 fF/um2 in the kit's Magic extraction rules; a lone 22.5 um unit extracted by Magic carries 45 fF from top to bottom plate beside its own 1.03 pF model, so about 4 % of every capacitor is counted twice), 1.5 % without the varactor nodes' capacitance to ground (mostly the coupling units' bottom plates), 1.4 % without the tank wiring's capacitance to ground and to the tail node, and 1.1 % without the band nodes' own capacitance. The bottom plates are on the varactor side by design, so the layout alone cannot bring the row within 3 %.
+
+### Tank wiring
+
+Extraction gives lp and ln no inductance or resistance, so `spice/tank_wire.sp` puts 0.3 Ohm and 37 pH in series on each side between the core and the coil. Each metal 5 strap is 340 um long, which would be 0.99 Ohm at the 0.029 Ohm/sq of the kit's Magic extraction rules, but the tank's capacitance hangs along it, so each length counts with the square of the share of capacitance beyond it, which leaves 86 um and 0.25 Ohm. The rows' metal 4 tracks and risers add about 0.05 Ohm. The two straps, 22 um apart, make 0.86 pH/um of loop, so 74 pH for the same 86 um. Across the tank that is 0.6 Ohm against the coil's 5 Ohm.
+
+### Fingers of the extraction
+
+The extraction holds 400 devices: 356 MOS fingers (8 of them dummy fingers) for the schematic's 34 MOS instances, and the 32 MIM units and 12 resistors one for one. `scripts/join_fingers.py` writes a netlist with each drawn device's fingers joined into one instance with the schematic's nf and Magic's capacitors kept, for signoff's `extracted = "path"`. With it the same deck reads 940.6 MHz (`signoff sim` on a copy of `signoff/vco.toml` with `extracted = "build/extracted/vco_joined.spice"`, tt, commit 916ebe2), a core Q of 135 and a tank Q of 8.49, in 2.1 s of CPU against 18.7 s finger by finger and 1.9 s on the schematic. The finger-by-finger core Q of 359 is high because the varactor model's body resistance is per instance, so each finger gets its own, which the note on repeating the varactors already describes.
+
 ## Control buffer
 
 ### Level shift of the control follower
