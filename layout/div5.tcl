@@ -1,20 +1,37 @@
 # Divide-by-5 prescaler layout
 
-# Wiring pitches
-set track_pitch 0.9
-set track_width 0.4
-set riser_width 0.4
-set riser_pitch 1.0
-set spine_pitch 1.2
+# Every series stack is one diffusion strip, so the nodes inside a stack carry no wiring. Each
+# row holds one flop: an NMOS region with its substrate tap, then an n-well with the PMOS strips
+# and its tap. Contacts leave each strip downward on local interconnect to the node channel
+# under the row, and gates leave upward to the gate channel above it. Both channels run on
+# metal 1, a net in both channels of a row joins them on a metal 2 jumper, and nets that span
+# rows run on metal 2 spines at the left edge.
 
-# Offsets inside the kit's MOS cells with their own guard ring and gate contacts on top only.
-# Measured from the generators in this kit, relative to the point where the cell is placed.
-set stripe_x0 0.57
-set stripe_y0 0.475
-set finger_extra 0.29
-set ring_right_extra 0.655
-set pad_gap {p 0.205 n 0.16}
-set ring_top_gap {p 0.92 n 0.87}
+# Strip geometry from the kit's rules (sky130A.tcl ruleset)
+set gate_pitch 0.44
+set gate_length 0.15
+set end_extension 0.29
+set contact_size 0.17
+set diff_surround 0.06
+set poly_endcap 0.13
+set overhang 0.25
+set step_extra 0.06
+set strip_gap 0.3
+set well_gap 0.6
+set well_surround 0.2
+set tap_size 0.41
+# Gate contacts of neighbouring gates alternate between two heights, because their poly pads
+# are closer than the poly spacing at the gate pitch.
+set contact_lift 0.375
+set contact_stagger 0.54
+
+# Channel pitches
+set track_pitch 0.46
+set track_width 0.23
+set spine_pitch 0.5
+set spine_width 0.26
+set jumper_pitch 0.5
+set channel_margin 0.45
 
 set layout_dir build/layout
 file mkdir $layout_dir
@@ -41,7 +58,7 @@ proc centred_box {x y width height} {
 
 proc via_li_m1 {x y} {
     centred_box $x $y 0.17 0.17
-    sky130::mcon_draw
+    sky130::mcon_draw horz
 }
 
 proc via_m1_m2 {x y} {
@@ -49,319 +66,325 @@ proc via_m1_m2 {x y} {
     sky130::via1_draw
 }
 
-proc via_m2_m3 {x y} {
-    centred_box $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-# Record a pin that a riser takes up to its net's track
-proc add_pin {net x y} {
+# Record a pin that leaves a strip on local interconnect
+proc add_pin {side net x y} {
     global row_pins
-    lappend row_pins [list $net $x $y]
+    lappend row_pins [list $side $net $x $y]
 }
 
-# Place one single-finger MOS device in its own guard ring
-# The drain runs on metal 1 down across the ring to a bar below it, the source leaves on a
-# metal 2 strap at the middle of its stripe, and the gate on metal 1 over the top contact.
-# Returns the next free x and the top of the device.
-proc place_mos {name device w l drain gate source bulk x y} {
-    global stripe_x0 stripe_y0 finger_extra ring_right_extra pad_gap ring_top_gap riser_pitch
-    set polarity [string index $device 0]
-    set params [sky130::sky130_fd_pr__${device}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf 1
-    dict set params botc 0
-    dict set params guard 1
-    set_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+# Draw one strip of gates in series along x
+# items alternate node and gate: a node is a net, or "-" for a stack node with no contact,
+# and a gate is {net width}. The strip sits on y with its bottom edge aligned. Returns the
+# right end of its diffusion.
+proc draw_strip {polarity items x y} {
+    global gate_pitch gate_length end_extension contact_size diff_surround poly_endcap contact_lift contact_stagger
+    global step_extra overhang
+    set diff [expr {$polarity eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$polarity eq "n" ? "ndc" : "pdc"}]
+    set nodes {}
+    set gates {}
+    foreach {node gate} [concat $items {{}}] {
+        lappend nodes $node
+        if {$gate ne ""} {lappend gates $gate}
+    }
+    set widest 0
+    foreach gate $gates {
+        set widest [expr {max($widest, [lindex $gate 1])}]
+    }
 
-    set pitch [expr {$l + $finger_extra}]
-    set stripe_bottom [expr {$y + $stripe_y0}]
-    set stripe_top [expr {$stripe_bottom + $w}]
-    set pad_bottom [expr {$stripe_top + [dict get $pad_gap $polarity]}]
-    set ring_top [expr {$stripe_top + [dict get $ring_top_gap $polarity]}]
-    set ring_right [expr {$x + $stripe_x0 + $pitch + $ring_right_extra}]
-    set source_stripe [expr {$x + $stripe_x0}]
-    set drain_stripe [expr {$source_stripe + $pitch}]
+    # Place the gates and the nodes between them
+    # Where the width steps, the wider gate's diffusion must overhang it by 0.25 um and stay
+    # clear of the narrower gate's poly, so the gates there sit a little further apart.
+    set gate_count [llength $gates]
+    set gate_x(0) [expr {$x + $end_extension + $gate_length / 2.0}]
+    for {set k 1} {$k < $gate_count} {incr k} {
+        set extra [expr {[lindex [lindex $gates $k] 1] == [lindex [lindex $gates [expr {$k - 1}]] 1] ? 0 : $step_extra}]
+        set gate_x($k) [expr {$gate_x([expr {$k - 1}]) + $gate_pitch + $extra}]
+    }
+    set node_count [llength $nodes]
+    set node_x(0) [expr {$x + $end_extension / 2.0}]
+    for {set k 1} {$k < $gate_count} {incr k} {
+        set node_x($k) [expr {($gate_x([expr {$k - 1}]) + $gate_x($k)) / 2.0}]
+    }
+    set last [expr {$gate_count - 1}]
+    set right [expr {$gate_x($last) + $gate_length / 2.0 + $end_extension}]
+    set node_x($gate_count) [expr {$right - $end_extension / 2.0}]
 
-    set bulk_x $x
-    set source_x [expr {$x + $riser_pitch}]
-    set drain_x [expr {$x + 2 * $riser_pitch}]
-    set gate_x [expr {$x + 3 * $riser_pitch}]
+    # Paint the diffusion gate by gate, each at its own width
+    for {set k 0} {$k < $gate_count} {incr k} {
+        set width [lindex [lindex $gates $k] 1]
+        set left [expr {$k == 0 ? $x : $node_x($k)}]
+        set next [expr {$k == $last ? $right : $node_x([expr {$k + 1}])}]
+        if {$k > 0 && [lindex [lindex $gates [expr {$k - 1}]] 1] < $width} {
+            set left [expr {$gate_x($k) - $gate_length / 2.0 - $overhang}]
+        }
+        if {$k < $last && [lindex [lindex $gates [expr {$k + 1}]] 1] < $width} {
+            set next [expr {$gate_x($k) + $gate_length / 2.0 + $overhang}]
+        }
+        rect $diff $left $y $next [expr {$y + $width}]
+    }
 
-    # Strap the source
-    set strap_y [expr {($stripe_bottom + $stripe_top) / 2.0}]
-    rect m2 [expr {$source_stripe - 0.2}] [expr {$strap_y - 0.2}] [expr {$source_x + 0.2}] [expr {$strap_y + 0.2}]
-    via_m1_m2 $source_stripe $strap_y
-    via_m2_m3 $source_x $strap_y
-    add_pin $source $source_x $strap_y
+    # Contact the nodes and take each down on local interconnect
+    for {set k 0} {$k < $node_count} {incr k} {
+        set net [lindex $nodes $k]
+        if {$net eq "-"} continue
+        set height 1e9
+        if {$k > 0} {set height [lindex [lindex $gates [expr {$k - 1}]] 1]}
+        if {$k < [llength $gates]} {set height [expr {min($height, [lindex [lindex $gates $k] 1])}]}
+        set top [expr {$y + $height - $diff_surround}]
+        set half [expr {$contact_size / 2.0}]
+        rect $contact [expr {$node_x($k) - $half}] [expr {$y + $diff_surround}] [expr {$node_x($k) + $half}] $top
+        rect li [expr {$node_x($k) - $half}] [expr {$y + $diff_surround - 0.08}] [expr {$node_x($k) + $half}] [expr {$top + 0.08}]
+        add_pin node $net $node_x($k) [expr {$y + $diff_surround - 0.08}]
+    }
 
-    # Bring the drain down to its bar
-    set bar_y [expr {$y - 0.35}]
-    rect m1 [expr {$drain_stripe - 0.115}] $bar_y [expr {$drain_stripe + 0.115}] [expr {$stripe_bottom + 0.1}]
-    rect m1 [expr {$drain_stripe - 0.2}] [expr {$bar_y - 0.2}] [expr {$drain_x + 0.2}] [expr {$bar_y + 0.2}]
-    via_m1_m2 $drain_x $bar_y
-    via_m2_m3 $drain_x $bar_y
-    add_pin $drain $drain_x $bar_y
-
-    # Take the gate contact out to its riser
-    set gate_y [expr {$pad_bottom + 0.25}]
-    rect m1 [expr {$source_stripe + 0.165}] $pad_bottom [expr {$gate_x + 0.2}] [expr {$pad_bottom + 0.23}]
-    via_m1_m2 $gate_x $gate_y
-    via_m2_m3 $gate_x $gate_y
-    add_pin $gate $gate_x $gate_y
-
-    # Tie the guard ring at its upper left corner
-    set corner_y [expr {$ring_top - 0.085}]
-    via_li_m1 $bulk_x $corner_y
-    via_m1_m2 $bulk_x $corner_y
-    via_m2_m3 $bulk_x $corner_y
-    add_pin $bulk $bulk_x $corner_y
-
-    return [list [expr {max($ring_right + 1.0, $x + 4 * $riser_pitch)}] [expr {$ring_top + 0.2}]]
+    # Draw the gates with their contacts above the widest part of the strip
+    set k 0
+    foreach gate $gates {
+        set net [lindex $gate 0]
+        set centre $gate_x($k)
+        set contact_y [expr {$y + $widest + $contact_lift + ($k % 2) * $contact_stagger}]
+        rect poly [expr {$centre - $gate_length / 2.0}] [expr {$y - $poly_endcap}] \
+            [expr {$centre + $gate_length / 2.0}] [expr {$contact_y + 0.085}]
+        rect poly [expr {$centre - 0.135}] [expr {$contact_y - 0.165}] [expr {$centre + 0.135}] [expr {$contact_y + 0.165}]
+        centred_box $centre $contact_y 0.17 0.17
+        paint pc
+        rect li [expr {$centre - 0.085}] [expr {$contact_y - 0.165}] [expr {$centre + 0.085}] [expr {$contact_y + 0.165}]
+        add_pin gate $net $centre [expr {$contact_y - 0.165}]
+        incr k
+    }
+    return [list $right [expr {$y + $widest + $contact_lift + $contact_stagger + 0.165}]]
 }
 
-# Collect the rows, groups and devices from the bottom up
-# Each group of PMOS shares one n-well. Devices take the schematic's names without the x.
+# Draw a substrate or well tap and take it down like a node
+proc draw_tap {polarity net x y} {
+    global tap_size
+    set tap [expr {$polarity eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$polarity eq "n" ? "nsc" : "psc"}]
+    set centre_x [expr {$x + $tap_size / 2.0}]
+    set centre_y [expr {$y + $tap_size / 2.0}]
+    rect $tap $x $y [expr {$x + $tap_size}] [expr {$y + $tap_size}]
+    centred_box $centre_x $centre_y 0.17 0.17
+    paint $contact
+    rect li [expr {$centre_x - 0.085}] [expr {$centre_y - 0.165}] [expr {$centre_x + 0.085}] [expr {$centre_y + 0.165}]
+    add_pin node $net $centre_x [expr {$centre_y - 0.165}]
+    return [expr {$x + $tap_size}]
+}
+
+# Collect the rows from the bottom up
+# Each row lists its NMOS strips and its PMOS strips, left to right.
 set rows {}
-proc row {name} {
-    global rows current_row
-    set current_row $name
-    dict set rows $name {}
-}
-proc group {} {
-    global rows current_row
-    dict set rows $current_row [concat [dict get $rows $current_row] [list {}]]
-}
-proc device {name kind w l drain gate source bulk} {
-    global rows current_row device
-    set groups [dict get $rows $current_row]
-    lset groups end [concat [lindex $groups end] $name]
-    dict set rows $current_row $groups
-    set device($name) [list $kind $w $l $drain $gate $source $bulk]
+proc row {name nmos pmos} {
+    global rows
+    dict set rows $name [list $nmos $pmos]
 }
 
 # Output gate and the inverter of b
-# The output gate sits at the left end, so out reaches the cell's edge in a few um.
-row output
-group
-device mn_out_half nfet_01v8 1.26 0.15 s7 half vss vss       ;# s7 stays within one device pitch
-device mn_out_bb nfet_01v8 1.26 0.15 out b_b s7 vss
-group
-device mp_out_bb pfet_01v8 1.26 0.15 out b_b vdd vdd         ;# beside the NMOS that shares out
-device mp_out_half pfet_01v8 1.26 0.15 out half vdd vdd
-device mp_inv_b pfet_01v8 1.26 0.15 b_b b vdd vdd
-group
-device mn_inv_b nfet_01v8 0.63 0.15 b_b b vss vss
+# The NAND's stack node s7 lies inside the NMOS strip.
+row output {
+    {b_b {b 0.63} vss {half 1.26} - {b_b 1.26} out}
+} {
+    {b_b {b 1.26} vdd {b_b 1.26} out {half 1.26} vdd}
+}
 
 # Delay flop on the falling edge
-# Each dynamic node's devices sit side by side across one P to N boundary.
-row delay
-group
-device mp_d_n pfet_01v8 1.26 0.15 s1_n b vdd vdd
-device mp_rst_n pfet_01v8 1.26 0.15 x_n rst s1_n vdd          ;# last of its group, next to x_n's NMOS
-group
-device mn_d_n nfet_01v8 0.84 0.15 s4_n b vss vss
-device mn_clk1_n nfet_01v8 0.84 0.15 x_n clk s4_n vss
-device mn_rst_n nfet_01v8 0.42 0.15 x_n rst vss vss           ;# beside the next group, which x_n drives
-group
-device mp_x_n pfet_01v8 2.1 0.15 s5_n x_n vdd vdd
-device mp_clk2_n pfet_01v8 2.1 0.15 y_n clk s5_n vdd
-group
-device mn_clk2_n nfet_01v8 0.42 0.15 y_n clk vss vss          ;# between the two PMOS groups on y_n
-group
-device mp_y_n pfet_01v8 2.1 0.15 s6_n y_n vdd vdd
-device mp_clk3_n pfet_01v8 2.1 0.15 half clk s6_n vdd
-group
-device mn_y_n nfet_01v8 0.84 0.15 half y_n vss vss
+# x_n and y_n each lie between two gates of one strip, so their contacts are a gate pitch apart.
+row delay {
+    {half {y_n 0.84} vss {b 0.84} - {clk 0.84} x_n {rst 0.42} vss {clk 0.42} y_n}
+} {
+    {x_n {rst 1.26} - {b 1.26} vdd}
+    {y_n {clk 2.1} - {x_n 2.1} vdd {y_n 2.1} - {clk 2.1} half}
+}
 
 # Flop C through the NAND
-row flop_c
-group
-device mp_a_c pfet_01v8 1.26 0.15 s1_c a vdd vdd
-device mp_bb_c pfet_01v8 1.26 0.15 s1_c b_b vdd vdd
-device mp_rst_c pfet_01v8 1.68 0.15 s2_c rst s1_c vdd
-device mp_clk1_c pfet_01v8 1.68 0.15 x_c clk s2_c vdd        ;# last of its group, next to x_c's NMOS
-group
-device mn_bb_c nfet_01v8 1.26 0.15 s3_c b_b vss vss
-device mn_a_c nfet_01v8 1.26 0.15 x_c a s3_c vss
-device mn_rst_c nfet_01v8 0.42 0.15 x_c rst vss vss
-device mn_x_c nfet_01v8 1.26 0.15 y_c x_c ev_c vss            ;# ends x_c and starts y_c
-device mn_clk2_c nfet_01v8 1.26 0.15 ev_c clk vss vss
-group
-device mp_clk2_c pfet_01v8 0.84 0.15 y_c clk vdd vdd
-device mp_y_c pfet_01v8 1.68 0.15 c y_c vdd vdd
-group
-device mn_y_c nfet_01v8 1.26 0.15 dn_c y_c vss vss            ;# first of its group, next to y_c's PMOS
-device mn_clk3_c nfet_01v8 1.26 0.15 c clk dn_c vss
+# The parallel PMOS of the NAND share vdd, and their drain s1_c is contacted at both ends of
+# the pair, one gate pitch from each other.
+row flop_c {
+    {c {clk 1.26} - {y_c 1.26} vss {b_b 1.26} - {a 1.26} x_c {rst 0.42} vss {clk 1.26} - {x_c 1.26} y_c}
+} {
+    {x_c {clk 1.68} - {rst 1.68} s1_c {a 1.26} vdd {b_b 1.26} s1_c}
+    {y_c {clk 0.84} vdd {y_c 1.68} c}
+}
 
-# Flops B and A, drawn alike
+# Flops B and A
 foreach flop {b a} input {c b} output {b a} {
-    row flop_$flop
-    group
-    device mp_d_$flop pfet_01v8 1.26 0.15 s1_$flop $input vdd vdd
-    device mp_clk1_$flop pfet_01v8 1.26 0.15 x_$flop clk s1_$flop vdd   ;# next to x's NMOS
-    group
-    device mn_d_$flop nfet_01v8 0.84 0.15 x_$flop $input vss vss
-    device mn_x_$flop nfet_01v8 1.26 0.15 y_$flop x_$flop ev_$flop vss  ;# ends x and starts y
-    device mn_clk2_$flop nfet_01v8 1.26 0.15 ev_$flop clk vss vss
-    device mn_rst_$flop nfet_01v8 0.42 0.15 y_$flop rst vss vss
-    group
-    device mp_pre_$flop pfet_01v8 1.26 0.15 pr_$flop rst vdd vdd
-    device mp_clk2_$flop pfet_01v8 1.26 0.15 y_$flop clk pr_$flop vdd
-    device mp_y_$flop pfet_01v8 1.68 0.15 $output y_$flop vdd vdd
-    group
-    device mn_y_$flop nfet_01v8 1.26 0.15 dn_$flop y_$flop vss vss   ;# first of its group, next to y's PMOS
-    device mn_clk3_$flop nfet_01v8 1.26 0.15 $output clk dn_$flop vss
+    row flop_$flop [list \
+        [list x_$flop [list $input 0.84] vss {rst 0.42} y_$flop [list x_$flop 1.26] - {clk 1.26} vss [list y_$flop 1.26] - {clk 1.26} $output] \
+    ] [list \
+        [list x_$flop {clk 1.26} - [list $input 1.26] vdd {rst 1.26} - {clk 1.26} y_$flop] \
+        [list vdd [list y_$flop 1.68] $output] \
+    ]
 }
 
-# Find the rows of each net
-set net_rows [dict create]
-dict for {row_name groups} $rows {
-    foreach name [concat {*}$groups] {
-        foreach net [lrange $device($name) 3 6] {
-            if {![dict exists $net_rows $net] || $row_name ni [dict get $net_rows $net]} {
-                dict lappend net_rows $net $row_name
-            }
-        }
-    }
-}
-
-# Order the tracks of a channel
-# The flop's own nodes run next to its devices, so their risers are short and no other
-# net's track lies between them and the devices. The clock runs between vss and vdd, which
-# shield it from those nodes and from the data nets above.
+# Order the tracks of a channel, nearest the strips first
+# A flop's own nodes run next to its strips, so no other net's track lies between them and
+# the devices. In the gate channel the clock runs between vss and vdd tracks, which shield it
+# from those nodes and from the data nets beyond.
 set shared_nets {vss clk vdd rst a b b_b c half out}
-proc net_order {nets} {
+proc net_order {nets side} {
     global shared_nets
     set ordered {}
     foreach net [lsort $nets] {
         if {$net ni $shared_nets} {lappend ordered $net}
     }
+    if {$side eq "gate" && "clk" in $nets} {
+        set nets [concat $nets vss vdd]
+    }
     foreach net $shared_nets {
-        if {$net in $nets} {lappend ordered $net}
+        if {$net in $nets && $net ni $ordered} {lappend ordered $net}
     }
     return $ordered
 }
 
-# Order the spines from the left edge
-# The clock spine sits between vss and vdd. The ports' stubs run left to the cell's edge.
-set spine_nets {}
-foreach net {vss clk vdd rst a b b_b c half} {
-    if {[llength [dict get $net_rows $net]] > 1} {lappend spine_nets $net}
+# Place the spines
+# The clock spine sits between vss and vdd, and the ports leave on stubs to the left edge.
+set spine_nets {vss clk vdd rst a b b_b c half}
+set spine_x 0.8
+foreach net $spine_nets {
+    set spine($net) $spine_x
+    set spine_x [expr {$spine_x + $spine_pitch}]
 }
-set spine_left 1.0
-set rows_left [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.5}]
+set rows_left [expr {$spine_x + 0.5}]
 
 load div5 -silent
 snap internal
 drc off
 
-set row_y 3.0
+set row_base 0.4
 set channels {}
-set row_extents {}
-dict for {row_name groups} $rows {
+dict for {row_name regions} $rows {
     puts "div5: placing row $row_name"
+    lassign $regions nmos pmos
     set row_pins {}
+
+    # Size the node channel under the row
+    set node_nets {}
+    set gate_nets {}
+    foreach strip [concat $nmos $pmos] {
+        foreach {node gate} [concat $strip {{}}] {
+            if {$node ne "-" && $node ni $node_nets} {lappend node_nets $node}
+            if {$gate ne "" && [lindex $gate 0] ni $gate_nets} {lappend gate_nets [lindex $gate 0]}
+        }
+    }
+    if {"vss" ni $node_nets} {lappend node_nets vss}
+    if {"vdd" ni $node_nets} {lappend node_nets vdd}
+    set node_order [net_order $node_nets node]
+    set strip_y [expr {$row_base + $channel_margin + [llength $node_order] * $track_pitch + 0.3}]
+
+    # Place the NMOS region after its tap
     set x $rows_left
-    set row_top $row_y
-    set well_fills {}
-    foreach group $groups {
-        set group_left $x
-        set group_top $row_y
-        foreach name $group {
-            lassign $device($name) kind w l drain gate source bulk
-            lassign [place_mos $name $kind $w $l $drain $gate $source $bulk $x $row_y] x top
-            set group_top [expr {max($group_top, $top)}]
+    set x [expr {[draw_tap p vss $x $strip_y] + $strip_gap}]
+    set strip_top $strip_y
+    foreach strip $nmos {
+        lassign [draw_strip n $strip $x $strip_y] right top
+        set strip_top [expr {max($strip_top, $top)}]
+        set x [expr {$right + $strip_gap}]
+    }
+
+    # Place the PMOS region and its tap inside one well
+    set well_left [expr {$x - $strip_gap + $well_gap}]
+    set x [expr {$well_left + $well_surround}]
+    set widest_p 0
+    foreach strip $pmos {
+        lassign [draw_strip p $strip $x $strip_y] right top
+        set strip_top [expr {max($strip_top, $top)}]
+        foreach {node gate} [concat $strip {{}}] {
+            if {$gate ne ""} {set widest_p [expr {max($widest_p, [lindex $gate 1])}]}
         }
-        set row_top [expr {max($row_top, $group_top)}]
-        if {[string index $kind 0] eq "p"} {
-            lappend well_fills [list [expr {$group_left - 0.265}] [expr {$row_y - 0.265}] \
-                [expr {$x - 1.0 + 0.1}] [expr {$group_top + 0.1}]]
-            # Leave room for the well spacing to the next NMOS ring
-            set x [expr {$x + 2.0}]
+        set x [expr {$right + $strip_gap}]
+    }
+    set x [draw_tap n vdd $x $strip_y]
+    set row_right [expr {$x + $well_surround}]
+    rect nwell $well_left [expr {$strip_y - $well_surround}] $row_right [expr {$strip_y + $widest_p + $well_surround}]
+
+    # Assign the tracks of both channels
+    set y_track [expr {$strip_y - 0.3 - $track_width / 2.0}]
+    foreach net $node_order {
+        set track($row_name,node,$net) $y_track
+        set y_track [expr {$y_track - $track_pitch}]
+    }
+    set gate_order [net_order $gate_nets gate]
+    set y_track [expr {$strip_top + 0.3 + $track_width / 2.0}]
+    foreach net $gate_order {
+        set track($row_name,gate,$net) $y_track
+        set y_track [expr {$y_track + $track_pitch}]
+    }
+    set row_top [expr {$y_track - $track_pitch + $track_width / 2.0}]
+
+    # Run each pin on local interconnect to its track
+    foreach pin $row_pins {
+        lassign $pin side net pin_x pin_y
+        set y_track $track($row_name,$side,$net)
+        rect li [expr {$pin_x - 0.085}] $pin_y [expr {$pin_x + 0.085}] $y_track
+        rect li [expr {$pin_x - 0.085}] [expr {$y_track - 0.085}] [expr {$pin_x + 0.085}] [expr {$y_track + 0.085}]
+        via_li_m1 $pin_x $y_track
+        lappend span($row_name,$side,$net) $pin_x
+    }
+
+    # Join the nets that leave on both sides of the strips
+    set jumper_nets {}
+    foreach net $gate_order {
+        if {$net in $spine_nets} continue
+        if {[info exists track($row_name,node,$net)] && [info exists span($row_name,gate,$net)]} {
+            lappend jumper_nets $net
         }
     }
-    set row_right $x
-
-    # Fill the well between devices of one group
-    foreach fill $well_fills {
-        rect nwell {*}$fill
+    set last_jumper -1e9
+    foreach net $jumper_nets {
+        set pins [concat $span($row_name,node,$net) $span($row_name,gate,$net)]
+        set jumper_x [expr {max([tcl::mathfunc::min {*}$pins], $last_jumper + $jumper_pitch)}]
+        set last_jumper $jumper_x
+        set low $track($row_name,node,$net)
+        set high $track($row_name,gate,$net)
+        rect m2 [expr {$jumper_x - 0.13}] $low [expr {$jumper_x + 0.13}] $high
+        via_m1_m2 $jumper_x $low
+        via_m1_m2 $jumper_x $high
+        lappend span($row_name,node,$net) $jumper_x
+        lappend span($row_name,gate,$net) $jumper_x
     }
 
-    # Assign one track a net above the row
-    set row_nets {}
-    foreach pin $row_pins {
-        set net [lindex $pin 0]
-        if {$net ni $row_nets} {lappend row_nets $net}
+    # Draw the tracks, from the spine where the net has one
+    foreach side {node gate} {
+        set order [expr {$side eq "node" ? $node_order : $gate_order}]
+        foreach net $order {
+            set y_track $track($row_name,$side,$net)
+            set ends [expr {[info exists span($row_name,$side,$net)] ? $span($row_name,$side,$net) : {}}]
+            if {$net in $spine_nets} {
+                lappend ends $spine($net)
+                via_m1_m2 $spine($net) $y_track
+                lappend spine_span($net) $y_track
+            }
+            if {$net in {vss vdd}} {lappend ends $row_right}
+            set half [expr {$track_width / 2.0}]
+            rect m1 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y_track - $half}] \
+                [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y_track + $half}]
+        }
     }
-    set row_nets [net_order $row_nets]
-    set track_y [expr {$row_top + 1.0}]
-    foreach net $row_nets {
-        set track($row_name,$net) $track_y
-        set track_y [expr {$track_y + $track_pitch}]
-    }
-
-    # Run each pin up to its track
-    foreach pin $row_pins {
-        lassign $pin net pin_x pin_y
-        set y_track $track($row_name,$net)
-        set half [expr {$riser_width / 2.0}]
-        rect m3 [expr {$pin_x - $half}] $pin_y [expr {$pin_x + $half}] $y_track
-        via_m2_m3 $pin_x $y_track
-        lappend track_span($row_name,$net) $pin_x
-    }
-    lappend channels $row_name $row_nets
-    lappend row_extents $row_name [list $row_y $row_top $track_y $row_right]
-    set row_y [expr {$track_y + 2.0}]
+    set row_base [expr {$row_top + $channel_margin}]
 }
 
-# Draw the tracks, with a spine on the left for each net that spans rows
-set spine_x [expr {$spine_left + 0.5}]
-foreach net [concat $spine_nets [lsort [dict keys $net_rows]]] {
-    if {[info exists drawn($net)]} continue
-    set drawn($net) 1
-    set track_list {}
-    foreach {row_name row_nets} $channels {
-        if {$net in $row_nets} {lappend track_list $row_name}
-    }
-    set half [expr {$track_width / 2.0}]
-    if {[llength $track_list] > 1} {
-        set low 1e9
-        set high -1e9
-        foreach row_name $track_list {
-            set y_track $track($row_name,$net)
-            set low [expr {min($low, $y_track)}]
-            set high [expr {max($high, $y_track)}]
-            rect m2 [expr {$spine_x - 0.25}] [expr {$y_track - $half}] \
-                [expr {[tcl::mathfunc::max {*}$track_span($row_name,$net)] + 0.25}] [expr {$y_track + $half}]
-            via_m2_m3 $spine_x $y_track
-        }
-        rect m3 [expr {$spine_x - $riser_width / 2.0}] $low [expr {$spine_x + $riser_width / 2.0}] $high
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
-    } else {
-        set row_name [lindex $track_list 0]
-        set y_track $track($row_name,$net)
-        rect m2 [expr {[tcl::mathfunc::min {*}$track_span($row_name,$net)] - 0.25}] [expr {$y_track - $half}] \
-            [expr {[tcl::mathfunc::max {*}$track_span($row_name,$net)] + 0.25}] [expr {$y_track + $half}]
-    }
+# Draw the spines
+foreach net $spine_nets {
+    set low [tcl::mathfunc::min {*}$spine_span($net)]
+    set high [tcl::mathfunc::max {*}$spine_span($net)]
+    rect m2 [expr {$spine($net) - $spine_width / 2.0}] [expr {$low - 0.18}] \
+        [expr {$spine($net) + $spine_width / 2.0}] [expr {$high + 0.18}]
 }
 
 # Label the ports at the left edge
-# The clock enters on flop B's track, which lies midway between the tracks of flops A and C,
-# so the spine gives those two the same length. out and vdd leave from the output row, vss
-# and rst from the delay row at the bottom of their spines.
-set port_rows {clk flop_b rst delay out output vdd output vss output}
+# The clock enters on flop B's gate channel, midway between those of flops A and C, so the
+# spine gives those two the same length. out leaves from the bottom row.
+set port_tracks {clk {flop_b gate} rst {delay gate} out {output node} vdd {output node} vss {output node}}
 set port_index 0
-foreach {net row_name} $port_rows {
+foreach {net place} $port_tracks {
     incr port_index
-    set y_track $track($row_name,$net)
+    lassign $place row_name side
+    set y_track $track($row_name,$side,$net)
     set half [expr {$track_width / 2.0}]
-    rect m2 0 [expr {$y_track - $half}] [expr {[info exists spine($net)] ? $spine($net) : [tcl::mathfunc::min {*}$track_span($row_name,$net)]}] [expr {$y_track + $half}]
-    set_box 0 [expr {$y_track - $half}] 0.4 [expr {$y_track + $half}]
-    label $net w metal2
+    set inner [expr {[info exists spine($net)] ? $spine($net) : [tcl::mathfunc::min {*}$span($row_name,$side,$net)]}]
+    rect m1 0 [expr {$y_track - $half}] $inner [expr {$y_track + $half}]
+    set_box 0 [expr {$y_track - $half}] 0.23 [expr {$y_track + $half}]
+    label $net w metal1
     port make $port_index
 }
 
