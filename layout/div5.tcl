@@ -1,12 +1,5 @@
 # Divide-by-5 prescaler layout
 
-# Every series stack is one diffusion strip, so the nodes inside a stack carry no wiring. Each
-# row holds one flop: an NMOS region with its substrate tap, then an n-well with the PMOS strips
-# and its tap. Contacts leave each strip downward on local interconnect to the node channel
-# under the row, and gates leave upward to the gate channel above it. Both channels run on
-# metal 1, a net in both channels of a row joins them on a metal 2 jumper, and nets that span
-# rows run on metal 2 spines at the left edge.
-
 # Strip geometry from the kit's rules (sky130A.tcl ruleset)
 set gate_pitch 0.44
 set gate_length 0.15
@@ -28,7 +21,7 @@ set contact_stagger 0.54
 # Channel pitches
 set track_pitch 0.46
 set track_width 0.23
-set spine_pitch 0.5
+set spine_pitch 0.6
 set spine_width 0.26
 set jumper_pitch 0.5
 set channel_margin 0.45
@@ -73,6 +66,9 @@ proc add_pin {side net x y} {
 }
 
 # Draw one strip of gates in series along x
+# A series stack is one strip, so the node inside the stack carries no wiring. Contacts leave
+# downward on local interconnect to the node channel under the row, gates upward to the gate
+# channel above it.
 # items alternate node and gate: a node is a net, or "-" for a stack node with no contact,
 # and a gate is {net width}. The strip sits on y with its bottom edge aligned. Returns the
 # right end of its diffusion.
@@ -206,14 +202,21 @@ row flop_c {
     {y_c {clk 0.84} vdd {y_c 1.68} c}
 }
 
-# Flops B and A
-foreach flop {b a} input {c b} output {b a} {
-    row flop_$flop [list \
-        [list x_$flop [list $input 0.84] vss {rst 0.42} y_$flop [list x_$flop 1.26] - {clk 1.26} vss [list y_$flop 1.26] - {clk 1.26} $output] \
-    ] [list \
-        [list x_$flop {clk 1.26} - [list $input 1.26] vdd {rst 1.26} - {clk 1.26} y_$flop] \
-        [list vdd [list y_$flop 1.68] $output] \
-    ]
+# Flop B, drawn from its output
+# b reaches four rows, so its contacts sit at the left end of each region, next to its spine.
+row flop_b {
+    {b {clk 1.26} - {y_b 1.26} vss {clk 1.26} - {x_b 1.26} y_b {rst 0.42} vss {c 0.84} x_b}
+} {
+    {b {y_b 1.68} vdd}
+    {y_b {clk 1.26} - {rst 1.26} vdd {c 1.26} - {clk 1.26} x_b}
+}
+
+# Flop A, drawn from its input
+row flop_a {
+    {x_a {b 0.84} vss {rst 0.42} y_a {x_a 1.26} - {clk 1.26} vss {y_a 1.26} - {clk 1.26} a}
+} {
+    {x_a {clk 1.26} - {b 1.26} vdd {rst 1.26} - {clk 1.26} y_a}
+    {vdd {y_a 1.68} a}
 }
 
 # Order the tracks of a channel, nearest the strips first
@@ -237,8 +240,10 @@ proc net_order {nets side} {
 }
 
 # Place the spines
-# The clock spine sits between vss and vdd, and the ports leave on stubs to the left edge.
-set spine_nets {vss clk vdd rst a b b_b c half}
+# The clock spine sits between vss and vdd. rst runs outermost, because beside the spine of b
+# it took 5 fF from b and kicked the reset devices of every flop. The ports leave on stubs to
+# the left edge.
+set spine_nets {rst vss clk vdd b half b_b a c}
 set spine_x 0.8
 foreach net $spine_nets {
     set spine($net) $spine_x
@@ -252,6 +257,9 @@ drc off
 
 set row_base 0.4
 set channels {}
+# Place each row over its node channel
+# A row holds one flop: an NMOS region with its substrate tap, then an n-well with the PMOS
+# strips and its tap. A net in both channels of a row joins them on a metal 2 jumper.
 dict for {row_name regions} $rows {
     puts "div5: placing row $row_name"
     lassign $regions nmos pmos
@@ -386,6 +394,11 @@ foreach {net place} $port_tracks {
     set_box 0 [expr {$y_track - $half}] 0.23 [expr {$y_track + $half}]
     label $net w metal1
     port make $port_index
+}
+
+# Report the clock spine's length from the port to each flop
+foreach row_name {flop_a flop_b flop_c delay} {
+    puts [format "div5: clock spine to %s %.2f um" $row_name [expr {abs($track($row_name,gate,clk) - $track(flop_b,gate,clk))}]]
 }
 
 # Write the GDS
