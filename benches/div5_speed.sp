@@ -61,19 +61,16 @@ while fstep le ceiling
   let supply = v(vdd)[0]
   let half = supply/2
 
-  * Flag the rising edges of clk and out
+  * Flag the rising edges of clk
   let steps = length(time)
   let later = time[1,steps-1]
   let high = v(clk) gt half
   let clock_up = high[1,steps-1]*(1 - high[0,steps-2])
-  let high = v(out) gt half
-  let out_up = high[1,steps-1]*(1 - high[0,steps-2])
 
   * Check the clock over the last 40 periods
   let window = time ge (tstop - 40*tp)
   let last = later ge (tstop - 40*tp)
   let clock_edges = mean(clock_up*last)*(steps - 1)
-  let out_edges = mean(out_up*last)*(steps - 1)
   let clock_top = vecmax(v(clk)*window)/supply
   let clock_bottom = vecmin(v(clk) + supply*(1 - window))/supply
   let clock_good = (abs(clock_edges - 40) le 1) and (clock_top gt 0.9) and (clock_bottom lt 0.1)
@@ -86,8 +83,10 @@ while fstep le ceiling
   let after_release = later gt 2e-9
   let start5 = mean(clock_up*after_release*(later lt five_first))*(steps - 1)
 
-  * Check every period of out over the last 40 clock periods
-  * A count that alternates between two lengths keeps the edge count, so each period is read.
+  * Check every period of out over the last 41 clock periods
+  * Each period is read, because a count that alternates between two lengths keeps the mean
+  * period. Counting edges in a fixed window is avoided, since an edge of out can fall on the
+  * window's end at some frequencies and be counted twice.
   let window_start = tstop - 41*tp
   let periods_good = 1
   let previous = 0
@@ -103,8 +102,8 @@ while fstep le ceiling
       let previous = edge
     end
   end
-  let counted = (five_first gt 0) and (start5 gt 4.5) and (start5 lt 6.5) and periods_good and (abs(out_edges - 8) le 0.5)
-  echo "step $&fstep Hz: clk $&clock_edges edges in the last 40 periods, from $&clock_bottom to $&clock_top of vdd; out $&out_edges edges, periods within a quarter clock of 5: $&periods_good; div5 starts after $&start5 clock edges"
+  let counted = (five_first gt 0) and (start5 gt 4.5) and (start5 lt 6.5) and periods_good
+  echo "step $&fstep Hz: clk $&clock_edges edges in the last 40 periods, from $&clock_bottom to $&clock_top of vdd; out periods within a quarter clock of 5: $&periods_good; div5 starts after $&start5 clock edges"
 
   * Go on, refine or stop
   if counted
@@ -140,7 +139,10 @@ end
 if fmax eq 0
   echo "error: div5 does not count at the first step"
 end
-if (fail eq 0) and (fmax gt 0)
+if clock_fail gt 0
+  echo "error: the clock fails at $&clock_fail Hz, before div5"
+end
+if (fail eq 0) and (clock_fail eq 0) and (fmax gt 0)
   echo "error: the sweep found no failure of div5 below $&ceiling Hz"
 end
 
