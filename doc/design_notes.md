@@ -158,6 +158,43 @@ With them the PFD's reset pulse read 352 to 367 ps at ss_cold, against 350 ps. T
 
 The divider bench now steps upward by 100 MHz until the count fails and then by 25 MHz from the last count that held, and checks clk_div at every step. It reads 2.025 GHz at ss_hot, where div5 drops a count at 2.05 GHz with a clean clock, and 2.6, 1.825 and 3.275 GHz at tt, ss_cold and ff_cold. At ss_cold the clock buffer fails first, at 1.6 GHz (its squarer no longer reaches the rail with the loads), so the bench reads the divider's own limit there with a direct clock; the macro runs the buffer at 1 GHz. A sweep that finds no failure prints no maximum. At ff_cold the bench's start-state part still falls back to a transient operating point and prints no lock-up figure, as before the loads; the divider's rows run at ss_hot only, so CI does not meet it, and it is open. These figures come from `signoff sim signoff/tulsyn.toml pfd pfd_gain release vco_buf vco_start divider --corner tt,ss_hot,ss_cold,ff_cold -j 3` on the netlists of commit 613fb28, against the same command on commit c17e4f1.
 
+### Drawing div5
+
+div5 is one drawn cell, 16.45 by 45.30 um (745 um2), drawn by `layout/div5.tcl` in Magic from painted diffusion, poly and contacts with explicit wires. Each flop is one row with its NMOS strips and substrate tap on the left and its PMOS strips and well tap in one n-well on the right, and the output NAND with the inverter of b forms the bottom row. Every series stack is one diffusion strip, so the 18 stack nodes have no contact and no wire. Contacts leave each strip downward on local interconnect to a metal 1 channel under the row, and gates leave upward to a metal 1 channel above it. A flop's x and y nodes take the tracks next to its strips and join the two channels on a metal 2 jumper inside the row. The clock track of each gate channel lies between a vss and a vdd track, so no data track and no other row's clock lies beside a dynamic node. Nets that span rows run on metal 2 spines at the left edge, where every port is labelled on metal 1. The clock enters on flop B's channel, 9.55 um of spine from flop A's and 10.01 um from flop C's, and the delay flop, which samples on the falling edge, sits 20.02 um away.
+
+- The first drawing placed every device as a kit generator cell in its own guard ring and took every terminal to a channel track (69 by 81 um). Its extraction divided correctly up to 0.875 GHz at tt, against 2.975 GHz for the schematic without wiring. Each stack node carried 3 to 4 fF of riser and track, b carried 44 fF and clk 77 fF. With the stack nodes' extracted capacitance added alone, the schematic no longer counted at 0.8 GHz at ss_hot, and tighter pitches in the same style gave only 0.825 GHz at ss_hot. The stacks are now diffusion strips, which leaves 0.01 to 0.04 fF on each stack node.
+- With the rst spine between the spines of b and b_b, b coupled 5.1 fF into rst, which the reset devices of every flop see. rst now runs outermost, which moved ss_cold from 1.225 to 1.25 GHz and ss_hot from 1.375 to 1.4 GHz. Spreading the spines from 0.5 to 0.8 um moved neither corner by more than one 25 MHz step, so the spines stay at 0.6 um.
+- The first speed bench counted the rising edges of out in a window of 40 clock periods. At ff_cold on the schematic with the wiring estimates an edge fell on the window's end at 1.5 GHz and was counted twice, so the bench read 1.475 GHz. The bench now reads each of the last 8 periods of out, which gives 3.275 GHz there, as the divider bench does.
+
+`signoff/div5.toml` signs the cell off with the kit's DRC decks, LVS against `spice/div5.sp` and the capacitance extraction. Its row div5_speed reads the highest clock at which div5 counts by five from its reset, with a clean clock through a copy of the VCO buffer's divider driver, the 10 fF of clk_div's top-level wire, and out loaded by a copy of div8's first stage and the 5 fF of div5_out's wire (`benches/div5_speed.sp`). The sweep steps by 100 MHz and then by 25 MHz from the last count that held. The extraction holds 52 devices, one for each of the schematic's 52 instances.
+
+| Corner | Extracted layout | Schematic, no wiring | Schematic with the former estimates |
+|---|---|---|---|
+| tt | 1.775 GHz | 2.975 GHz | 2.6 GHz |
+| ss_hot | 1.4 GHz | 2.325 GHz | 2.025 GHz |
+| ss_cold | 1.25 GHz | 2.075 GHz | 1.825 GHz |
+| ff_cold | 2.225 GHz | 3.75 GHz | 3.275 GHz |
+
+The limit is 1.15 GHz at every corner, so the row is met with 100 MHz to spare at ss_cold. The extracted column comes from `signoff run signoff/div5.toml -j 2` on commit 9090f35 (SIGNOFF PASS), the schematic column from `signoff sim signoff/div5.toml div5_speed --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic` on the same commit, and the last column from the same command on a copy of that commit with the `spice/div5.sp` of commit 7f9d1ab, whose figures equal the divider bench's. `benches/div5_states.sp` starts div5 from each of the 16 states of a, b, c and half with the reset held off, and on the extraction at ss_hot every state enters the count (`signoff sim signoff/div5.toml div5_states --corner ss_hot -j 1`, div5_stuck_states = 0, no transient operating point). No row reads it, so `signoff run` does not run it.
+
+### div5's wiring against its estimates
+
+The schematic no longer carries estimated wire loads, because LVS refuses ideal elements and the extraction carries the real wiring. The table gives each former estimate against the extracted capacitance of the same net, summed over every capacitor on the net (`signoff extract signoff/div5.toml div5` on commit 9090f35). The 31 nets carried 19.8 fF of estimates and carry 73.0 fF in the extraction. The nets that span rows carry 4 to 6 times their estimate, mostly in their spines and in the coupling beside them, the x and y nodes 2 to 4 times, and the stack nodes almost nothing. s1_c is the one stack node with a wire, because the two PMOS of the NAND in parallel share it with the reset PMOS. clk, rst and out carried no estimate inside the block and carry 25.1, 19.7 and 2.2 fF.
+
+| Net | Estimate | Extracted | Of which to vdd and vss |
+|---|---|---|---|
+| a | 0.8 fF | 7.62 fF | 3.01 fF |
+| b | 3.0 fF | 16.49 fF | 9.44 fF |
+| c | 1.6 fF | 7.94 fF | 4.06 fF |
+| b_b | 2.8 fF | 10.38 fF | 3.97 fF |
+| half | 0.8 fF | 4.44 fF | 2.92 fF |
+| x_a, x_b, x_c, x_n | 0.8 fF each | 2.13, 2.30, 2.22, 2.52 fF | 0.71 to 0.88 fF |
+| y_a, y_b, y_c, y_n | 1.0 fF each | 3.79, 3.43, 4.42, 4.18 fF | 1.85 to 2.45 fF |
+| s1_c | 0.2 fF | 0.65 fF | 0.36 fF |
+| the other 17 stack nodes | 0.2 fF each | 0.01 to 0.04 fF | 0.02 fF or less |
+
+The speed is most sensitive to b and b_b. With every capacitor on those two nets scaled by 0.3, the extraction at ss_cold counts up to 1.525 GHz instead of 1.25 GHz. The same scaling on the x and y nodes gives 1.4 GHz, and on clk 1.325 GHz. These come from ngspice runs by hand of the ss_cold deck of the sign-off run on commit 9090f35, with the capacitors scaled in its copy of the extraction.
+
 ## Loop model
 
 ### Switching charge in the model
