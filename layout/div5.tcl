@@ -168,7 +168,8 @@ proc draw_tap {polarity net x y} {
 }
 
 # Collect the rows from the bottom up
-# Each row lists its NMOS strips and its PMOS strips, left to right.
+# Each row lists its NMOS strips and its PMOS strips, left to right. The widths are those of
+# spice/div5.sp, and every gate is 0.15 um long.
 set rows {}
 proc row {name nmos pmos} {
     global rows
@@ -176,7 +177,8 @@ proc row {name nmos pmos} {
 }
 
 # Output gate and the inverter of b
-# The NAND's stack node s7 lies inside the NMOS strip.
+# b enters on the first gate of each region, next to its spine. The NAND's stack node s7 lies
+# inside the NMOS strip.
 row output {
     {b_b {b 0.63} vss {half 1.26} - {b_b 1.26} out}
 } {
@@ -212,6 +214,7 @@ row flop_b {
 }
 
 # Flop A, drawn from its input
+# b enters on the first NMOS gate, next to its spine, and a leaves at the right ends.
 row flop_a {
     {x_a {b 0.84} vss {rst 0.42} y_a {x_a 1.26} - {clk 1.26} vss {y_a 1.26} - {clk 1.26} a}
 } {
