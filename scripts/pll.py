@@ -228,19 +228,22 @@ CURVE_PERIODS = 20
 STOP_MARGIN = 1e-3
 
 
-def trim_part(runner, corner, whole=False):
+def trim_part(runner, corner, whole=False, read_all=False):
     """The production trim at 27 C and 1.8 V on the corner's process.
 
     The simulated tester steps the band code upward in one run and stops
     after the first code that reads above 25 MHz, as the procedure does; the
     procedure then takes the readings it asks for. `whole` runs it on the
-    whole macro instead of the test-mode top level.
+    whole macro instead of the test-mode top level. `read_all` lets the
+    tester step on to code 7, for the trim's range; the procedure reads the
+    same waveform up to its stop, so it keeps the same code.
     """
     from scripts.trim import TARGET_HZ, TrimError, trim
 
     steps = [(code, TRIM_VDD / 2) for code in range(8)]
     readings = staircase(runner, corner, steps, "div_out", DIVIDE, 1, CODE_SETTLE, "trim", "trim",
-                         vdd=TRIM_VDD, temp=TRIM_TEMP, stop_above=TARGET_HZ, whole=whole)
+                         vdd=TRIM_VDD, temp=TRIM_TEMP, stop_above=None if read_all else TARGET_HZ,
+                         whole=whole)
 
     def read(code):
         if code >= len(readings):
@@ -249,6 +252,8 @@ def trim_part(runner, corner, whole=False):
 
     result = trim(read)
     print(f"trim: {result.summary()}", flush=True)
+    if read_all:
+        result.range_readings = dict(enumerate(readings))
     return result
 
 

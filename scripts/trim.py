@@ -16,6 +16,8 @@ class TrimResult:
     code: int
     out_of_range: bool
     readings: dict = field(default_factory=dict)
+    # Every code that the tester read, where it stepped on past the procedure's stop
+    range_readings: dict = field(default_factory=dict)
 
     def summary(self):
         state = "out of range" if self.out_of_range else "in range"
