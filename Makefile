@@ -95,7 +95,7 @@ agreement: setup
 # and the target fails unless a new one was written.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := cp
+LAYOUT_CELLS := cp vco_buf
 
 layout:
 	for cell in $(LAYOUT_CELLS); do \
