@@ -295,19 +295,26 @@ set rows {
 }
 
 # Order the tracks of a channel from the row outward
-# Each entry names the p half's net and the n half's net. A rail runs between gate and amp
-# to keep the amplifier's Miller coupling off the input. clk_div runs outermost, next to the
-# quiet en_b, and en takes its place in the p half.
+# Each entry names the p half's net and the n half's net. The half's own sq net runs first,
+# because it has the most risers, and the other half's sq net runs near the far end. Nets that
+# swing in antiphase are kept apart, because their coupling counts twice: a quiet net runs
+# between gate and amp, and each sq net runs beside nets of its own phase.
 set track_roles {
-    {gate_p gate_n} {vss vss} {vdd vdd} {amp_p amp_n} {foot_p head_n} {sq_p sq_n} {sq_n sq_p}
-    {dummy div_pre} {pre_p pre_n} {clk_out clk_out_b} {en_b en_b} {en clk_div}
+    {sq_p sq_n} {clk_out clk_out_b} {en clk_div} {pre_p pre_n} {amp_p amp_n} {foot_p head_n}
+    {gate_p gate_n} {vss vss} {vdd vdd} {dummy div_pre} {sq_n sq_p} {en_b en_b}
 }
 
-# Spines, from left to right
-# The input stage's nets climb on the left, every other net on the right beyond the rows.
+# Spines
+# The input stage's nets climb on the left with a vss shield between them. The other nets
+# climb in aisles beside the devices that they join, so the fast nets stay short: sq_p and
+# sq_n either side of vss after the lock stage, and the predriver's nets before the drivers.
 # A net of one half shares its column with the net at its mirror place in the other half.
-set left_spines {{gate_p gate_n} {amp_p amp_n}}
-set right_spines {{dummy div_pre} sq_p vss sq_n {pre_p pre_n} vdd {clk_out clk_out_b} en_b {en clk_div}}
+set left_spines {{gate_p gate_n} shield {amp_p amp_n}}
+set aisles {
+    4 {sq_p vss sq_n}
+    6 {{dummy div_pre} {pre_p pre_n} vdd}
+    8 {{clk_out clk_out_b} en_b {en clk_div}}
+}
 
 # Coupling capacitors and bias resistors
 # The top plate faces the tank node and the bottom plate the amplifier's gate: the bottom
@@ -326,6 +333,29 @@ drc off
 
 set spine_left 0.5
 set rows_left [expr {$spine_left + [llength $left_spines] * $spine_pitch + 2.5}]
+
+# Place the slots and the aisles after them
+set slot_x {}
+set x $rows_left
+for {set slot 1} {$slot <= 8} {incr slot} {
+    lappend slot_x $x
+    set x [expr {$x + $slot_width}]
+    if {[dict exists $aisles $slot]} {
+        set column_x [expr {$x + 0.6}]
+        foreach column [dict get $aisles $slot] {
+            foreach net $column {lappend spine($net) $column_x}
+            set column_x [expr {$column_x + $spine_pitch}]
+        }
+        set x [expr {$column_x - 0.6}]
+    }
+}
+set slots_right $x
+set spine_x $spine_left
+foreach column $left_spines {
+    foreach net $column {lappend spine($net) $spine_x}
+    set spine_x [expr {$spine_x + $spine_pitch}]
+}
+
 set row_y 2.0
 set channels {}
 set row_right $rows_left
@@ -358,14 +388,14 @@ foreach {row_name slots} $rows {
             set x [expr {$x + $resistor_width + 1.5}]
         } else {
             set slot_index [expr {$side eq "p" ? 0 : 1}]
-            foreach slot $slots {
+            foreach slot $slots x $slot_x {
                 set name [lindex $slot $slot_index]
                 if {$name ne "-"} {
                     lassign $device($name) kind w l fingers drain gate source bulk
                     place_mos $name $kind $w $l $fingers $drain $gate $source $bulk $x $row_y
                 }
-                set x [expr {$x + $slot_width}]
             }
+            set x $slots_right
             if {$row_name eq "pmos"} {
                 # Fill one well under the whole row
                 rect nwell [expr {$rows_left - 0.265}] [expr {$row_y - 0.265}] [expr {$x - 1.0 + 0.1}] [expr {$row_top + 0.1}]
@@ -410,18 +440,6 @@ foreach {row_name slots} $rows {
     set row_y [expr {$track_y + 2.0}]
 }
 
-# Place the spine columns
-set spine_x $spine_left
-foreach column $left_spines {
-    foreach net $column {set spine($net) $spine_x}
-    set spine_x [expr {$spine_x + $spine_pitch}]
-}
-set spine_x [expr {$row_right + 1.0}]
-foreach column $right_spines {
-    foreach net $column {set spine($net) $spine_x}
-    set spine_x [expr {$spine_x + $spine_pitch}]
-}
-
 # Draw the tracks and spines
 # A spine runs on metal 3 between the highest and lowest tracks of its net in either half.
 set half [expr {$track_width / 2.0}]
@@ -432,8 +450,10 @@ foreach side {p n} {
             set y_track $track($side,$row_name,$net)
             set xs $track_span($key)
             if {[info exists spine($net)]} {
-                lappend xs $spine($net)
-                via_m2_m3 $spine($net) $y_track
+                foreach column_x $spine($net) {
+                    lappend xs $column_x
+                    via_m2_m3 $column_x $y_track
+                }
                 lappend spine_y($net) [side_y $y_track]
             }
             rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y_track - $half}] \
@@ -449,7 +469,25 @@ foreach net [array names spine_y] {
         puts "vco_buf: net $net has a spine but only one track"
         exit 1
     }
-    rect m3 [expr {$spine($net) - $riser_width / 2.0}] $low [expr {$spine($net) + $riser_width / 2.0}] $high
+    foreach column_x $spine($net) {
+        rect m3 [expr {$column_x - $riser_width / 2.0}] $low [expr {$column_x + $riser_width / 2.0}] $high
+    }
+}
+
+# Shield the input spines
+# The shield is a vss spine of each half, fed from the vss tracks of that half, that runs the
+# whole length of gate's spine.
+foreach side {p n} {
+    set shield_x [lindex $spine(shield) 0]
+    set low $track($side,passives,vss)
+    set high [tcl::mathfunc::max $track($side,nmos,gate_[set side]) $track($side,pmos,gate_[set side])]
+    rect m3 [expr {$shield_x - $riser_width / 2.0}] $low [expr {$shield_x + $riser_width / 2.0}] $high
+    foreach row_name {passives nmos} {
+        set y_track $track($side,$row_name,vss)
+        via_m2_m3 $shield_x $y_track
+        set right [tcl::mathfunc::min {*}$track_span($side,$row_name,vss)]
+        rect m2 [expr {$shield_x - 0.25}] [expr {$y_track - $half}] [expr {$right + 0.25}] [expr {$y_track + $half}]
+    }
 }
 
 # Bring lp and ln in on metal 4 at the left edge, either side of the axis
@@ -473,7 +511,7 @@ foreach net {lp ln clk_div clk_out clk_out_b en vdd vss} {
         if {$net in {clk_out_b clk_div}} {
             set y_label [expr {[tcl::mathfunc::min {*}$spine_y($net)] + 0.3}]
         }
-        centred_box $spine($net) $y_label 0.3 0.3
+        centred_box [lindex $spine($net) end] $y_label 0.3 0.3
         label $net c metal3
     }
     port make $port_index
