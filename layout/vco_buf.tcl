@@ -341,12 +341,12 @@ for {set slot 1} {$slot <= 8} {incr slot} {
     lappend slot_x $x
     set x [expr {$x + $slot_width}]
     if {[dict exists $aisles $slot]} {
-        set column_x [expr {$x + 0.6}]
+        set column_x [expr {$x + 0.2}]
         foreach column [dict get $aisles $slot] {
             foreach net $column {lappend spine($net) $column_x}
             set column_x [expr {$column_x + $spine_pitch}]
         }
-        set x [expr {$column_x - 0.6}]
+        set x $column_x
     }
 }
 set slots_right $x
