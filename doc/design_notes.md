@@ -124,6 +124,49 @@ Once the trim read every code in one run, code 4 at tt read 25.42 MHz, 4.2 % abo
 
 The supply bench read 116.7 uA with en low at tt. An operating point with each block on its own supply source put 289 uA in vco_buf and about 2 uA in every other block together: the buffer's class-A input stages and its squarers sit at their trip points whether the tank runs or not, and nothing in the buffer followed en. en now cuts the p side's amplifier NMOS (a footer) and the n side's amplifier PMOS (a header), so sq_p rests low and sq_n high, the state that the antiphase lock stage holds. Cutting the same device on both sides was rejected, because both squarers would then rest low and fight the lock stage. The supply bench reads 5.2 uA at tt afterwards, and in bench runs on the working tree vco_buf's duty moved from 49.8 to 49.4 % at tt, the divider still counts at 1.6 GHz at ss_hot and the VCO's start-up is within 1 ns of before.
 
+## Clock buffer
+
+### Drawing the clock buffer
+
+`layout/vco_buf.tcl` draws vco_buf from the kit's device generators with explicit wires. The p half lies above a horizontal axis and the n half is its mirror image below, so lp and ln see the same wiring. lp and ln enter on metal 4 at the left edge, 5.2 um either side of the axis, and meet the top plates of the coupling capacitors. The bottom plates face gate_p and gate_n, because the bottom plate's parasitic to the substrate then loads the amplifier's gate behind the 72 fF rather than the tank. From the axis outward each half holds its capacitor and bias resistor, its NMOS row and its PMOS row, each row with a channel of tracks on its outer side. Each bias resistor is four series segments of 15 um, so that both ends leave beside the amplifier. Each lock pair sits in the half of its output, the dummy and the divider's first inverter take the same place in their halves, and the clk_div driver and the en inverter take mirror places at the far end from lp and ln. The extraction has no coupling capacitance between clk_div and lp or ln. Every port is labelled on metal in the top cell.
+
+The cell is 49.10 by 107.88 um (5297 um2). `signoff run signoff/vco_buf.toml -j 2` on commit 1368e4c passes DRC, LVS and the extraction. The extraction holds 40 devices against the schematic's 34 instances, because each bias resistor is drawn as four segments, which LVS merges in series.
+
+- At l = 0.15 the generator staggers the gate contacts of a multi-finger device to both ends of the stripes, and the bottom contacts met the drain bar, which shorted gate to drain in every multi-finger device. Every device is now one finger.
+- The spine columns in the aisles were 0.2 um from the bulk risers of the next slot (met3.2). The next slot now starts 1.2 um after the last column.
+- With sq_p and sq_n on adjacent tracks, 10.9 fF coupled between them. They now run at opposite ends of each channel, each beside nets of its own phase, which gives 6.0 fF.
+
+### Clock buffer latched on its drawn wiring
+
+On the extracted cell the squarers no longer overturn the antiphase lock stage at tt, ss_hot and ss_cold. At tt sq_p stays between 1.0 and 1.74 V and sq_n between 0.02 and 0.64 V, while amp_p still swings from 0.28 to 1.42 V, so clk_out never crosses mid-rail and buffer_duty gets no value. At ff_cold the buffer runs with a duty of 40.7 % on clk_out. The cause is the wiring: the schematic's estimates came from a floorplan of one row pair a half, and the drawn inner nets carry 6 to 38 fF against 0.4 to 2 fF. Runs of the tt netlist with the extracted capacitances edited on a work copy show where the margin goes. Without the capacitances of sq_p and sq_n the buffer toggles rail to rail, with half of them it toggles at tt with sq_p from 0.07 to 1.48 V, and without those of amp and gate it also toggles. buffer_duty is not met and the cell is not signed off.
+
+The fix is a compact layout in which each inverter's NMOS and PMOS face one shared channel and the lock stage is placed at the axis. The sq spines then no longer run the height of both halves (about 100 um each now) and the PMOS row no longer has the height of its 8.4 um device. Wider devices drawn as parallel single-finger instances keep the rows low.
+
+Each net's capacitances summed, from `signoff extract signoff/vco_buf.toml vco_buf` on commit 1368e4c (gate_p and gate_n include the bottom plate's parasitic):
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| gate_p, gate_n | 1 fF | 22.0, 22.0 fF |
+| amp_p, amp_n | 1.6 fF | 22.1, 22.1 fF |
+| foot_p, head_n | 0.4 fF | 6.4, 8.9 fF |
+| en_b | 0.6 fF | 24.5 fF |
+| sq_p, sq_n | 2 fF | 33.9, 37.6 fF |
+| pre_p, pre_n | 0.8 fF | 14.5, 14.2 fF |
+| dummy, div_pre | 0.4, 0.6 fF | 11.0, 18.1 fF |
+
+Of these, 4.0 fF couples gate_p to amp_p (and gate_n to amp_n), 3.7 fF lp to gate_p (and ln to gate_n) beside the capacitor itself, 6.0 fF sq_p to sq_n, and 0.14 fF gate_p to gate_n.
+
+The cell bench (`benches/vco_buf_cell.sp`, the drive of `benches/vco_buf_tb.sp`) on the schematic without the estimated loads and on the extraction, commit 1368e4c, from `signoff sim signoff/vco_buf.toml vco_buf_cell --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 2` and `signoff run signoff/vco_buf.toml -j 2`:
+
+| Corner | clk_out duty, schematic | clk_out duty, extracted | tank load p / n, schematic | tank load p / n, extracted |
+|---|---|---|---|---|
+| tt | 49.4 % | no value (latched) | 2.46 / 2.39 fF | 17.77 / 17.64 fF |
+| ss_hot | 49.5 % | no value (latched) | 2.09 / 2.04 fF | 18.29 / 18.15 fF |
+| ss_cold | 49.1 % | no value (latched) | 1.05 / 1.01 fF | 18.18 / 18.13 fF |
+| ff_cold | 49.3 % | 40.7 % | 3.21 / 3.11 fF | 17.76 / 17.40 fF |
+
+The tank load stays under its 50 fF limit, and lp and ln differ by 0.05 to 0.36 fF on the extraction (0.04 to 0.10 fF on the schematic). At tt, ss_hot and ss_cold the extracted load is read with the lock stage latched.
+
 ## Control buffer
 
 ### Level shift of the control follower
