@@ -138,7 +138,7 @@ The cell is 49.10 by 107.88 um (5297 um2). `signoff run signoff/vco_buf.toml -j 
 
 ### Clock buffer latched on its drawn wiring
 
-On the extracted cell the squarers no longer overturn the antiphase lock stage at tt, ss_hot and ss_cold. At tt sq_p stays between 1.0 and 1.74 V and sq_n between 0.02 and 0.64 V, while amp_p still swings from 0.28 to 1.42 V, so clk_out never crosses mid-rail and buffer_duty gets no value. At ff_cold the buffer runs with a duty of 40.7 % on clk_out. The cause is the wiring: the schematic's estimates came from a floorplan of one row pair a half, and the drawn inner nets carry 6 to 38 fF against 0.4 to 2 fF. Runs of the tt netlist with the extracted capacitances edited on a work copy show where the margin goes. Without the capacitances of sq_p and sq_n the buffer toggles rail to rail, with half of them it toggles at tt with sq_p from 0.07 to 1.48 V, and without those of amp and gate it also toggles. buffer_duty is not met and the cell is not signed off.
+On the extracted cell the squarers no longer overturn the antiphase lock stage at tt, ss_hot and ss_cold. At tt sq_p stays between 0.01 and 0.73 V and sq_n between 0.96 and 1.77 V, while amp_p still swings from 0.32 to 1.36 V, so clk_out never crosses mid-rail and buffer_duty gets no value. At ff_cold the buffer runs with a duty of 40.7 % on clk_out. The cause is the wiring: the schematic's estimates came from a floorplan of one row pair a half, and the drawn inner nets carry 6 to 38 fF against 0.4 to 2 fF. Runs of the tt deck of that sign-off run with its extracted capacitances edited on a work copy show where the margin goes. Without the capacitances of sq_p and sq_n the buffer toggles rail to rail, with half of them it toggles with sq_p from 0.06 to 1.54 V, and without those of amp and gate (amp_p then swings from 0.04 to 1.72 V) it also toggles. buffer_duty is not met and the cell is not signed off.
 
 The fix is a compact layout in which each inverter's NMOS and PMOS face one shared channel and the lock stage is placed at the axis. The sq spines then no longer run the height of both halves (about 100 um each now) and the PMOS row no longer has the height of its 8.4 um device. Wider devices drawn as parallel single-finger instances keep the rows low.
 
