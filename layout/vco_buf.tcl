@@ -325,6 +325,7 @@ foreach entry $column_x {
     if {[string match *mn_lock_n* $halves]} {set lock_x $cx}
     if {[string match *mn_en_b* $halves]} {set en_b_x $cx}
 }
+set resistor_x [expr {$capacitor_x + $capacitor_width + 0.5}]
 set crossings [list sq_n [expr {$lock_x - 0.95}] sq_p [expr {$lock_x + 1.25}] en_b [expr {$en_b_x - 0.95}]]
 
 # Assign the levels
@@ -341,8 +342,8 @@ foreach role $roles {
         }
         if {[dict exists $crossings $net]} {lappend xs [dict get $crossings $net]}
     }
-    if {$p_net eq "gate_p"} {lappend xs [expr {$capacitor_x + $capacitor_width - 0.5}] [expr {$capacitor_x + $capacitor_width + 1.56}]}
-    if {$p_net eq "amp_p"} {lappend xs [expr {$capacitor_x + $capacitor_width + 2.86}]}
+    if {$p_net eq "gate_p"} {lappend xs [expr {$capacitor_x + $capacitor_width - 0.5}] [expr {$resistor_x + 1.26}]}
+    if {$p_net eq "amp_p"} {lappend xs [expr {$resistor_x + 2.56}]}
     if {$p_net eq "en"} {lappend xs [expr {$first_x - 0.6}]}
     if {[llength $xs] == 0} continue
     set span($role) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
@@ -389,9 +390,9 @@ foreach side {p n} {
 # Coupling capacitors, bias resistors and inputs
 # The top plate faces the tank node and the bottom plate the amplifier's gate: the bottom
 # plate's parasitic to the substrate then lies behind the 72 fF in series rather than on the
-# tank. lp and ln enter on metal 4 at the left edge, 0.8 um either side of the axis.
-set capacitor_y 0.5
-set resistor_x [expr {$capacitor_x + $capacitor_width + 0.3}]
+# tank. The bottom plates lie 1.4 um apart (capm.2b), and lp and ln enter on metal 4 at the left
+# edge, 1.5 um either side of the axis.
+set capacitor_y 0.7
 set resistor_y [expr {$rail_y + 1.2}]
 foreach side {p n} net {lp ln} gate {gate_p gate_n} amp {amp_p amp_n} {
     place_capacitor cap_$side $capacitor_x $capacitor_y
@@ -438,6 +439,7 @@ foreach {net cross_x} $crossings {
 }
 
 # Draw the tracks
+# A track is as high as the via pads on it, which would otherwise leave notches between them.
 foreach side {p n} {
     set index [expr {$side eq "p" ? 0 : 1}]
     foreach role $roles {
@@ -454,8 +456,8 @@ foreach side {p n} {
         if {$net eq "en"} {lappend xs [expr {$first_x - 0.6}]}
         if {[llength $xs] < 2} continue
         set track_x($side,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y - 0.14}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y + 0.14}]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y - 0.19}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y + 0.19}]
     }
 }
 
