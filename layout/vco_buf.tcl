@@ -229,32 +229,35 @@ proc place_capacitor {name x y} {
 # into parallel single-finger instances, which LVS merges, so that every ring is at most
 # 4.0 um high. At l = 0.15 the generator puts the gate contacts of a multi-finger device at
 # both ends of its stripes, where they meet the drain.
-set columns {
-    {{mn_foot_p_1 nfet_01v8 1.05 foot_p en vss} {mp_head_n_1 pfet_01v8 2.1 head_n en_b vdd}}
-    {{mn_foot_p_2 nfet_01v8 1.05 foot_p en vss} {mp_head_n_2 pfet_01v8 2.1 head_n en_b vdd}}
-    {{mn_foot_p_3 nfet_01v8 1.05 foot_p en vss} {mp_head_n_3 pfet_01v8 2.1 head_n en_b vdd}}
-    {{mn_foot_p_4 nfet_01v8 1.05 foot_p en vss} {mp_head_n_4 pfet_01v8 2.1 head_n en_b vdd}}
-    {{mn_en_b nfet_01v8 0.42 en_b en vss mp_en_b pfet_01v8 0.84 en_b en vdd} -}
-    capacitor
-    {{mn_amp_p nfet_01v8 0.84 amp_p gate_p foot_p mp_amp_p pfet_01v8 1.68 amp_p gate_p vdd}
-     {mn_amp_n nfet_01v8 0.84 amp_n gate_n vss mp_amp_n pfet_01v8 1.68 amp_n gate_n head_n}}
-    {{mn_sq_p nfet_01v8 0.84 sq_p amp_p vss mp_sq_p pfet_01v8 1.68 sq_p amp_p vdd}
-     {mn_sq_n nfet_01v8 0.84 sq_n amp_n vss mp_sq_n pfet_01v8 1.68 sq_n amp_n vdd}}
-    {{mn_lock_n nfet_01v8 0.42 sq_p sq_n vss mp_lock_n pfet_01v8 0.84 sq_p sq_n vdd}
-     {mn_lock_p nfet_01v8 0.42 sq_n sq_p vss mp_lock_p pfet_01v8 0.84 sq_n sq_p vdd}}
-    {{mn_dummy nfet_01v8 0.84 dummy sq_p vss mp_dummy pfet_01v8 1.68 dummy sq_p vdd}
-     {mn_div_pre nfet_01v8 0.84 div_pre sq_n vss mp_div_pre pfet_01v8 1.68 div_pre sq_n vdd}}
-    {{mn_pre_p nfet_01v8 1.26 pre_p sq_p vss mp_pre_p pfet_01v8 2.52 pre_p sq_p vdd}
-     {mn_pre_n nfet_01v8 1.26 pre_n sq_n vss mp_pre_n pfet_01v8 2.52 pre_n sq_n vdd}}
-    {{mn_out_p_1 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_1 pfet_01v8 2.52 clk_out pre_p vdd}
-     {mn_out_n_1 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_1 pfet_01v8 2.52 clk_out_b pre_n vdd}}
-    {{mn_out_p_2 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_2 pfet_01v8 2.52 clk_out pre_p vdd}
-     {mn_out_n_2 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_2 pfet_01v8 2.52 clk_out_b pre_n vdd}}
-    {{mn_out_p_3 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_3 pfet_01v8 2.52 clk_out pre_p vdd}
-     {mn_out_n_3 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_3 pfet_01v8 2.52 clk_out_b pre_n vdd}}
-    {- {mn_div_1 nfet_01v8 1.05 clk_div div_pre vss mp_div_1 pfet_01v8 2.1 clk_div div_pre vdd}}
-    {- {mn_div_2 nfet_01v8 1.05 clk_div div_pre vss mp_div_2 pfet_01v8 2.1 clk_div div_pre vdd}}
+proc column {halves} {
+    global columns
+    lappend columns $halves
 }
+set columns {}
+column {{mn_foot_p_1 nfet_01v8 1.05 foot_p en vss} {mp_head_n_1 pfet_01v8 2.1 head_n en_b vdd}} ;# left of the capacitor, so gate_p and amp_p stay short, with the header at its mirror place
+column {{mn_foot_p_2 nfet_01v8 1.05 foot_p en vss} {mp_head_n_2 pfet_01v8 2.1 head_n en_b vdd}} ;# parallel with the first unit
+column {{mn_foot_p_3 nfet_01v8 1.05 foot_p en vss} {mp_head_n_3 pfet_01v8 2.1 head_n en_b vdd}} ;# parallel with the first unit
+column {{mn_foot_p_4 nfet_01v8 1.05 foot_p en vss} {mp_head_n_4 pfet_01v8 2.1 head_n en_b vdd}} ;# parallel with the first unit
+column {{mn_en_b nfet_01v8 0.42 en_b en vss mp_en_b pfet_01v8 0.84 en_b en vdd} -} ;# next to the footers that it shares en with, the n half's headers take en_b from it
+column capacitor
+column {{mn_amp_p nfet_01v8 0.84 amp_p gate_p foot_p mp_amp_p pfet_01v8 1.68 amp_p gate_p vdd}
+    {mn_amp_n nfet_01v8 0.84 amp_n gate_n vss mp_amp_n pfet_01v8 1.68 amp_n gate_n head_n}} ;# first after the capacitor, so gate_p is one short track
+column {{mn_sq_p nfet_01v8 0.84 sq_p amp_p vss mp_sq_p pfet_01v8 1.68 sq_p amp_p vdd}
+    {mn_sq_n nfet_01v8 0.84 sq_n amp_n vss mp_sq_n pfet_01v8 1.68 sq_n amp_n vdd}} ;# next to the amplifier that it squares
+column {{mn_lock_n nfet_01v8 0.42 sq_p sq_n vss mp_lock_n pfet_01v8 0.84 sq_p sq_n vdd}
+    {mn_lock_p nfet_01v8 0.42 sq_n sq_p vss mp_lock_p pfet_01v8 0.84 sq_n sq_p vdd}} ;# between the squarers and their loads, so each sq net is short
+column {{mn_dummy nfet_01v8 0.84 dummy sq_p vss mp_dummy pfet_01v8 1.68 dummy sq_p vdd}
+    {mn_div_pre nfet_01v8 0.84 div_pre sq_n vss mp_div_pre pfet_01v8 1.68 div_pre sq_n vdd}} ;# same place in both halves, so sq_p and sq_n carry the same load
+column {{mn_pre_p nfet_01v8 1.26 pre_p sq_p vss mp_pre_p pfet_01v8 2.52 pre_p sq_p vdd}
+    {mn_pre_n nfet_01v8 1.26 pre_n sq_n vss mp_pre_n pfet_01v8 2.52 pre_n sq_n vdd}} ;# next to the drivers that it feeds
+column {{mn_out_p_1 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_1 pfet_01v8 2.52 clk_out pre_p vdd}
+    {mn_out_n_1 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_1 pfet_01v8 2.52 clk_out_b pre_n vdd}} ;# drivers at the far edge, split in three units that LVS merges
+column {{mn_out_p_2 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_2 pfet_01v8 2.52 clk_out pre_p vdd}
+    {mn_out_n_2 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_2 pfet_01v8 2.52 clk_out_b pre_n vdd}} ;# parallel with the first unit
+column {{mn_out_p_3 nfet_01v8 1.26 clk_out pre_p vss mp_out_p_3 pfet_01v8 2.52 clk_out pre_p vdd}
+    {mn_out_n_3 nfet_01v8 1.26 clk_out_b pre_n vss mp_out_n_3 pfet_01v8 2.52 clk_out_b pre_n vdd}} ;# parallel with the first unit
+column {- {mn_div_1 nfet_01v8 1.05 clk_div div_pre vss mp_div_1 pfet_01v8 2.1 clk_div div_pre vdd}} ;# last, at the farthest place from ln, in two units that LVS merges
+column {- {mn_div_2 nfet_01v8 1.05 clk_div div_pre vss mp_div_2 pfet_01v8 2.1 clk_div div_pre vdd}} ;# parallel with the first unit
 
 # Track roles
 # Each role names the p half's net and the n half's net, and both take the same level, so the

@@ -6,7 +6,7 @@ xcap_p lp gate_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, 8x the input stage 
 xcap_n ln gate_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ same as the p side
 
 * Bias each input stage at its own trip point
-xbias_p gate_p amp_p vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 55 kOhm, corner 40 MHz with the coupling cap
+xbias_p gate_p amp_p vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 61 kOhm at tt and 27 C in the combined models (64 kOhm as drawn in four segments), corner 36 MHz with the coupling cap
 xbias_n gate_n amp_n vss sky130_fd_pr__res_high_po w=0.35 l=60 $ same as the p side
 
 * Amplify the coupled swing
