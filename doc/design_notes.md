@@ -128,44 +128,56 @@ The supply bench read 116.7 uA with en low at tt. An operating point with each b
 
 ### Drawing the clock buffer
 
-`layout/vco_buf.tcl` draws vco_buf from the kit's device generators with explicit wires. The p half lies above a horizontal axis and the n half is its mirror image below, so lp and ln see the same wiring. lp and ln enter on metal 4 at the left edge, 5.2 um either side of the axis, and meet the top plates of the coupling capacitors. The bottom plates face gate_p and gate_n, because the bottom plate's parasitic to the substrate then loads the amplifier's gate behind the 72 fF rather than the tank. From the axis outward each half holds its capacitor and bias resistor, its NMOS row and its PMOS row, each row with a channel of tracks on its outer side. Each bias resistor is four series segments of 15 um, so that both ends leave beside the amplifier. Each lock pair sits in the half of its output, the dummy and the divider's first inverter take the same place in their halves, and the clk_div driver and the en inverter take mirror places at the far end from lp and ln. The extraction has no coupling capacitance between clk_div and lp or ln. Every port is labelled on metal in the top cell.
+`layout/vco_buf.tcl` draws vco_buf from the kit's device generators with explicit wires. The p half lies above a horizontal axis and the n half is its mirror image below, so lp and ln see the same wiring. Each half is one row of inverter columns. The NMOS of both halves sit at the axis on one vss rail, and each PMOS faces its NMOS across a channel of metal 2 tracks, so an inverter's gate and drain each climb into the channel on one short metal 1 wire. The PMOS rows take a vdd rail each on their outer side, and the two rails are joined at the right edge on metal 3. Every device is one finger in its own guard ring, and the wide ones are split into parallel units, which LVS merges (footers and headers in four units, each output driver in three, the clk_div driver in two).
 
-The cell is 49.10 by 107.88 um (5297 um2). `signoff run signoff/vco_buf.toml -j 2` on commit 1368e4c passes DRC, LVS and the extraction. The extraction holds 40 devices against the schematic's 34 instances, because each bias resistor is drawn as four segments, which LVS merges in series.
+From the left edge each half holds its footers (the n half its headers), the en inverter, the coupling capacitor, then the amplifier, the squarer, the lock stage, the dummy (the n half the divider's first inverter), the predriver and the output drivers, with the clk_div driver last in the n half. The squarer and the lock pair are neighbours, and the cross-coupled gates of the lock pairs cross the axis on two metal 3 wires beside the lock column. lp and ln enter on metal 4 at the left edge, 1.5 um either side of the axis, and meet the top plates of the coupling capacitors. The bottom plates face gate_p and gate_n, because the bottom plate's parasitic to the substrate then loads the amplifier's gate behind the 72 fF rather than the tank. Each bias resistor is four series segments of 15 um outside its PMOS row, with both ends above the amplifier. Tracks are assigned by role (the p half's net and the n half's net on one level), so the halves stay mirror images. The picture is `doc/vco_buf_layout.png`.
 
-- At l = 0.15 the generator staggers the gate contacts of a multi-finger device to both ends of the stripes, and the bottom contacts met the drain bar, which shorted gate to drain in every multi-finger device. Every device is now one finger.
-- The spine columns in the aisles were 0.2 um from the bulk risers of the next slot (met3.2). The next slot now starts 1.2 um after the last column.
-- With sq_p and sq_n on adjacent tracks, 10.9 fF coupled between them. They now run at opposite ends of each channel, each beside nets of its own phase, which gives 6.0 fF.
+The cell is 39.91 by 32.28 um (1284 um2, against 5297 um2 for the first cut). `signoff run signoff/vco_buf.toml -j 2` on commit 39dadfd gives SIGNOFF PASS, with DRC, LVS and the extraction clean. The extraction holds 56 devices against the schematic's 34 instances, because of the split units and the resistor segments.
 
-### Clock buffer latched on its drawn wiring
+The bias resistors read 61 kOhm at tt and 27 C in the combined models that signoff simulates, where sky130_fd_pr__res_high_po_0p35 is the generic res_high_po at w = 0.35. The four segments as drawn read 64 kOhm, because each segment adds its own contact heads. Both figures are from a DC operating point at 0.1 V with the tt header of the sign-off run. The legacy model file of the kit (sky130_fd_pr__res_high_po_0p35.model.spice) gives 67 kOhm for l = 60 um (1112 Ohm/um and 590 Ohm of contacts), but it is not the one simulated. With 61 kOhm and the 72 fF coupling capacitor the bias corner is 36 MHz.
 
-On the extracted cell the squarers no longer overturn the antiphase lock stage at tt, ss_hot and ss_cold. At tt sq_p stays between 0.01 and 0.73 V and sq_n between 0.96 and 1.77 V, while amp_p still swings from 0.32 to 1.36 V, so clk_out never crosses mid-rail and buffer_duty gets no value. At ff_cold the buffer runs with a duty of 40.7 % on clk_out. The cause is the wiring: the schematic's estimates came from a floorplan of one row pair a half, and the drawn inner nets carry 6 to 38 fF against 0.4 to 2 fF. Runs of the tt deck of that sign-off run with its extracted capacitances edited on a work copy show where the margin goes. Without the capacitances of sq_p and sq_n the buffer toggles rail to rail, with half of them it toggles with sq_p from 0.06 to 1.54 V, and without those of amp and gate (amp_p then swings from 0.04 to 1.72 V) it also toggles. buffer_duty is not met and the cell is not signed off.
+### Failures of the first cut and their fixes
 
-The fix is a compact layout in which each inverter's NMOS and PMOS face one shared channel and the lock stage is placed at the axis. The sq spines then no longer run the height of both halves (about 100 um each now) and the PMOS row no longer has the height of its 8.4 um device. Wider devices drawn as parallel single-finger instances keep the rows low.
+The first cut (commit 1368e4c) routed every net on rows of tracks and metal 3 spines, and the clock buffer latched on it. On the extracted cell the squarers no longer overturned the lock stage at tt, ss_hot and ss_cold, so clk_out never crossed mid-rail, and ff_cold read a duty of 40.7 %. At tt sq_p stayed between 0.01 and 0.73 V and sq_n between 0.96 and 1.77 V. The cause was the wiring: the schematic's estimates assume a compact floorplan, while the drawn inner nets carried 6 to 38 fF, and each sq spine climbed about 100 um of metal 3. On a work copy of the tt deck the buffer toggled without the capacitances of sq_p and sq_n and only just with half of them. The fix is the compact layout above, which cuts the sq nets to a quarter.
 
-Each net's capacitances summed, from `signoff extract signoff/vco_buf.toml vco_buf` on commit 1368e4c (gate_p and gate_n include the bottom plate's parasitic):
+Other faults met on the way:
 
-| Net | Estimate | Extracted |
-|---|---|---|
-| gate_p, gate_n | 1 fF | 22.0, 22.0 fF |
-| amp_p, amp_n | 1.6 fF | 22.1, 22.1 fF |
-| foot_p, head_n | 0.4 fF | 6.4, 8.9 fF |
-| en_b | 0.6 fF | 24.5 fF |
-| sq_p, sq_n | 2 fF | 33.9, 37.6 fF |
-| pre_p, pre_n | 0.8 fF | 14.5, 14.2 fF |
-| dummy, div_pre | 0.4, 0.6 fF | 11.0, 18.1 fF |
+- At l = 0.15 the generator puts the gate contacts of a multi-finger device at both ends of its stripes, and the bottom contacts met the drain bar. Every device is now one finger, and wide devices are parallel units.
+- With sq_p and sq_n on adjacent tracks, 10.9 fF coupled between them in the first cut. In the compact layout they couple 2.1 fF, mostly inside the lock column.
+- The coupling capacitors' bottom plates were 1.0 um apart across the axis (capm.2b needs 1.2 um, capm.11 needs 1.34 um from a capm edge to other metal 3). They now start 0.7 um either side of the axis.
+- The resistor's ring tie on metal 3 was 0.39 um from the capacitor plate (met3.3c needs 0.4 um beside large metal 3). The resistor now starts 0.5 um right of the plate.
+- Via pads were higher than the 0.28 um tracks, which left metal 2 notches between neighbouring pads (met2.2). Each track is now as high as its pads.
 
-Of these, 4.0 fF couples gate_p to amp_p (and gate_n to amp_n), 3.7 fF lp to gate_p (and ln to gate_n) beside the capacitor itself, 6.0 fF sq_p to sq_n, and 0.14 fF gate_p to gate_n.
+### Extracted wiring
 
-The cell bench (`benches/vco_buf_cell.sp`, the drive of `benches/vco_buf_tb.sp`) on the schematic without the estimated loads and on the extraction, commit 1368e4c, from `signoff sim signoff/vco_buf.toml vco_buf_cell --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 2` and `signoff run signoff/vco_buf.toml -j 2`:
+Each net's capacitances summed, from `signoff extract signoff/vco_buf.toml vco_buf` on commits 1368e4c (first cut) and 39dadfd (compact layout). gate_p and gate_n include the bottom plate's parasitic and 3.7 fF to lp or ln at the plate's edge.
 
-| Corner | clk_out duty, schematic | clk_out duty, extracted | tank load p / n, schematic | tank load p / n, extracted |
-|---|---|---|---|---|
-| tt | 49.4 % | no value (latched) | 2.46 / 2.39 fF | 17.77 / 17.64 fF |
-| ss_hot | 49.5 % | no value (latched) | 2.09 / 2.04 fF | 18.29 / 18.15 fF |
-| ss_cold | 49.1 % | no value (latched) | 1.05 / 1.01 fF | 18.18 / 18.13 fF |
-| ff_cold | 49.3 % | 40.7 % | 3.21 / 3.11 fF | 17.76 / 17.40 fF |
+| Net | Estimate | First cut | Compact layout |
+|---|---|---|---|
+| gate_p, gate_n | 1 fF | 22.0, 22.0 fF | 11.6, 11.5 fF |
+| amp_p, amp_n | 1.6 fF | 22.1, 22.1 fF | 5.1, 5.1 fF |
+| foot_p, head_n | 0.4 fF | 6.4, 8.9 fF | 8.8, 10.0 fF |
+| en_b | 0.6 fF | 24.5 fF | 8.2 fF |
+| sq_p, sq_n | 2 fF | 33.9, 37.6 fF | 8.4, 8.5 fF |
+| pre_p, pre_n | 0.8 fF | 14.5, 14.2 fF | 6.3, 7.0 fF |
+| dummy, div_pre | 0.4, 0.6 fF | 11.0, 18.1 fF | 1.7, 6.2 fF |
 
-The tank load stays under its 50 fF limit, and lp and ln differ by 0.05 to 0.36 fF on the extraction (0.04 to 0.10 fF on the schematic). At tt, ss_hot and ss_cold the extracted load is read with the lock stage latched.
+In the compact layout 2.1 fF couples sq_p to sq_n, 2.3 fF couples clk_out to pre_p (and clk_out_b to pre_n), and foot_p and head_n take about 3 fF each from en and en_b, which are static. foot_p and head_n are longer than in the first cut, because the footers sit left of the capacitor, but both are low-impedance sources of the amplifiers.
+
+### Cell bench results
+
+The cell bench (`benches/vco_buf_cell.sp`, the drive of `benches/vco_buf_tb.sp`) was run on the schematic without the estimated loads with `signoff sim signoff/vco_buf.toml vco_buf_cell --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 2` on commit cf09d4a, and on the extraction by `signoff run signoff/vco_buf.toml -j 2` on commit 39dadfd. The row buffer_duty holds clk_out to 45 to 55 % into 50 fF.
+
+| Corner | clk_out duty, schematic | clk_out duty, extracted | clk_out_b duty, extracted | tank load p / n, schematic | tank load p / n, extracted |
+|---|---|---|---|---|---|
+| tt | 49.4 % | 48.9 % | 50.5 % | 2.46 / 2.39 fF | 11.72 / 11.42 fF |
+| ss_hot | 49.5 % | 49.4 % | 51.5 % | 2.09 / 2.04 fF | 11.68 / 11.44 fF |
+| ss_cold | 49.1 % | 48.1 % | 51.0 % | 1.05 / 1.01 fF | 11.15 / 11.00 fF |
+| ff_cold | 49.3 % | 48.5 % | 49.8 % | 3.21 / 3.11 fF | 12.13 / 11.77 fF |
+
+The tank load stays well under its 50 fF limit, and lp and ln differ by 0.15 to 0.36 fF on the extraction. The drawn buffer switches at every corner, so no device was resized.
+
+The margin against the lock stage was checked on work copies of the ss_cold deck of that run (the corner with the lowest duty) with extra capacitance on sq_p and sq_n. With 8 fF more on each (about the first cut's halved wiring) clk_out reads 45.6 %, and with 16 fF more it reads 30.7 %. The sq nets can therefore grow by about 8 fF before buffer_duty fails, so any change to the drawing must keep them short.
 
 ## Control buffer
 
