@@ -230,6 +230,10 @@ The tank load stays well under its 50 fF limit, and lp and ln differ by 0.15 to 
 
 The margin against the lock stage was checked on work copies of the ss_cold deck of that run (the corner with the lowest duty) with extra capacitance on sq_p and sq_n. With 8 fF more on each (about the first cut's halved wiring) clk_out reads 45.6 %, and with 16 fF more it reads 30.7 %. The sq nets can therefore grow by about 8 fF before buffer_duty fails, so any change to the drawing must keep them short.
 
+### The buffer at the weakest swing, drawn
+
+With the drawn buffer and the drawn div5 in the macro's benches, the divider bench at ss_cold found clk_div stuck from 900 MHz with its 0.3 V a side stand-in for the tank (`signoff sim signoff/tulsyn.toml divider --corner ss_cold` on commit 51fd819), where the schematic with estimated loads had carried the count to 1.6 GHz. The cell bench at ss_cold, 1 GHz, gave the same picture: no output at 0.30 V a side and 45.7 % at 0.36 V. The squarers are now 1.5 times the input stage at its ratio, so their trip point still tracks the bias, and they overturn the lock stage with more to spare: at ss_cold 20.9 % at 0.30 V, 45.0 % at 0.33 V and 47.1 % at 0.36 V, and 48.7 to 49.5 % at 0.42 V over the four corners (`signoff sim signoff/vco_buf.toml vco_buf_cell --corner ss_cold --at swing=...` and `signoff run signoff/vco_buf.toml`, which passes). The VCO's weakest swing at ss_cold is 0.36 V a side (band 0, vco_start), so the buffer holds it with about 0.03 V to spare, and the divider bench's 0.3 V stand-in lies below what the drawn buffer can square at ss_cold. A larger margin needs more gain in the input stage, which also loads the tank more.
+
 ## Control buffer
 
 ### Level shift of the control follower
