@@ -240,8 +240,8 @@ column {{mn_foot_p_3 nfet_01v8 1.05 foot_p en vss} {mp_head_n_3 pfet_01v8 2.1 he
 column {{mn_foot_p_4 nfet_01v8 1.05 foot_p en vss} {mp_head_n_4 pfet_01v8 2.1 head_n en_b vdd}} ;# parallel with the first unit
 column {{mn_en_b nfet_01v8 0.42 en_b en vss mp_en_b pfet_01v8 0.84 en_b en vdd} -} ;# next to the footers that it shares en with, the n half's headers take en_b from it
 column capacitor
-column {{mn_amp_p nfet_01v8 0.84 amp_p gate_p foot_p mp_amp_p pfet_01v8 1.68 amp_p gate_p vdd}
-    {mn_amp_n nfet_01v8 0.84 amp_n gate_n vss mp_amp_n pfet_01v8 1.68 amp_n gate_n head_n}} ;# first after the capacitor, so gate_p is one short track
+column {{mn_amp_p nfet_01v8 1.26 amp_p gate_p foot_p mp_amp_p pfet_01v8 2.52 amp_p gate_p vdd}
+    {mn_amp_n nfet_01v8 1.26 amp_n gate_n vss mp_amp_n pfet_01v8 2.52 amp_n gate_n head_n}} ;# first after the capacitor, so gate_p is one short track
 column {{mn_sq_p nfet_01v8 1.26 sq_p amp_p vss mp_sq_p pfet_01v8 2.52 sq_p amp_p vdd}
     {mn_sq_n nfet_01v8 1.26 sq_n amp_n vss mp_sq_n pfet_01v8 2.52 sq_n amp_n vdd}} ;# next to the amplifier that it squares
 column {{mn_lock_n nfet_01v8 0.42 sq_p sq_n vss mp_lock_n pfet_01v8 0.84 sq_p sq_n vdd}

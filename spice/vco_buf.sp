@@ -10,10 +10,10 @@ xbias_p gate_p amp_p vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 61 kOhm at tt a
 xbias_n gate_n amp_n vss sky130_fd_pr__res_high_po w=0.35 l=60 $ same as the p side
 
 * Amplify the coupled swing
-xmn_amp_p amp_p gate_p foot_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gain at 1 GHz for 80 uA of class-A current
-xmp_amp_p amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the NMOS puts the trip point near mid-rail
-xmn_amp_n amp_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the p side
-xmp_amp_n amp_n gate_n head_n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as the p side
+xmn_amp_p amp_p gate_p foot_p vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gain at 1 GHz into the squarer and the drawn wiring for about 120 uA of class-A current
+xmp_amp_p amp_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 2x the NMOS puts the trip point near mid-rail
+xmn_amp_n amp_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as the p side
+xmp_amp_n amp_n gate_n head_n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as the p side
 
 * Cut the class-A current while disabled
 * The p side loses its NMOS and the n side its PMOS, so sq_p rests low and sq_n high,
