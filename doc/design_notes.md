@@ -232,7 +232,7 @@ The margin against the lock stage was checked on work copies of the ss_cold deck
 
 ### The buffer at the weakest swing, drawn
 
-With the drawn buffer and the drawn div5 in the macro's benches, the divider bench at ss_cold found clk_div stuck from 900 MHz with its 0.3 V a side stand-in for the tank (`signoff sim signoff/tulsyn.toml divider --corner ss_cold` on commit 51fd819), where the schematic with estimated loads had carried the count to 1.6 GHz. The cell bench at ss_cold, 1 GHz, gave the same picture: no output at 0.30 V a side and 45.7 % at 0.36 V. The squarers are now 1.5 times the input stage at its ratio, so their trip point still tracks the bias, and they overturn the lock stage with more to spare: at ss_cold 20.9 % at 0.30 V, 45.0 % at 0.33 V and 47.1 % at 0.36 V, and 48.7 to 49.5 % at 0.42 V over the four corners (`signoff sim signoff/vco_buf.toml vco_buf_cell --corner ss_cold --at swing=...` and `signoff run signoff/vco_buf.toml`, which passes). The VCO's weakest swing at ss_cold is 0.36 V a side (band 0, vco_start), so the buffer holds it with about 0.03 V to spare, and the divider bench's 0.3 V stand-in lies below what the drawn buffer can square at ss_cold. A larger margin needs more gain in the input stage, which also loads the tank more.
+With the drawn buffer and the drawn div5 in the macro's benches, the divider bench at ss_cold found clk_div stuck from 900 MHz with its 0.3 V a side stand-in for the tank (`signoff sim signoff/tulsyn.toml divider --corner ss_cold` on commit 51fd819), where the schematic with estimated loads had carried the count to 1.6 GHz. The cell bench at ss_cold, 1 GHz, gave the same picture: no output at 0.30 V a side and 45.7 % at 0.36 V. The squarers are now 1.5 times the input stage at its ratio, so their trip point still tracks the bias, and they overturn the lock stage with more to spare: at ss_cold 20.9 % at 0.30 V, 45.0 % at 0.33 V and 47.1 % at 0.36 V, and 48.7 to 49.5 % at 0.42 V over the four corners (`signoff sim signoff/vco_buf.toml vco_buf_cell --corner ss_cold --at swing=...` and `signoff run signoff/vco_buf.toml`, which passes). The VCO's weakest swing at ss_cold is 0.36 V a side (band 0, vco_start), so the buffer holds it with about 0.03 V to spare, and the divider bench's 0.3 V stand-in lies below what the drawn buffer can square at ss_cold. That margin was too small for the decks that drive the buffer from a 0.3 V a side stand-in: with the drawn VCO core in the macro's benches, the spur bench's divider-delay run at ss_cold found the first divider edge 57.6 ns late. The input stages are now 1.5 times as wide as well (about 120 uA of class-A current a side), which gives 45.7 % at 0.27 V and 47.7 % at 0.30 V at ss_cold and 49.3 to 49.5 % at 0.42 V over the four corners, with 12.1 to 13.9 fF of tank load a side (`signoff run signoff/vco_buf.toml`, which passes, and `signoff sim signoff/vco_buf.toml vco_buf_cell --corner ss_cold,ss_hot --at swing=0.27`).
 
 ## Control buffer
 
