@@ -97,7 +97,16 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := cp vco div5 vco_buf
 
-layout: $(LAYOUT_CELLS:%=layout-%)
+# The drawn div5 and vco_buf keep their estimated wire loads for the macro's benches, which still
+# simulate their schematics; their own configurations compare the layout with the schematic's
+# devices alone, written here without the loads.
+LOADED_CELLS := div5 vco_buf
+
+layout: $(LAYOUT_CELLS:%=layout-%) $(LOADED_CELLS:%=build/schematic/%.sp)
+
+build/schematic/%.sp: spice/%.sp
+	mkdir -p build/schematic
+	sed '/^Cw_/d' $< > $@
 
 layout-%:
 	rm -f build/layout/$*.gds

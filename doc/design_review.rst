@@ -6,7 +6,8 @@ reading of the plan and the specification followed once the first circuits
 were planned. A third reading took the landing in which every row stands,
 reran its CI twice on a clean clone and timed the trim deck with each
 solver lever; its findings on CI's cost and the set-up are R21 to R27 and
-R30 (R20, R28 and R29 belong to the spur and noise work that follows).
+R30 (R20, R28 and R29 belong to the spur and noise work that follows). R31 to
+R39 come from drawing the 1 GHz path.
 Each finding below was worked as a concrete case. The table
 keeps the failing case, its severity, the fix that the design took (or the
 reason for none) and the bench or row of this project that covers it. Rows
@@ -367,8 +368,9 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        charge that depends on its state, and the reference edge at the PFD
        alternates by 4.0 ps at tt and 4.7 ps at ss_hot. A new own row,
        spur_half_ref, reads the line from vtune in the lock bench's last
-       0.96 us at every corner. Stopping the counter once ready is set
-       would remove it; that change is not made yet.
+       0.96 us at every corner. The counter now stops once ready is set,
+       and the lock bench at ss_cold, where the line was largest, reads
+       -92.0 dBc against -57.9 dBc before.
      - spur_half_ref at every corner; the transistor spur record
        (doc/model_records.md) and the design notes (Half-reference line
        from the release counter)
@@ -382,3 +384,97 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
      - tests/test_make.py (a dry run of ``make lock`` in a fresh clone draws
        the pump before the bench); ``make lock`` on a fresh clone of commit f0536f3 with an empty
        HOME ran in 28 minutes to -14.05 ppm, 1.92 us and 5.62 mW at tt
+   * - R31
+     - Signoff's extraction keeps every finger as its own device, so the
+       VCO core's 34 MOS instances become 356 devices, and the kit's
+       varactor model carries its body resistance per instance, so a
+       finger-by-finger core reads a Q of 359 against 118 on the schematic.
+     - a tank loss that the layout does not have, and a slower macro run
+     - ``scripts/join_fingers.py`` joins each drawn device's fingers back
+       into the schematic's instance with its nf, keeping Magic's
+       capacitors, for the macro's benches through ``extracted``. The
+       core's cell deck reads a Q of 135 joined and runs in 2.1 s against
+       18.7 s finger by finger; a trial of the macro on it ran the lock
+       bench's 3 us run in about the CPU of the schematics.
+     - the design notes (Fingers of the extraction, The drawn core in the
+       macro); drawn_path_in_macro on signoff/pending until the macro
+       holds the core
+   * - R32
+     - Extraction gives lp and ln no inductance or resistance, and across a
+       core of about 350 um they are not small against the coil.
+     - a tank loss and a frequency shift that no bench saw
+     - ``spice/tank_wire.sp`` puts 0.3 Ohm and 37 pH in series on each side
+       between the core's pins and the coil, from the drawn straps and the
+       kit's sheet resistance. It goes into every bench that holds the
+       coil together with the core's extraction.
+     - the cell deck of the core (vco_cell_band4); drawn_path_in_macro on
+       signoff/pending for the macro's benches
+   * - R33
+     - The VCO's frequency rows read the process spread, not the layout:
+       no row saw a core that the drawing made slower, or a trim range
+       that a slow core would leave.
+     - a layout shift of two bands could pass
+     - vco_cell_band4 compares the extracted core's band 4 with the
+       schematic's at tt within one band step (3 %); trim_margin holds
+       code 0 and code 7 one largest band step beyond 1 GHz at every
+       corner.
+     - vco_cell_band4 (signoff/vco.toml) and trim_margin
+   * - R34
+     - The kit's MIM generator clamps a capacitor over 30 um with only a
+       message, so the 45 um coupling capacitors would have drawn 1.8 pF
+       instead of 4 pF, and the fixed capacitor put its whole bottom plate
+       on ln.
+     - a tank that LVS would pass at the wrong size, and an asymmetric tank
+     - Each coupling capacitor is four 22.5 um units and the fixed
+       capacitor two halves of opposite orientation. tank_asymmetry reads
+       lp against ln on the extraction at tt.
+     - tank_asymmetry (signoff/vco.toml); vco.toml's LVS
+   * - R35
+     - With the drawn vco_buf and div5 extracted, the divider's first
+       edge after the release comes about 0.4 ns later, and release_phase
+       reads 2.12 ns at ss_cold against 2 ns; with the drawn core as well,
+       model_lock_time reads 24.4 % at tt against 20 %.
+     - rows met on the schematics that the layout breaks
+     - Not mended yet, so the macro's benches keep the schematics: the
+       divider's release is to take about 1 ns off its first edge, and
+       the model's first cycles after the release are to follow the
+       transistors' control-voltage dip.
+     - release_phase and model_lock_time; drawn_path_in_macro on
+       signoff/pending
+   * - R36
+     - The first drawing of the clock buffer made its inner nets 10 to 40
+       times the estimates (sq_p 33.9 fF against 2 fF), and the squarers
+       could no longer overturn the lock stage: clk_out did not switch at
+       three corners.
+     - a macro without a clock
+     - A compact drawing with each inverter's devices facing one channel
+       brought the inner nets to 2 to 12 fF, and the input stages and
+       squarers are 1.5 times as wide, so at ss_cold the buffer squares
+       0.27 V a side (the VCO's weakest is 0.35 V).
+     - buffer_duty (signoff/vco_buf.toml) at every corner
+   * - R37
+     - The first drawing of div5 put each device in its own guard ring
+       with every terminal on a track, and it counted only to 0.875 GHz at
+       tt.
+     - a divider slower than the VCO
+     - Every series stack is one diffusion strip, so its inner nodes carry
+       no wire; the drawn div5 counts to 1.25 GHz at ss_cold and 1.4 GHz
+       at ss_hot.
+     - div5_speed (signoff/div5.toml)
+   * - R38
+     - Magic's extraction with the kit's rules adds the metal 4 over metal
+       3 overlap inside every MIM unit beside the MIM model, under a top
+       plate at the same node, about 45 fF a 22.5 um unit.
+     - every MIM capacitor reads about 4 % large in every extraction
+     - Not mended: the extraction is signoff's. It lowers the drawn core's
+       band 4 by about 2.2 % of the 7.0 % that vco_cell_band4 misses by.
+     - vco_cell_band4 on signoff/pending, with the split of its miss
+   * - R39
+     - The estimated wire loads of 0.2 fF/um undercount nets that span
+       rows by 2 to 6 times against the drawn div5 (73 fF extracted
+       against 19.8 fF over its inner nets).
+     - div8, the PFD and the release sequencer, still on estimates, read
+       fast
+     - Not mended yet: those blocks are not drawn.
+     - their drawings and extractions
+

@@ -69,4 +69,45 @@ xmp_out_half out half vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as
 xmn_out_bb out b_b s7 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, matches the PMOS
 xmn_out_half s7 half vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of two, matches the PMOS
 
+* Load the inner nets with estimated wiring
+* The macro's benches simulate these estimates until the drawn cell's extraction replaces them,
+* and the cell's own sign-off compares its layout with this file less these capacitors (make layout).
+* Flops A and C sit in one row pair, and the NAND, the delay flop, the inverter and flop B
+* mirror them below, about 15 by 12 um. A stack node is a 1 um jumper between two contacted
+* diffusions. clk, rst and out carry their wiring at the top level.
+* Routes are metal 1 at 0.2 fF/um, the mean of a minimum track with a neighbour at minimum
+* spacing on one side and on both (0.16 and 0.23 fF/um, the neighbour taken as ground, in
+* Magic's extraction with the kit's sky130A tech file).
+Cw_a a vss 0.8f $ 4 um at 0.2 fF/um
+Cw_b b vss 3f $ 15 um at 0.2 fF/um
+Cw_c c vss 1.6f $ 8 um at 0.2 fF/um
+Cw_b_b b_b vss 2.8f $ 14 um at 0.2 fF/um
+Cw_half half vss 0.8f $ 4 um at 0.2 fF/um
+Cw_x_a x_a vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_a y_a vss 1f $ 5 um at 0.2 fF/um
+Cw_x_b x_b vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_b y_b vss 1f $ 5 um at 0.2 fF/um
+Cw_x_c x_c vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_c y_c vss 1f $ 5 um at 0.2 fF/um
+Cw_x_n x_n vss 0.8f $ 4 um at 0.2 fF/um
+Cw_y_n y_n vss 1f $ 5 um at 0.2 fF/um
+Cw_s1_a s1_a vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_a pr_a vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_a ev_a vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_a dn_a vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_b s1_b vss 0.2f $ 1 um at 0.2 fF/um
+Cw_pr_b pr_b vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_b ev_b vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_b dn_b vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_c s1_c vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s2_c s2_c vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s3_c s3_c vss 0.2f $ 1 um at 0.2 fF/um
+Cw_ev_c ev_c vss 0.2f $ 1 um at 0.2 fF/um
+Cw_dn_c dn_c vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s1_n s1_n vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s4_n s4_n vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s5_n s5_n vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s6_n s6_n vss 0.2f $ 1 um at 0.2 fF/um
+Cw_s7 s7 vss 0.2f $ 1 um at 0.2 fF/um
+
 .ends div5

@@ -56,4 +56,28 @@ xmp_div_pre div_pre sq_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 xmn_div clk_div div_pre vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drives the TSPC clock gates of div5, about 20 fF
 xmp_div clk_div div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 2x the NMOS
 
+* Load the inner nets with estimated wiring
+* The macro's benches simulate these estimates until the drawn cell's extraction replaces them,
+* and the cell's own sign-off compares its layout with this file less these capacitors (make layout).
+* The p side is one row pair behind its coupling capacitor and folded bias resistor, and the
+* n side mirrors it below, about 30 by 16 um. The lock stage ties sq_p and sq_n across the two
+* halves, and the dummy and the divider's driver sit at the same place on each side. The ports
+* carry their wiring at the top level.
+* Routes are metal 1 at 0.2 fF/um, the mean of a minimum track with a neighbour at minimum
+* spacing on one side and on both (0.16 and 0.23 fF/um, the neighbour taken as ground, in
+* Magic's extraction with the kit's sky130A tech file).
+Cw_gate_p gate_p vss 1f $ 5 um at 0.2 fF/um
+Cw_gate_n gate_n vss 1f $ 5 um at 0.2 fF/um
+Cw_amp_p amp_p vss 1.6f $ 8 um at 0.2 fF/um
+Cw_amp_n amp_n vss 1.6f $ 8 um at 0.2 fF/um
+Cw_foot_p foot_p vss 0.4f $ 2 um at 0.2 fF/um
+Cw_head_n head_n vss 0.4f $ 2 um at 0.2 fF/um
+Cw_en_b en_b vss 0.6f $ 3 um at 0.2 fF/um
+Cw_sq_p sq_p vss 2f $ 10 um at 0.2 fF/um
+Cw_sq_n sq_n vss 2f $ 10 um at 0.2 fF/um
+Cw_pre_p pre_p vss 0.8f $ 4 um at 0.2 fF/um
+Cw_pre_n pre_n vss 0.8f $ 4 um at 0.2 fF/um
+Cw_dummy dummy vss 0.4f $ 2 um at 0.2 fF/um
+Cw_div_pre div_pre vss 0.6f $ 3 um at 0.2 fF/um
+
 .ends vco_buf

@@ -1,6 +1,6 @@
 # tulsyn
 
-tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models. The charge pump is drawn in Magic, and every bench that holds the whole pump simulates its extracted netlist.
+tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models. The charge pump is drawn in Magic, and every bench that holds the whole pump simulates its extracted netlist. The VCO core, the clock buffer and the divide-by-5 are drawn too and signed off on their own, and the macro's benches still simulate their schematics.
 
 ```
 ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf --> vco <-> coil (lp, ln)
@@ -136,14 +136,14 @@ These two commands do all the set-up on a fresh machine (a Python environment in
 | Command | What it does |
 |---|---|
 | `make lock` | trims the part at 27 C and 1.8 V, runs the whole loop for 3 us at the typical corner, prints the frequency error, lock time and power, and writes `build/lock/lock_tt.png` (vctrl and the 10-cycle frequency error against time); it draws the pump first |
-| `make test` | runs the pytest tests of the trim procedure and the measurements, draws the pump (`make layout`), then runs `signoff run` on each configuration in `signoff/` (`tulsyn.toml` for the macro, `cp.toml` for the drawn pump's DRC, LVS and its own rows), then prints `signoff/pending` |
+| `make test` | runs the pytest tests of the trim procedure and the measurements, draws the pump (`make layout`), then runs `signoff run` on each configuration in `signoff/` (`tulsyn.toml` for the macro, and `cp.toml`, `vco.toml`, `vco_buf.toml` and `div5.toml` for each drawn cell's DRC, LVS and its own rows), then prints `signoff/pending` |
 
 Other targets serve the design work and are not run by CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` |
-| `make layout-plot` | writes `doc/cp_layout.png` from that GDS |
+| `make layout` | draws every drawn cell with Magic from `layout/CELL.tcl` into `build/layout/CELL.gds`, and writes the schematics of vco_buf and div5 without their estimated wire loads for their own LVS |
+| `make layout-plot` | writes `doc/CELL_layout.png` of each drawn cell from its GDS |
 | `make agreement` | prints the tuning curve's locked voltage (loop bench) against the whole loop's final vctrl (lock bench) at every corner, from the last `make test` |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `crossings/crossings.toml`; `doc/corners.md` holds the recorded results |
 | `make records` | runs the loop model's long records at the four corners (lock from every band code, both ends of the trim residual, a reference frequency step, the spur in every band) and the tuning curves of every band at tt; `doc/model_records.md` holds the recorded results |
@@ -165,10 +165,10 @@ Other targets serve the design work and are not run by CI:
 | cp | spice/cp.sp and its leaf cells cp_bias, cp_leg_up, cp_leg_dn, cp_boost_up, cp_boost_dn, cp_buffer; drawn by layout/cp.tcl | 100 uA gain-boosted cascode pump that steers each current to the output or to a dummy node held at the output voltage by a unity-gain buffer |
 | loop_filter | spice/loop_filter.sp | C1, R2 with C2, R3 with C3 (kit MIM and poly resistors), and the test gate that connects vtest in test mode |
 | ctrl_buf | spice/ctrl_buf.sp | unity-gain buffer with complementary input pairs that drives the varactor wells from vctrl, and three replicas that set the varactors' gate biases at 0.46, 0.64 and 0.82 vdd |
-| vco | spice/vco.sp | LC oscillator with cross-coupled low-threshold pairs, three groups of AC-coupled MOS varactors with staggered gate biases, and a 3-bit switched MIM bank |
+| vco | spice/vco.sp; drawn by layout/vco.tcl | LC oscillator with cross-coupled low-threshold pairs, three groups of AC-coupled MOS varactors with staggered gate biases, and a 3-bit switched MIM bank |
 | coil | spice/coil.sp | lumped model of the 8 nH off-core coil, Q of 10 at 1 GHz |
-| vco_buf | spice/vco_buf.sp | clock buffers for clk_out, clk_out_b and the divider |
-| div5, div8 | spice/div5.sp, spice/div8.sp | divide-by-40 with reset and no lock-up state |
+| vco_buf | spice/vco_buf.sp; drawn by layout/vco_buf.tcl | clock buffers for clk_out, clk_out_b and the divider |
+| div5, div8 | spice/div5.sp, drawn by layout/div5.tcl; spice/div8.sp | divide-by-40 with reset and no lock-up state |
 | bias | spice/bias.sp | mirrors ibias into the pump, VCO and control-buffer bias lines |
 | loop model | model/tulsyn_loop.sv and its parameter reader model/tulsyn_loop_params.svh | real-number model of the loop for Verilator, with its parameters from block runs at the same corner |
 | control logic | rtl/tulsyn_ctrl.sv | the SoC-side controller: CONTROL and BAND registers, a Gray-coded frequency counter on div_out and a lock detector, on ref_clk |
@@ -182,6 +182,22 @@ The pump is one drawn cell, `cp`, 158 by 266 um, drawn by `layout/cp.tcl` from t
 `signoff/cp.toml` signs the cell off with the kit's DRC decks, LVS against `spice/cp.sp` and its leaf cells, and two rows of its own (UP and DN current into 0.9 V, 95 to 105 uA). The extraction keeps every finger of the matched devices as its own device, so each keeps its own mismatch draw. In `signoff/tulsyn.toml` the cell carries its layout, and every bench that holds the whole pump simulates the extracted netlist with its wiring capacitance. boost_loops and cp_buffer open loops between the pump's leaf cells, so they keep those cells on the schematic and load the nets between them with the extracted wiring.
 
 ![Layout of the charge pump](doc/cp_layout.png)
+
+## Layout of the 1 GHz path
+
+The VCO core, the clock buffer and the divide-by-5 are drawn the same way, each by its own script with explicit wires (vco and vco_buf from the kit's device generators, div5 from painted diffusion, poly and contacts), and each has a configuration of its own in `signoff/` with the kit's DRC, LVS against its schematic and its own rows on the cell alone.
+
+| Cell | Size | Drawing | Own rows |
+|---|---|---|---|
+| vco | 226.5 by 354.7 um | mirrored about the axis between lp and ln; the cross-coupled pairs in common centroid (P N N P, N P P N) with dummies, the tail split on the axis, each bank switch on the axis between its capacitors, lp and ln on 10 um metal 5 straps to two pins at the top edge | vco_cell_band4 (band 4 within 3 % of the schematic, tt), tank_asymmetry (lp against ln, at most 1 %) |
+| vco_buf | 39.9 by 32.3 um | two mirrored halves with their NMOS at the axis, each inverter's devices facing one channel, lp and ln entering on metal 4 beside the axis | buffer_duty (45 to 55 % into 50 fF) |
+| div5 | 16.5 by 45.3 um | one row a flop, every series stack one diffusion strip, the clock between vss and vdd tracks away from the dynamic nodes | div5_speed (at least 1.15 GHz) |
+
+The extraction keeps every finger as its own device, and the kit's varactor model carries its body resistance per instance, so a finger-by-finger core reads a tank loss that the layout does not have (a core Q of 359 against 135 with the fingers joined). `scripts/join_fingers.py` joins the core's fingers back into the schematic's devices, keeping Magic's capacitors, for the macro's benches. The macro's benches do not hold the three drawn cells yet: the drawn wiring moves release_phase past its limit at ss_cold and the core's band 4 down by 6.5 %, and both are to be mended first (design notes, The drawn core in the macro; drawn_path_in_macro on `signoff/pending`).
+
+![Layout of the VCO core](doc/vco_layout.png)
+![Layout of the clock buffer](doc/vco_buf_layout.png)
+![Layout of the divide-by-5](doc/div5_layout.png)
 
 ## Loop model
 
@@ -213,7 +229,7 @@ The tuning curve that the loop and vctrl benches read is taken the same way, wit
 | model/ | the loop model and its run bench |
 | rtl/, flow/ | the control logic, its testbenches and register map, and its OpenROAD configuration |
 | records/ | the configuration of the model's long records, run outside CI |
-| layout/ | the Magic script of the pump cell and its plot script |
+| layout/ | the Magic scripts of the drawn cells and their plot script |
 | signoff/ | the configurations, the locked limits' copy and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest; `tests/cases` holds inputs written for this project, `tests/faults` the planted faults' patches |

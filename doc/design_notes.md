@@ -175,6 +175,25 @@ Extraction gives lp and ln no inductance or resistance, so `spice/tank_wire.sp` 
 
 The extraction holds 400 devices: 356 MOS fingers (8 of them dummy fingers) for the schematic's 34 MOS instances, and the 32 MIM units and 12 resistors one for one. `scripts/join_fingers.py` writes a netlist with each drawn device's fingers joined into one instance with the schematic's nf and Magic's capacitors kept, for signoff's `extracted = "path"`. With it the same deck reads 940.6 MHz (`signoff sim` on a copy of `signoff/vco.toml` with `extracted = "build/extracted/vco_joined.spice"`, tt, commit 916ebe2), a core Q of 135 and a tank Q of 8.49, in 2.1 s of CPU against 18.7 s finger by finger and 1.9 s on the schematic. The finger-by-finger core Q of 359 is high because the varactor model's body resistance is per instance, so each finger gets its own, which the note on repeating the varactors already describes.
 
+### The drawn core in the macro
+
+The drawn core's wiring adds about 0.45 pF across the tank, which puts band 4 6.5 % below the schematic at tt, about two band steps. A trial on a branch sized the fixed capacitor for the extraction (two halves of 25 by 8 um, 0.8 pF differential, against 25 by 12.5 um), joined the extraction's fingers back into the schematic's devices (`scripts/join_fingers.py`), put `spice/tank_wire.sp` between the core and the coil in every bench that holds the coil, and ran the macro's configuration with the drawn core, vco_buf and div5 extracted. The extracted core then read 1005.9 MHz in band 4 at 0.85 V at tt, and the schematic alone 1082.0 MHz. The VCO's figures, schematic with the 1.25 pF fixed capacitor (CI run of commit 599340c) against that trial (`signoff run signoff/tulsyn.toml` on the working tree of commit a852d0d, stopped after its loop, vctrl, vco_start, vco_tuning and lock benches had run):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Trimmed code | 4, 4 | 5, 5 | 5, 5 | 2, 3 |
+| Locked control voltage, loop bench (V) | 0.844, 0.878 | 0.806, 0.787 | 0.788, 0.788 | 1.051, 0.863 |
+| Kvco at the locked voltage (MHz/V) | 93.1, 95.9 | 96.1, 97.8 | 82.2, 83.6 | 91.6, 88.8 |
+| Phase margin (deg) | 59.9, 59.5 | 56.3, 55.6 | 59.0, 58.6 | 59.5, 59.0 |
+| Loop bandwidth (MHz) | 1.062, 1.091 | 1.207, 1.225 | 0.988, 1.003 | 0.923, 0.895 |
+| vco_startup, band 0 and band 7 (ns) | 122.4 and 52.6, 79.8 and 60.5 | 125.1 and 113.6, 134.1 and 55.3 | 164.2 and 52.6, 78.8 and 58.2 | 139.7 and 55.4, 147.0 and 63.8 |
+| Least and greatest Kvco ratio, bands 0 and 7 | 0.573 and 1.316, 0.601 and 1.300 | 0.454 and 1.204, 0.451 and 1.218 | 0.501 and 1.334, 0.524 and 1.344 | 0.463 and 1.548, 0.472 and 1.484 |
+| Lock bench: frequency error (ppm) and lock time (us) | -11.3 and 1.96, 0.1 and 1.48 | -27.8 and 2.04, -20.3 and 2.28 | not run to its end | not run to its end |
+
+The smaller fixed capacitor raises the tank's impedance, so the start-up at ss_cold in band 0 fell from 164 to 79 ns. vctrl_worst_slow read 1.147 V at ss_hot, 85 C, 1.89 V (1.165 V before), and worst_fast 0.656 V. The deck of the core runs in 2.1 s of CPU with the fingers joined, and the lock bench's 3 us run took 1613 to 1634 s of CPU, about what it took on the schematics.
+
+Two rows broke, so the trial did not go in. release_phase read 2.12 ns at ss_cold against its 2 ns limit (1.70 ns on the schematics): the drawn vco_buf and div5 add about 0.4 ns to the divider's first edge after the release, and the sequencer releases the dividers 0.43 ns after a reference edge. Starting div5 one clock later in its count, or releasing the dividers ahead of the reference edge, would take about 1 ns off at every corner. model_lock_time read 24.4 % at tt against 20 %: the transistors locked in 1.48 us and the model in 1.84 us, because the transistors' frequency error now undershoots to -400 ppm against the model's -650 ppm after the release, where the control voltage's first dip (which the model does not have) sets the path. The macro's benches therefore still simulate the three cells' schematics, vco_buf and div5 with their estimated wire loads (drawn_path_in_macro on the pending list).
+
 ## Clock buffer
 
 ### Drawing the clock buffer
