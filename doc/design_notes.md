@@ -177,7 +177,7 @@ The extraction holds 400 devices: 356 MOS fingers (8 of them dummy fingers) for 
 
 ### The drawn core in the macro
 
-The drawn core's wiring adds about 0.45 pF across the tank, which puts band 4 6.5 % below the schematic at tt, about two band steps. A trial on a branch sized the fixed capacitor for the extraction (two halves of 25 by 8 um, 0.8 pF differential, against 25 by 12.5 um), joined the extraction's fingers back into the schematic's devices (`scripts/join_fingers.py`), put `spice/tank_wire.sp` between the core and the coil in every bench that holds the coil, and ran the macro's configuration with the drawn core, vco_buf and div5 extracted. The extracted core then read 1005.9 MHz in band 4 at 0.85 V at tt, and the schematic alone 1082.0 MHz. The VCO's figures, schematic with the 1.25 pF fixed capacitor (CI run of commit 599340c) against that trial (`signoff run signoff/tulsyn.toml` on the working tree of commit a852d0d, stopped after its loop, vctrl, vco_start, vco_tuning and lock benches had run):
+The drawn core's wiring adds about 0.45 pF across the tank, which puts band 4 6.5 % below the schematic at tt, about two band steps. A trial on a branch sized the fixed capacitor for the extraction (two halves of 25 by 8 um, 0.8 pF differential, against 25 by 12.5 um), joined the extraction's fingers back into the schematic's devices (`scripts/join_fingers.py`), put `spice/tank_wire.sp` between the core and the coil in every bench that holds the coil, and ran the macro's configuration with the drawn core, vco_buf and div5 extracted (vco_buf with its wider squarers, before its input stages were widened). The extracted core then read 1005.9 MHz in band 4 at 0.85 V at tt, and the schematic alone 1082.0 MHz. The VCO's figures, schematic with the 1.25 pF fixed capacitor (CI run of commit 599340c) against that trial (`signoff run signoff/tulsyn.toml` on the working tree of commit a852d0d, stopped after its loop, vctrl, vco_start, vco_tuning and lock benches had run):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
