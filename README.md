@@ -42,7 +42,7 @@ The pump is the extracted drawn cell in every bench that holds it whole. The oth
 | logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
 | logic_route | no violation | 0 | | routed sky130hd layout | met |
 
-The model's spur counts the pump's switching charge, measured at each corner on the PFD into the extracted pump (Loop model). A 6 us transistor record of the whole loop at tt reads -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc (`make spur-record`, doc/model_records.md). The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -80.7 to -56.6 dBc from the model's.
+The model's spur counts the pump's switching charge, measured at each corner on the PFD into the extracted pump (Loop model). A 6 us transistor record of the whole loop at tt reads -95.8 dBc from vtune through the share of Kvco that acts at 25 MHz and -93.9 dBc through the static Kvco that the model uses, 4.3 dB below the model's -89.6 dBc from the same parameters (`make spur-record`, doc/model_records.md). The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -80.7 to -56.6 dBc from the model's.
 
 ### Own rows
 
@@ -79,7 +79,7 @@ The vctrl bench and the supply pushing read the part on the test-mode top level 
 
 The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability, the PFD's long NAND device by pfd_reset, and one Gray bit of the controller by logic_bench. The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
-model_static_offset misses at every corner after one recorded attempt: at 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero, and the transistors' tail closes more slowly than the model's (design notes, Phase at the PFD's inputs, model against transistors). spur_half_ref comes from the release sequencer's counter, which keeps toggling on the reference after release (design notes, Half-reference line from the release counter). pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. These five stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
+model_static_offset misses at every corner after one recorded attempt: at 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero, and the transistors' tail closes more slowly than the model's (design notes, Phase at the PFD's inputs, model against transistors). spur_half_ref came from the release sequencer's counter, which kept toggling on the reference after release; the counter now stops once ready is set (design notes, Half-reference line from the release counter). pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. These five stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
 
 ### Operating point of the typical part
 
