@@ -12,7 +12,7 @@ ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf
 
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit c2b8d3e (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-25 at 04:09 UTC, exit 0, SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the macro's, with every failure on the pending list). Besides ref_spur and ref_spur_stretch, which now count the pump's switching charge, and the new rows model_static_offset and spur_half_ref, every row read the same as in the CI run of commit 254508c. How the figures moved between CI runs is kept in the design notes.
+Every figure below comes from the fresh-clone CI run of commit cbbe0a6 (`.ci/run` with an empty HOME, in a folder beside the project's documents, started on 2026-12-25 at 09:45 UTC, exit 0, SIGNOFF PASS for the configurations of the pump, vco_buf and div5, SIGNOFF OPEN for those of the macro and the VCO core, with every failure on the pending list). Against the CI run of commit c2b8d3e the release sequencer's counter now stops once ready is set, the clock buffer's input stages and squarers are 1.5 times as wide, and the VCO's capacitors are drawn in units, so the lock figures, the control voltages, vco_startup, vco_buf_load and the spur moved, and lock_time_stretch is now met at every corner (design notes, Half-reference line from the release counter and The buffer at the weakest swing, drawn).
 
 The pump is the extracted drawn cell in every bench that holds it whole. The other blocks are schematics with estimated wire loads on the top-level nets and on the inner nets of div5, div8, pfd, vco_buf and release. The model's rows come from the loop model with parameters from block runs at the same corner. Where a row runs at several corners or settings, the table gives the worst figure and where it fell, then the span. signoff's own table (spec/table.md) says "on the schematic" for every transistor row, the rows on the extracted pump included, because it labels a row so whenever any block of its bench has no layout (pending row table_view_label).
 
@@ -20,66 +20,67 @@ The pump is the extracted drawn cell in every bench that holds it whole. The oth
 
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
-| lock_typical | 100 ppm or less | -11.3 ppm | tt | schematic, extracted pump | met |
-| lock | 100 ppm or less | -27.8 ppm (-27.8 to -11.3) | ss_hot | schematic, extracted pump | met |
-| lock_time_stretch (stretch) | 2 us or less | 2.12 us (1.80 to 2.12) | ss_cold | schematic, extracted pump | missed at ss_cold; a stretch row, printed, gates nothing |
-| locked_power | 9 mW or less | 5.68 mW | tt | schematic, extracted pump | met |
-| phase_margin | 50 deg or more | 56.3 deg (56.3 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
-| bandwidth_typical | 0.9 to 1.1 MHz | 1.062 MHz | tt | as above | met |
-| third_pole | 5 or more | 47.0 (47.0 to 100.3) | ss_hot | as above | met |
+| lock_typical | 100 ppm or less | -12.3 ppm | tt | schematic, extracted pump | met |
+| lock | 100 ppm or less | -15.5 ppm (-15.5 to 0.1) | ss_hot | schematic, extracted pump | met |
+| lock_time_stretch (stretch) | 2 us or less | 1.84 us (1.72 to 1.84) | tt | schematic, extracted pump | met |
+| locked_power | 9 mW or less | 5.71 mW | tt | schematic, extracted pump | met |
+| phase_margin | 50 deg or more | 56.4 deg (56.4 to 59.9) | ss_hot | schematic, extracted pump's Icp | met |
+| bandwidth_typical | 0.9 to 1.1 MHz | 1.071 MHz | tt | as above | met |
+| third_pole | 5 or more | 47.5 (47.5 to 100.2) | ss_hot | as above | met |
 | cp_mismatch | -4 to 4 %, mean ± 3 sigma, 30 samples | -2.66 % (-2.66 to 1.84) | ss_hot | extracted pump | met |
 | boost_up_stability | 60 deg or more | 84.2 deg (84.2 to 88.3) | ff_cold, 1.2 V | leaf cells on the schematic with the extracted wiring as loads | met |
 | boost_dn_stability | 60 deg or more | 78.0 deg (78.0 to 87.3) | ff_cold, 1.2 V | as above | met |
-| vctrl_range | 0.5 to 1.2 V | 0.750 to 1.118 V | ff_cold, 85 C, 1.89 V (highest) | schematic in test mode | met |
-| vco_startup | 200 ns or less | 164 ns (53 to 164) | ss_cold, band 0 | schematic | met |
+| vctrl_range | 0.5 to 1.2 V | 0.765 to 1.124 V | ff_cold, 85 C, 1.89 V (highest) | schematic in test mode | met |
+| vco_startup | 200 ns or less | 166 ns (52 to 166) | ss_cold, band 0 | schematic | met |
 | divider_speed | 1.15 GHz or more | 2.025 GHz (div5 miscounts at 2.05 GHz) | ss_hot | schematic | met |
-| ref_spur | -50 dBc or less | -81.4 dBc (-98.8 to -81.4) | ff_cold | loop model with the switching charge, extracted pump's parameters | met |
+| ref_spur | -50 dBc or less | -81.4 dBc (-94.0 to -81.4) | ff_cold | loop model with the switching charge, extracted pump's parameters | met |
 | ref_spur_stretch (stretch) | -60 dBc or less | as ref_spur | ff_cold | as above | met |
-| model_lock_time | 20 % or less | 4.1 % (2.04 us against 1.96 us) | tt | loop model against schematic, extracted pump | met |
+| model_lock_time | 20 % or less | 4.4 % (1.92 us against 1.84 us) | tt | loop model against schematic, extracted pump | met |
 | logic_bench | no failure | 0 | | RTL around the loop model, typical parameters | met |
 | logic_reset | no unknown output | 0 | | RTL in Icarus | met |
 | logic_slack_slow | 0 ns or more | 0.384 ns (hold; setup 21.1 ns) | ss, 100 C, 1.60 V, 5 % derate | routed sky130hd netlist | met |
 | logic_slack_fast | 0 ns or more | 0.188 ns (hold; setup 23.1 ns) | ff, -40 C, 1.95 V, 5 % derate | routed sky130hd netlist | met |
 | logic_route | no violation | 0 | | routed sky130hd layout | met |
 
-The model's spur counts the pump's switching charge, measured at each corner on the PFD into the extracted pump (Loop model). A 6 us transistor record of the whole loop at tt reads -95.8 dBc from vtune through the share of Kvco that acts at 25 MHz and -93.9 dBc through the static Kvco that the model uses, 4.3 dB below the model's -89.6 dBc from the same parameters (`make spur-record`, doc/model_records.md). The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -60.1 dBc from the transistors' vtune and -80.7 to -56.6 dBc from the model's.
+The model's spur counts the pump's switching charge, measured at each corner on the PFD into the extracted pump (Loop model). A 6 us transistor record of the whole loop at tt reads -95.8 dBc from vtune through the share of Kvco that acts at 25 MHz and -93.9 dBc through the static Kvco that the model uses, 4.3 dB below the model's -89.6 dBc from the same parameters (`make spur-record`, doc/model_records.md). The lock bench's estimates from the last microsecond of a 3 us run, still settling, read -79.2 to -63.9 dBc from the transistors' vtune and -80.5 to -58.9 dBc from the model's.
 
 ### Own rows
 
 | Row | Limit | Worst figure (span) | Where | View | State |
 |---|---|---|---|---|---|
-| model_vctrl | -10 to 10 mV | -6.7 mV (-6.7 to -4.3) | ss_hot | loop model against schematic, extracted pump | met |
-| model_static_offset | -5 to 5 ps | 22.0 ps (8.8 to 22.0) | ss_cold | loop model with the switching charge against schematic, extracted pump | unmet, pending |
-| spur_half_ref | -50 dBc or less | -57.9 dBc (-78.6 to -57.9) | ss_cold | schematic, extracted pump | met |
-| powerdown_current | 10 uA or less | 6.43 uA (4.40 to 6.43) | ff_cold | schematic, extracted pump | met |
-| supply_pushing | -200 to 200 MHz/V | -71.3 MHz/V (-71.3 to -61.9) | tt, 1.75 to 1.85 V | schematic in test mode | met |
+| model_vctrl | -10 to 10 mV | -9.9 mV (-9.9 to -4.1) | ss_cold | loop model against schematic, extracted pump | met, with 0.06 mV to spare |
+| model_static_offset | -5 to 5 ps | 29.1 ps (7.3 to 29.1) | ss_cold | loop model with the switching charge against schematic, extracted pump | unmet, pending |
+| spur_half_ref | -50 dBc or less | -69.5 dBc (-112.3 to -69.5) | ff_cold | schematic, extracted pump | met |
+| trim_margin | 3.1 % or more | 6.1 % (6.1 to 10.0) | ff_cold | schematic in test mode | met |
+| powerdown_current | 10 uA or less | 6.49 uA (4.41 to 6.49) | ff_cold | schematic, extracted pump | met |
+| supply_pushing | -200 to 200 MHz/V | -71.2 MHz/V (-71.2 to -62.0) | tt, 1.75 to 1.85 V | schematic in test mode | met |
 | cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
 | test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met |
 | vco_monotonic | no sign change of Kvco | 0 | all corners | schematic | met |
 | vco_kvco_low | 0.85 or more | 0.45 (0.45 to 0.57) | ss_hot | schematic | unmet, pending |
-| vco_kvco_high | 1.45 or less | 1.55 (1.20 to 1.55) | ff_cold | schematic | unmet, pending |
-| loop_kvco | 0.65 to 1.45 | 0.82 (0.82 to 0.96) | ss_cold | schematic | met |
-| ctrl_buf_pole | 50 MHz or more | 60.0 MHz (60.0 to 68.3) | ss_cold | schematic | met |
+| vco_kvco_high | 1.45 or less | 1.54 (1.20 to 1.54) | ff_cold | schematic | unmet, pending |
+| loop_kvco | 0.65 to 1.45 | 0.83 (0.83 to 0.96) | ss_cold | schematic | met |
+| ctrl_buf_pole | 50 MHz or more | 59.9 MHz (59.9 to 68.2) | ss_cold | schematic | met |
 | ctrl_buf_stability | 60 deg or more | 85.0 deg (85.0 to 94.0) | ss_hot, 1.2 V | schematic | met |
 | ctrl_replica_stability | 60 deg or more | 101.4 deg (101.4 to 103.8) | ff_cold | schematic | met |
 | ctrl_buf_input | 30 fF or less | 24.0 fF (10.3 to 24.0) | ss_cold | schematic | met |
-| vctrl_worst_fast | 0.5 to 1.2 V | 0.623 V (0.623 to 0.826) | ss_hot, -40 C, 1.71 V | schematic in test mode | met |
+| vctrl_worst_fast | 0.5 to 1.2 V | 0.626 V (0.626 to 0.826) | ss_hot, -40 C, 1.71 V | schematic in test mode | met |
 | vctrl_worst_slow | 0.5 to 1.2 V | 1.165 V (0.948 to 1.165) | ss_hot, 85 C, 1.89 V | schematic in test mode | met |
 | pfd_reset | 200 to 350 ps | 209.1 ps (209.1 to 330.8) | ff_cold, offset 0 | PFD schematic into the extracted pump | met |
 | pfd_gain | 0.8 to 1.2 | 1.38 (0.98 to 1.38) | ff_cold, 10 ps | as above | unmet, pending |
 | pfd_offset | -25 to 25 ps | -40.8 ps (-40.8 to -13.9) | ss_cold | as above | unmet, pending |
-| release_phase, release_phase_leak | -2 to 2 ns | 1.69 ns (0.07 to 1.69); 1.18 ns at ff, 85 C, 1.71 V | ss_cold, phase 31 | schematic, extracted pump | met |
+| release_phase, release_phase_leak | -2 to 2 ns | 1.64 ns (0.05 to 1.64); 1.15 ns at ff, 85 C, 1.71 V | ss_cold, phase 1 | schematic, extracted pump | met |
 | release_reset | 40 ns or more | 48.5 ns (48.5 to 78.7) | ss_cold | as above | met |
 | release_test_count, release_test_idle, release_enable, release_enable_leak | as the rows | 2, 0, 8, 8 | all | as above | met |
 | div5_lockup | no stuck start state | 0 | ss_hot | schematic | met |
-| vco_buf_duty | 45 to 55 % | 49.0 % (49.0 to 49.4) | ss_cold | schematic | met |
-| vco_buf_load | 50 fF or less | 3.44 fF (1.59 to 3.44) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
+| vco_buf_duty | 45 to 55 % | 49.5 % (49.5 to 49.9) | ss_hot | schematic | met |
+| vco_buf_load | 50 fF or less | 5.19 fF (2.80 to 5.19) | ff_cold | schematic | met; checked against an .ac admittance and a kit MIM (design review R12) |
 
 The vctrl bench and the supply pushing read the part on the test-mode top level (Trim in simulation), where the PFD, the pump and the release sequencer are idle and only their loads are kept, so these rows hold no pump. supply_pushing reads the VCO at 0.9 V in band 4 between 1.75 and 1.85 V.
 
 The drawn pump's own configuration, `signoff/cp.toml`, gives SIGNOFF PASS in the same run (DRC, LVS, the extraction, pump_up_current and pump_dn_current at the four corners, and its planted layout slip caught by LVS). The fault check of `signoff/tulsyn.toml` caught its three planted faults in that run: the booster's compensation moved to the folding node by boost_up_stability, the PFD's long NAND device by pfd_reset, and one Gray bit of the controller by logic_bench. The PFD fault also moves the loop model's spur (design notes, The PFD fault and the loop model).
 
-model_static_offset misses at every corner after one recorded attempt: at 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero, and the transistors' tail closes more slowly than the model's (design notes, Phase at the PFD's inputs, model against transistors). spur_half_ref came from the release sequencer's counter, which kept toggling on the reference after release; the counter now stops once ready is set (design notes, Half-reference line from the release counter). pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. These five stand on `signoff/pending` with their figures. lock_time_stretch, a stretch row, misses at ss_cold (design notes, Lock time past the stretch goal at ss_cold).
+model_static_offset misses at every corner after one recorded attempt: at 3 us both runs are still in the slow tail of the closed-loop pole beside the filter's zero, and the transistors' tail closes more slowly than the model's (design notes, Phase at the PFD's inputs, model against transistors). spur_half_ref came from the release sequencer's counter, which kept toggling on the reference after release; the counter now stops once ready is set (design notes, Half-reference line from the release counter). pfd_gain and pfd_offset stay unmet after three recorded attempts, because the detector's earlier flip-flop resets a few picoseconds later than the later one and the legs' switching transients do not cancel at offset 0 (design notes, Dead zone of the PFD into the drawn pump); vco_kvco_low and vco_kvco_high stay unmet because a fixed varactor gives band 7 about 1.7x the Kvco of band 0. These five stand on `signoff/pending` with their figures, and so does vco_cell_band4 of the VCO core's own configuration (Layout of the 1 GHz path). model_vctrl holds with 0.06 mV to spare at ss_cold, where the part locks 45 mV below the voltage at which the model's band line is read.
 
 ### Operating point of the typical part
 
@@ -88,16 +89,16 @@ Loop and lock benches of the same run.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trimmed band code | 4 | 5 | 5 | 2 |
-| locked control voltage from the tuning curve, loop bench | 0.844 V | 0.806 V | 0.788 V | 1.051 V |
-| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.842 V | 0.802 V | 0.786 V | 1.050 V |
-| final vctrl of the loop model from the same start | 0.838 V | 0.796 V | 0.780 V | 1.045 V |
-| Kvco at the locked voltage | 93.1 MHz/V | 96.1 MHz/V | 82.2 MHz/V | 91.6 MHz/V |
-| Icp (mean of UP and DN, extracted pump) | 101.4 uA | 101.9 uA | 99.8 uA | 100.6 uA |
-| phase margin | 59.9 deg | 56.3 deg | 59.0 deg | 59.5 deg |
-| lock time, transistors | 1.96 us | 2.04 us | 2.12 us | 1.80 us |
-| lock time, loop model | 2.04 us | 2.20 us | 2.36 us | 1.72 us |
-| frequency error at 3 us, transistors | -11.3 ppm | -27.8 ppm | -16.7 ppm | -13.7 ppm |
-| reference spur, loop model at steady state (spur bench) | -89.6 dBc | -98.8 dBc | -87.0 dBc | -81.4 dBc |
+| locked control voltage from the tuning curve, loop bench | 0.858 V | 0.829 V | 0.816 V | 1.057 V |
+| final vctrl of the whole loop, lock bench (mean of the last 10 cycles) | 0.856 V | 0.825 V | 0.811 V | 1.056 V |
+| final vctrl of the loop model from the same start | 0.850 V | 0.816 V | 0.801 V | 1.052 V |
+| Kvco at the locked voltage | 94.0 MHz/V | 96.1 MHz/V | 82.8 MHz/V | 91.7 MHz/V |
+| Icp (mean of UP and DN, extracted pump) | 101.4 uA | 102.0 uA | 99.8 uA | 100.6 uA |
+| phase margin | 59.9 deg | 56.4 deg | 59.0 deg | 59.5 deg |
+| lock time, transistors | 1.84 us | 1.72 us | 1.80 us | 1.80 us |
+| lock time, loop model | 1.92 us | 1.92 us | 2.16 us | 1.76 us |
+| frequency error at 3 us, transistors | -12.3 ppm | -15.5 ppm | -13.1 ppm | 0.1 ppm |
+| reference spur, loop model at steady state (spur bench) | -90.0 dBc | -94.0 dBc | -81.8 dBc | -81.4 dBc |
 | switching charge over one reference period beyond the pump's tables | -0.74 fC | -0.90 fC | -1.76 fC | -2.94 fC |
 | phase of div_out against ref at the PFD, end of the 3 us run, transistors | -12.0 ps | -32.3 ps | -29.8 ps | 20.6 ps |
 | the same, loop model | -0.2 ps | -16.1 ps | -7.9 ps | 29.3 ps |
@@ -107,25 +108,25 @@ Loop and lock benches of the same run.
 
 ### Cost
 
-`.ci/run` prints the CPU of every bench run from the run's own log, most costly first. In the fresh-clone CI run of commit 599340c (started 2026-12-25 at 05:17 UTC, nothing else on the machine, exit 0, every figure the same as in the run of commit c2b8d3e above) `make test` took 2873 s of wall time (47.9 minutes) and 20839 s of user plus 100 s of system CPU (349 core-minutes) on 8 cores. The aim of 40 minutes and 300 core-minutes is not met (pending row ci_cost). The CI run of commit 254508c, before the VCO tuning deck's longer step and the switching-charge runs, took 54.5 minutes and 398 core-minutes, and that of commit 8c85b9c 97 minutes and 657 core-minutes.
+`.ci/run` prints the CPU of every bench run from the run's own log, most costly first. In the fresh-clone CI run of commit cbbe0a6 above `make test` took 3609 s of wall time (60.1 minutes) and 25613 s of user plus 130 s of system CPU (429 core-minutes) on 8 cores, against 47.9 minutes and 349 core-minutes in the CI run of commit 599340c. The aim of 40 minutes and 300 core-minutes is not met (pending row ci_cost). The machine ran slower in that run: the two benches that hold no circuit of the macro took more CPU than in the run of commit 599340c (flow 353 s against 291 s, the controller's testbench 76 s against 55 s), and so did the lock bench's 3 us run (1767 to 2050 s against 1267 to 1437 s) with only the sequencer's two added devices and the wider clock buffer in it. The levers measured side by side on one deck (design notes, CI's cost cut lever by lever) cut pfd_gain 1.26x and vco_start 1.83x; the loop bench now reads every band code for trim_margin.
 
 | Bench | Runs | CPU over all runs | Longest run | What a run holds |
 |---|---|---|---|---|
-| lock | 4 | 7531 s | 1914 s | trim of the whole macro 326 to 405 s, the 3 us whole-loop run 1267 to 1437 s, the model's block runs with the switching charge about 150 s |
-| vctrl | 12 | 3363 s | 314 s | trim 99 to 100 s and the tuning curve 161 to 214 s on the test-mode top level |
-| release | 17 | 2694 s | 285 s | 720 ns of the release sequencer, dividers, PFD and pump |
-| pfd_gain | 28 | 2547 s | 107 s | two 190 ns runs of the PFD into the pump, one of them at offset 0 |
-| loop | 4 | 1012 s | 296 s | trim and the tuning curve |
-| spur | 4 | 1012 s | 261 s | trim, the model's block runs with the switching charge and 40 us of the model |
-| vco_tuning | 4 | 803 s | 207 s | 40 settled readings of the VCO alone |
-| vco_start | 8 | 509 s | 76 s | |
-| flow | 1 | 291 s | 291 s | the control logic through OpenROAD |
-| supply | 4 | 215 s | 60 s | power-down current and pushing |
-| divider | 1 | 150 s | 150 s | |
-| cp_match | 120 | 145 s | 1.8 s | |
-| every other bench and the faults | 79 | 398 s | 57 s (the controller's testbench with the planted Gray-bit fault) | |
+| lock | 4 | 9905 s | 2650 s | trim of the whole macro 367 to 464 s, the 3 us whole-loop run 1767 to 2050 s, the model's block runs with the switching charge about 200 s |
+| release | 17 | 3912 s | 377 s | 720 ns of the release sequencer, dividers, PFD and pump |
+| vctrl | 12 | 3662 s | 348 s | trim and the tuning curve on the test-mode top level |
+| pfd_gain | 28 | 2263 s | 94 s | two 190 ns runs of the PFD into the pump, one of them at offset 0 |
+| spur | 4 | 1373 s | 355 s | trim, the model's block runs with the switching charge and 40 us of the model |
+| loop | 4 | 1362 s | 369 s | trim of every band code and the tuning curve |
+| vco_tuning | 4 | 955 s | 248 s | 40 settled readings of the VCO alone |
+| vco_start | 8 | 360 s | 48 s | |
+| flow | 1 | 353 s | 353 s | the control logic through OpenROAD |
+| supply | 4 | 284 s | 82 s | power-down current and pushing |
+| divider | 1 | 192 s | 192 s | |
+| cp_match | 120 | 162 s | 1.8 s | |
+| every other bench, the drawn cells' own rows and the faults | 88 | 620 s | 76 s (the controller's testbench) | |
 
-Each run's CPU in that table was measured with all 8 cores busy, where the same deck takes about 1.5 times the CPU that it takes alone (the lock run at ss_cold: 932 s alone, 1448 s in CI). Every bench's time limit is at least twice its longest run in the table. The fresh-clone CI run of commit c2b8d3e, whose figures the tables above give, shared the machine with the spur record's ngspice runs and took 57.7 minutes and 342 core-minutes.
+Every bench's time limit is at least twice its longest run in the table: the lock bench has 90 minutes.
 
 ## Using it
 

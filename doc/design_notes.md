@@ -44,7 +44,7 @@ The transistor spur record (Loop model records, Transistor spur record) shows it
 
 The source is the release sequencer's three-stage counter. Its first stage is a TSPC toggle clocked by ref, and nothing stops it once the loop is released, so q1 toggles every reference cycle for as long as en is high. The clocked devices of that stage load ref with a charge that depends on their state, and so ref_buf's edge alternates. A deck of ref_buf, the sequencer and the PFD alone at tt (2 ps largest step, 1.2 us) reads an alternation of 4.08 ps with the counter running and 0.1 fs with the first stage's data input tied low, where q1 holds its level. The PFD, its reset and the sequencer's synchronizers run in both decks, so none of them adds to the line.
 
-The counter now stops once ready is set. Ready turns off a third device in the first stage's pull-up stack and holds its x node low through a minimum NMOS, so q1 falls at the next edge and stays low, and the stage clocked by ref passes the same states in every cycle. The lock bench at ss_cold, where the line was largest, reads half_ref_spur_estimate_dbc -91.98 dBc against -57.92 dBc before (`signoff sim signoff/tulsyn.toml lock --corner ss_cold` on commit 4abb5e6 with the change, against the CI run of commit 599340c). Its other figures moved little: the frequency error from -16.7 to -19.6 ppm, model_vctrl_error_mv from -6.32 to -6.31 mV, the lock time not at all, and the transistors' phase at the PFD from -29.8 to -34.6 ps, so model_static_offset moved from 22.0 to 26.7 ps. The release rows are met at every corner (`signoff sim signoff/tulsyn.toml release --corner tt,ss_hot,ss_cold,ff_cold`). release_phase at ss_cold moved from 1.691 to 1.700 ns against its 2 ns limit, and en_first_edge_error_ns at ff_cold, which no row reads, from 0.079 to 1.082 ns, one VCO period, because the sequencer's slightly later release there meets the tank stand-in's next edge. Clocking the sequencer from a buffer of its own on ref_clk would also have kept the PFD's reference net free of a load that changes from cycle to cycle, at the cost of a second skew between the two clocks.
+The counter now stops once ready is set. Ready turns off a third device in the first stage's pull-up stack and holds its x node low through a minimum NMOS, so q1 falls at the next edge and stays low, and the stage clocked by ref passes the same states in every cycle. The lock bench at ss_cold, where the line was largest, reads half_ref_spur_estimate_dbc -91.98 dBc against -57.92 dBc before (`signoff sim signoff/tulsyn.toml lock --corner ss_cold` on commit 4abb5e6 with the change, against the CI run of commit 599340c). Its other figures moved little: the frequency error from -16.7 to -19.6 ppm, model_vctrl_error_mv from -6.32 to -6.31 mV, the lock time not at all, and the transistors' phase at the PFD from -29.8 to -34.6 ps, so model_static_offset moved from 22.0 to 26.7 ps. The release rows are met at every corner (`signoff sim signoff/tulsyn.toml release --corner tt,ss_hot,ss_cold,ff_cold`). release_phase at ss_cold moved from 1.691 to 1.700 ns against its 2 ns limit, and en_first_edge_error_ns at ff_cold, which no row reads, from 0.079 to 1.082 ns, one VCO period, because the sequencer's slightly later release there meets the tank stand-in's next edge. In the fresh-clone CI run of commit cbbe0a6 the lock bench reads the half-reference line at -112.3 dBc at ss_cold and -100.4 dBc at ss_hot (-57.9 and -65.2 dBc in the CI run of commit c2b8d3e), but -74.1 dBc at tt and -69.5 dBc at ff_cold (-71.3 and -78.6 dBc before). At those two corners the estimate from the last 0.96 us did not fall with the counter stopped, so a second source or the estimate's own floor in a run that is still settling sets it there; that has not been traced, and no spur record was run at tt or ff_cold with the counter stopped. Clocking the sequencer from a buffer of its own on ref_clk would also have kept the PFD's reference net free of a load that changes from cycle to cycle, at the cost of a second skew between the two clocks.
 
 ## Charge pump
 
@@ -192,7 +192,9 @@ The drawn core's wiring adds about 0.45 pF across the tank, which puts band 4 6.
 
 The smaller fixed capacitor raises the tank's impedance, so the start-up at ss_cold in band 0 fell from 164 to 79 ns. vctrl_worst_slow read 1.147 V at ss_hot, 85 C, 1.89 V (1.165 V before), and worst_fast 0.656 V. The deck of the core runs in 2.1 s of CPU with the fingers joined, and the lock bench's 3 us run took 1613 to 1634 s of CPU, about what it took on the schematics.
 
-Two rows broke, so the trial did not go in. release_phase read 2.12 ns at ss_cold against its 2 ns limit (1.70 ns on the schematics): the drawn vco_buf and div5 add about 0.4 ns to the divider's first edge after the release, and the sequencer releases the dividers 0.43 ns after a reference edge. Starting div5 one clock later in its count, or releasing the dividers ahead of the reference edge, would take about 1 ns off at every corner. model_lock_time read 24.4 % at tt against 20 %: the transistors locked in 1.48 us and the model in 1.84 us, because the transistors' frequency error now undershoots to -400 ppm against the model's -650 ppm after the release, where the control voltage's first dip (which the model does not have) sets the path. The macro's benches therefore still simulate the three cells' schematics, vco_buf and div5 with their estimated wire loads (drawn_path_in_macro on the pending list).
+The wider clock buffer of the landed schematic loads the tank with about 2 fF more a side, and band 5 at ss_cold reads 1005.9 MHz at 0.855 V against 1008.2 MHz. The part at ss_cold then locks at 0.811 V, 45 mV below the voltage at which the model's band line is read, and model_vctrl reads -9.94 mV against its 10 mV limit (CI run of commit cbbe0a6; -6.31 mV in the same bench before the buffer was widened). The model's tuning line is straight through its two readings, so a part that locks further from vdd/2 reads further off.
+
+Two rows broke in the trial, so it did not go in. release_phase read 2.12 ns at ss_cold against its 2 ns limit (1.70 ns on the schematics): the drawn vco_buf and div5 add about 0.4 ns to the divider's first edge after the release, and the sequencer releases the dividers 0.43 ns after a reference edge. Starting div5 one clock later in its count, or releasing the dividers ahead of the reference edge, would take about 1 ns off at every corner. model_lock_time read 24.4 % at tt against 20 %: the transistors locked in 1.48 us and the model in 1.84 us, because the transistors' frequency error now undershoots to -400 ppm against the model's -650 ppm after the release, where the control voltage's first dip (which the model does not have) sets the path. The macro's benches therefore still simulate the three cells' schematics, vco_buf and div5 with their estimated wire loads (drawn_path_in_macro on the pending list).
 
 ## Clock buffer
 
@@ -429,6 +431,8 @@ Without the third train of breakpoints, a 20 ps largest step in pfd_gain stopped
 The release deck at ff_cold takes 2.2 times the CPU of the other corners (267 to 285 s against 113 to 130 s in the CI run of commit 599340c) with about the same number of time points. Its first 300 ns at ff_cold take 7.1 Newton iterations a time point against 4.4 at tt, and 3.7 with an ideal clock on clk_div in place of vco_buf, so the clock buffer driven by the deck's 0.3 V a side stand-in is what the solver finds hard. The buffer's lock stage pulls the two squarers together, and at ff_cold it is near enough to latching that each edge needs several iterations. No lever was taken there.
 
 Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
+
+The fresh-clone CI run of commit cbbe0a6 took 60.1 minutes and 429 core-minutes. Its pfd_gain (2263 s) and vco_start (360 s) benches fell with their levers, but every other bench took more CPU, the benches that hold no circuit of the macro too (flow 353 s against 291 s, the controller's testbench 76 s against 55 s), and the lock bench's 3 us run took 1767 to 2050 s against 1267 to 1437 s with only the release sequencer's two added devices and the wider clock buffer in it. The machine ran about a quarter slower than in the run of commit 599340c, so the two runs' totals do not compare, and only the levers' side-by-side ratios stand. The lock bench's limit is 90 minutes, twice its longest run of 2650 s with margin.
 
 ### The next cut to 200 core-minutes
 
