@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import blocks, measure, pll
+from scripts.trim import largest_step
 from scripts.spice import Corner, Runner, SimulationError
 
 
@@ -18,10 +19,9 @@ def main():
     # Trim range at vdd/2: code 0 below 1 GHz and code 7 above it, as a share of 1 GHz
     lowest = result.range_readings[0] / pll.REF_HZ - 1
     highest = result.range_readings[7] / pll.REF_HZ - 1
-    codes = sorted(result.range_readings)
-    largest_step = max(result.range_readings[code] / result.range_readings[code - 1] - 1 for code in codes[1:])
+    step = largest_step(result.range_readings)
     print(f"loop: trim range at 27 C and 1.8 V from {lowest * 100:+.2f} % (code 0) to {highest * 100:+.2f} % "
-          f"(code 7), largest band step {largest_step * 100:.2f} %")
+          f"(code 7), largest band step {step * 100:.2f} %")
 
     # Locked control voltage and Kvco at the corner, from the tuning curve
     levels, freqs, locked = pll.locked_curve(runner, corner, result.code)
@@ -54,7 +54,7 @@ def main():
     print(f"trim_low_margin_pct = {-lowest * 100:.3f}")
     print(f"trim_high_margin_pct = {highest * 100:.3f}")
     print(f"trim_margin_pct = {min(-lowest, highest) * 100:.3f}")
-    print(f"largest_band_step_pct = {largest_step * 100:.3f}")
+    print(f"largest_band_step_pct = {step * 100:.3f}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ save i(vout) v(up) v(dn) v(ref_src) v(div_src) v(ref) v(div_out) v(vdd)
 * Run 2 is at offset 0 and leaves out the last divider edge, so UP is held on from 170 ns.
 * The held current is negative in run 1 and positive in run 2, and run 1's figures are kept in
 * shell variables, because each tran opens a new plot.
-* The largest step is 20 ps away from the fine steps, 1.34x faster than 10 ps with pfd_gain within 1e-4.
+* The largest step is 20 ps away from the fine steps, 1.26x faster than 10 ps with pfd_gain within 2e-4.
 foreach run 1 2
 
   * Move run 2 to offset 0 and leave out the last divider edge

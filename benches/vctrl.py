@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import measure, pll
+from scripts.trim import largest_step
 from scripts.spice import Corner, Runner
 
 
@@ -17,8 +18,7 @@ def main():
 
     # Worst trim residual: half the band step met by the search
     readings = result.readings
-    steps = [abs(readings[code] / readings[code - 1] - 1) for code in readings if code - 1 in readings]
-    half_step = max(steps) / 2 if steps else 0.0
+    half_step = largest_step(readings) / 2
     residual = readings[result.code] / pll.REF_HZ - 1
 
     # Scale this part's curve to one whose trimmed reading is half a step off

@@ -25,6 +25,12 @@ class TrimResult:
         return f"band code {self.code} ({state}); readings {read}"
 
 
+def largest_step(readings):
+    """Largest relative step between neighbouring codes among the readings, 0 with fewer than two."""
+    steps = [abs(readings[code] / readings[code - 1] - 1) for code in readings if code - 1 in readings]
+    return max(steps) if steps else 0.0
+
+
 def _checked(code, reading):
     if isinstance(reading, bool) or not isinstance(reading, (int, float)):
         raise TrimError(f"code {code}: the frequency reading {reading!r} is not a number")

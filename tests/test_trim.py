@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts.trim import TrimError, trim
+from scripts.trim import TrimError, largest_step, trim
 
 CASES = json.loads((Path(__file__).parent / "cases" / "band_tables.json").read_text())
 
@@ -48,6 +48,11 @@ def test_missing_reading_fails():
         raise TrimError("no div_out edge in the window")
     with pytest.raises(TrimError):
         trim(read, report=None)
+
+
+def test_largest_step():
+    assert largest_step({0: 24e6, 1: 24.6e6, 2: 25.5e6}) == pytest.approx(25.5 / 24.6 - 1)
+    assert largest_step({3: 25e6}) == 0.0
 
 
 def test_readings_are_kept():

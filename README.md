@@ -194,7 +194,7 @@ The VCO core, the clock buffer and the divide-by-5 are drawn the same way, each 
 | vco_buf | 39.9 by 32.3 um | two mirrored halves with their NMOS at the axis, each inverter's devices facing one channel, lp and ln entering on metal 4 beside the axis | buffer_duty (45 to 55 % into 50 fF) |
 | div5 | 16.5 by 45.3 um | one row a flop, every series stack one diffusion strip, the clock between vss and vdd tracks away from the dynamic nodes | div5_speed (at least 1.15 GHz) |
 
-The extraction keeps every finger as its own device, and the kit's varactor model carries its body resistance per instance, so a finger-by-finger core reads a tank loss that the layout does not have (a core Q of 359 against 135 with the fingers joined). `scripts/join_fingers.py` joins the core's fingers back into the schematic's devices, keeping Magic's capacitors, for the macro's benches. The macro's benches do not hold the three drawn cells yet: the drawn wiring moves release_phase past its limit at ss_cold and the core's band 4 down by 6.5 %, and both are to be mended first (design notes, The drawn core in the macro; drawn_path_in_macro on `signoff/pending`).
+The extraction keeps every finger as its own device, and the kit's varactor model carries its body resistance per instance, so a finger-by-finger core reads a tank loss that the layout does not have (a core Q of 359 against 135 with the fingers joined). `scripts/join_fingers.py` joins the core's fingers back into the schematic's devices, keeping Magic's capacitors, for the macro's benches; no make target runs it until the macro holds the core (design notes, Fingers of the extraction, where the figures and their run are given). The macro's benches do not hold the three drawn cells yet: the drawn wiring moves release_phase past its limit at ss_cold and the core's band 4 down by 6.5 %, and both are to be mended first (design notes, The drawn core in the macro; drawn_path_in_macro on `signoff/pending`).
 
 ![Layout of the VCO core](doc/vco_layout.png)
 ![Layout of the clock buffer](doc/vco_buf_layout.png)

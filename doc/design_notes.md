@@ -175,6 +175,8 @@ Extraction gives lp and ln no inductance or resistance, so `spice/tank_wire.sp` 
 
 The extraction holds 400 devices: 356 MOS fingers (8 of them dummy fingers) for the schematic's 34 MOS instances, and the 32 MIM units and 12 resistors one for one. `scripts/join_fingers.py` writes a netlist with each drawn device's fingers joined into one instance with the schematic's nf and Magic's capacitors kept, for signoff's `extracted = "path"`. With it the same deck reads 940.6 MHz (`signoff sim` on a copy of `signoff/vco.toml` with `extracted = "build/extracted/vco_joined.spice"`, tt, commit 916ebe2), a core Q of 135 and a tank Q of 8.49, in 2.1 s of CPU against 18.7 s finger by finger and 1.9 s on the schematic. The finger-by-finger core Q of 359 is high because the varactor model's body resistance is per instance, so each finger gets its own, which the note on repeating the varactors already describes.
 
+On the trial branch, `make layout` first ran `signoff extract signoff/vco.toml vco` with the core's configuration naming the joined netlist as its `extracted` file, and signoff refused, because that file is what the step writes. The core's own configuration therefore signs off Magic's netlist as it is, and only the macro's configuration would name the joined one.
+
 ### The drawn core in the macro
 
 The drawn core's wiring adds about 0.45 pF across the tank, which puts band 4 6.5 % below the schematic at tt, about two band steps. A trial on a branch sized the fixed capacitor for the extraction (two halves of 25 by 8 um, 0.8 pF differential, against 25 by 12.5 um), joined the extraction's fingers back into the schematic's devices (`scripts/join_fingers.py`), put `spice/tank_wire.sp` between the core and the coil in every bench that holds the coil, and ran the macro's configuration with the drawn core, vco_buf and div5 extracted (vco_buf with its wider squarers, before its input stages were widened). The extracted core then read 1005.9 MHz in band 4 at 0.85 V at tt, and the schematic alone 1082.0 MHz. The VCO's figures, schematic with the 1.25 pF fixed capacitor (CI run of commit 599340c) against that trial (`signoff run signoff/tulsyn.toml` on the working tree of commit a852d0d, stopped after its loop, vctrl, vco_start, vco_tuning and lock benches had run):
@@ -433,6 +435,8 @@ The release deck at ff_cold takes 2.2 times the CPU of the other corners (267 to
 Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
 
 The fresh-clone CI run of commit cbbe0a6 took 60.1 minutes and 429 core-minutes. Its pfd_gain (2263 s) and vco_start (360 s) benches fell with their levers, but every other bench took more CPU, the benches that hold no circuit of the macro too (flow 353 s against 291 s, the controller's testbench 76 s against 55 s), and the lock bench's 3 us run took 1767 to 2050 s against 1267 to 1437 s with only the release sequencer's two added devices and the wider clock buffer in it. The machine ran about a quarter slower than in the run of commit 599340c, so the two runs' totals do not compare, and only the levers' side-by-side ratios stand. The lock bench's limit is 90 minutes, twice its longest run of 2650 s with margin.
+
+The first `make layout` for several cells looped over the cells in one shell command, and the test that dry-runs `make lock` in a fresh clone no longer found the pump's Magic command in the dry run (tests/test_make.py failed). Each cell now has its own rule, `layout-CELL`, so the dry run prints each drawing.
 
 ### The next cut to 200 core-minutes
 
