@@ -31,14 +31,8 @@ set ring_top_gap {p 0.92 n 0.87}
 set layout_dir build/layout
 file mkdir $layout_dir
 
-# Convert microns to Magic's internal grid of 5 nm
-proc grid {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-}
+# Shared drawing helpers: the grid, boxes and the upper vias
+source layout/drawing.tcl
 
 proc rect {layer x1 y1 x2 y2} {
     set_box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -54,21 +48,6 @@ proc centred_box {x y width height} {
 proc via_li_m1 {x y} {
     centred_box $x $y 0.17 0.17
     sky130::mcon_draw
-}
-
-proc via_m1_m2 {x y} {
-    centred_box $x $y 0.26 0.26
-    sky130::via1_draw
-}
-
-proc via_m2_m3 {x y} {
-    centred_box $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-proc via_m3_m4 {x y} {
-    centred_box $x $y 0.32 0.32
-    sky130::via3_draw
 }
 
 # Record a pin that a riser takes up to its net's track

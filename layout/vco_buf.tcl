@@ -24,20 +24,14 @@ set pad_gap {n 0.16 p 0.205}
 set stripe_offset 0.22
 set wire_offset 0.565
 
-# Convert microns to Magic's internal grid of 5 nm
-proc grid {value} {
-    return [expr {round($value * 200)}]
-}
+# Shared drawing helpers: the grid, boxes and the upper vias
+source layout/drawing.tcl
 
 # Map a p-half y to the half being drawn
 set side p
 proc side_y {y} {
     global side
     return [expr {$side eq "p" ? $y : -$y}]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -57,21 +51,6 @@ proc centred_box {x y width height} {
 proc via_li_m1 {x y} {
     centred_box $x $y 0.17 0.17
     sky130::mcon_draw
-}
-
-proc via_m1_m2 {x y} {
-    centred_box $x $y 0.26 0.26
-    sky130::via1_draw
-}
-
-proc via_m2_m3 {x y} {
-    centred_box $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-proc via_m3_m4 {x y} {
-    centred_box $x $y 0.32 0.32
-    sky130::via3_draw
 }
 
 # Move the selected cell so that its box in p-half units is x1 y1 x2 y2, mirrored in the n half
