@@ -7,7 +7,8 @@ were planned. A third reading took the landing in which every row stands,
 reran its CI twice on a clean clone and timed the trim deck with each
 solver lever; its findings on CI's cost and the set-up are R21 to R27 and
 R30 (R20, R28 and R29 belong to the spur and noise work that follows). R31 to
-R39 come from drawing the 1 GHz path.
+R39 come from drawing the 1 GHz path, and R40 from the power-down
+bench's conditions.
 Each finding below was worked as a concrete case. The table
 keeps the failing case, its severity, the fix that the design took (or the
 reason for none) and the bench or row of this project that covers it. Rows
@@ -477,4 +478,9 @@ and that CI was rerun on a clean clone. The findings and their fixes follow.
        fast
      - Not mended yet: those blocks are not drawn.
      - their drawings and extractions
-
+   * - R40
+     - With en low, div5's dynamic nodes have no driven path; the decks'
+       1 GOhm shunt grounds them, a chip floats them.
+     - en-low current above 10 uA at ff_cold
+     - Not mended yet; the documents state the condition.
+     - powerdown_floating_nodes on signoff/pending

@@ -1,6 +1,6 @@
 # tulsyn
 
-tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models. The charge pump is drawn in Magic, and every bench that holds the whole pump simulates its extracted netlist. The VCO core, the clock buffer and the divide-by-5 are drawn too and signed off on their own, and the macro's benches still simulate their schematics.
+tulsyn is a charge-pump PLL hard macro on SKY130 (sky130A, 1.8 V devices). It multiplies a 25 MHz crystal reference by 40 to a locked 1.000 GHz clock for a microcontroller's serial PHY, and it ships with a production band trim and the procedure that sets it. The loop is type II and third order. Its charge pump holds the UP and DN currents equal across the control range with gain-boosted cascode sources and current steering into a dummy node that a unity-gain buffer holds at the output voltage. Every block is a hand-written SPICE subcircuit in `spice/`, and every figure below comes from ngspice on the kit's transistor models. The charge pump is drawn in Magic, and every bench that holds the whole pump simulates its extracted netlist. The clock buffer and the divide-by-5 are drawn too and signed off on their own. The VCO core is drawn but not signed off, because its own configuration misses vco_cell_band4, and the macro's benches simulate the schematics of all three.
 
 ```
 ref_clk -> ref_buf -> pfd --up/dn--> cp --icp--> loop_filter --vctrl--> ctrl_buf --> vco <-> coil (lp, ln)
@@ -52,7 +52,7 @@ The model's spur counts the pump's switching charge, measured at each corner on 
 | model_static_offset | -5 to 5 ps | 29.1 ps (7.3 to 29.1) | ss_cold | loop model with the switching charge against schematic, extracted pump | unmet, pending |
 | spur_half_ref | -50 dBc or less | -69.5 dBc (-112.3 to -69.5) | ff_cold | schematic, extracted pump | met |
 | trim_margin | 3.1 % or more | 6.1 % (6.1 to 10.0) | ff_cold | schematic in test mode | met |
-| powerdown_current | 10 uA or less | 6.49 uA (4.41 to 6.49) | ff_cold | schematic, extracted pump | met |
+| powerdown_current | 10 uA or less | 6.49 uA (4.41 to 6.49) | ff_cold | schematic, extracted pump; ref_clk running and a 1 GOhm shunt from every node to ground | met with the shunt; without it the limit fails at ff_cold, because div5's dynamic nodes float with en low (pending) |
 | supply_pushing | -200 to 200 MHz/V | -71.2 MHz/V (-71.2 to -62.0) | tt, 1.75 to 1.85 V | schematic in test mode | met |
 | cp_buffer_stability | 60 deg or more | 77.1 deg (77.1 to 88.9) | ff_cold, 1.2 V | leaf cells, extracted wiring | met |
 | test_gate_hold | 5 mV or less | 2.42 mV (0.27 to 2.42) | ss_cold | schematic | met |
@@ -102,7 +102,7 @@ Loop and lock benches of the same run.
 | switching charge over one reference period beyond the pump's tables | -0.74 fC | -0.90 fC | -1.76 fC | -2.94 fC |
 | phase of div_out against ref at the PFD, end of the 3 us run, transistors | -12.0 ps | -32.3 ps | -29.8 ps | 20.6 ps |
 | the same, loop model | -0.2 ps | -16.1 ps | -7.9 ps | 29.3 ps |
-| half-reference sideband from vtune, last 0.96 us of the 3 us run | -71.3 dBc | -65.2 dBc | -57.9 dBc | -78.6 dBc |
+| half-reference sideband from vtune, last 0.96 us of the 3 us run, counter stopped once ready is set | -74.1 dBc | -100.4 dBc | -112.3 dBc | -69.5 dBc |
 
 `doc/lock_tt.png` is the lock bench's plot at tt, with the loop model's run beside the transistors'. `make datasheet` copies it from the run that it reads, and `make lock` writes its own plot to `build/lock/lock_tt.png`. `doc/cp_layout.png` is the pump's layout, and the datasheet (`doc/datasheet.md`) has the rest of the plots.
 
@@ -194,7 +194,7 @@ The VCO core, the clock buffer and the divide-by-5 are drawn the same way, each 
 | vco_buf | 39.9 by 32.3 um | two mirrored halves with their NMOS at the axis, each inverter's devices facing one channel, lp and ln entering on metal 4 beside the axis | buffer_duty (45 to 55 % into 50 fF) |
 | div5 | 16.5 by 45.3 um | one row a flop, every series stack one diffusion strip, the clock between vss and vdd tracks away from the dynamic nodes | div5_speed (at least 1.15 GHz) |
 
-The extraction keeps every finger as its own device, and the kit's varactor model carries its body resistance per instance, so a finger-by-finger core reads a tank loss that the layout does not have (a core Q of 359 against 135 with the fingers joined). `scripts/join_fingers.py` joins the core's fingers back into the schematic's devices, keeping Magic's capacitors, for the macro's benches; no make target runs it until the macro holds the core (design notes, Fingers of the extraction, where the figures and their run are given). The macro's benches do not hold the three drawn cells yet: the drawn wiring moves release_phase past its limit at ss_cold and the core's band 4 down by 6.5 %, and both are to be mended first (design notes, The drawn core in the macro; drawn_path_in_macro on `signoff/pending`).
+The extraction keeps every finger as its own device, and the kit's varactor model carries its body resistance per instance, so a finger-by-finger core reads a tank loss that the layout does not have (a core Q of 359 against 135 with the fingers joined). `scripts/join_fingers.py` joins the core's fingers back into the schematic's devices, keeping Magic's capacitors, for the macro's benches; no make target runs it until the macro holds the core (design notes, Fingers of the extraction, where the figures and their run are given). The macro's benches do not hold the three drawn cells yet, and the drawn core is the only layout of the VCO. As drawn, it leaves every band of the ss process below 1.000 GHz at the trim's conditions, so the trim finds no code at ss and reports the part out of range, and trim_margin fails at tt and ss. With the drawn core in the macro, bandwidth_typical and lock_time_stretch fail at tt, and the drawn clock buffer and divide-by-5 move release_phase past its limit at ss_cold. The core's bands are to be re-centred on its extraction and the dividers' release timing mended before the three cells go in (design notes, The drawn core in the macro; drawn_path_in_macro on `signoff/pending`).
 
 ![Layout of the VCO core](doc/vco_layout.png)
 ![Layout of the clock buffer](doc/vco_buf_layout.png)

@@ -70,13 +70,15 @@ Figures from the CI run of commit cbbe0a6.
 
 <!-- end characteristics -->
 
-The reference spur comes from the loop model at steady state (-98.8 to -81.4 dBc over the four corners in the spur bench of the CI run of commit c2b8d3e), with its pump currents, leakage, filter, band table, reset pulse and divider delay taken from block runs at the same corner and with the extracted pump. The model counts the pump's switching charge: the PFD drives the extracted pump with equal edges at the locked voltage, and the charge that the transistors carry over one reference period beyond the tables' (-0.74 fC at tt, -2.94 fC at ff_cold) is put on the filter after every PFD event, so the width difference of the PFD's outputs and the switches' transients are in the figure. The model's output spectrum at tt is shown below beside two estimates from the last microsecond of a 3 us lock run, one from the transistors' vtune ripple and one from the model's. Those runs are still settling at 3 us, so their ripple and estimate are higher than at steady state. ngspice's devices are silent in transient, so no figure here includes device noise.
+The supply current with en low is read with ref_clk running and with the 1 GOhm shunt from every node to ground that the whole-macro simulations carry to find their operating point. With en low, the divide-by-5's clock rests high and its reset is high, so three of its dynamic nodes have no driven path; the shunt pulls them to ground, but on a chip only leakage sets them. Without the shunt they float, the gates they drive conduct, and the current fails its 10 uA limit at ff_cold, so the figure above holds only under that condition. No figure is given with ref_clk stopped, where the release sequencer's clocked nodes float as well.
+
+The reference spur comes from the loop model at steady state (the Reference spur row above), with its pump currents, leakage, filter, band table, reset pulse and divider delay taken from block runs at the same corner and with the extracted pump. The model counts the pump's switching charge: the PFD drives the extracted pump with equal edges at the locked voltage, and the charge that the transistors carry over one reference period beyond the tables' (-0.74 fC at tt, -2.94 fC at ff_cold) is put on the filter after every PFD event, so the width difference of the PFD's outputs and the switches' transients are in the figure. The model's output spectrum at tt is shown below beside two estimates from the last microsecond of a 3 us lock run, one from the transistors' vtune ripple and one from the model's. Those runs are still settling at 3 us, so their ripple and estimate are higher than at steady state. ngspice's devices are silent in transient, so no figure here includes device noise.
 
 ![Reference spur at tt](spur_tt.png)
 
 The spectrum is from the spur bench at tt and the estimates from the lock bench at tt, both in the CI run of commit c2b8d3e. A 6 us transistor record of the whole loop at tt reads the 25 MHz sideband at -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc (`make spur-record`, doc/model_records.md, Transistor spur record).
 
-The largest sideband of the part is at half the reference, 12.5 MHz, because the release sequencer's counter keeps toggling on the reference after release and moves the reference edge at the PFD by about 4 ps every other cycle. The lock bench reads it from vtune in its last 0.96 us at -78.6 to -57.9 dBc (spur_half_ref, worst at ss_cold), and the tt record at -67.2 to -70.7 dBc. It is within the -50 dBc of the reference spur's limit. Stopping the counter once the loop is released would remove it (design notes, Half-reference line from the release counter).
+The release sequencer's counter stops once ready is set, so after the release it no longer loads the reference differently on alternate cycles. A counter that kept toggling moved the reference edge at the PFD by about 4 ps every other cycle and made a sideband at half the reference, 12.5 MHz. In the run of the table above the lock bench reads that sideband from vtune in its last 0.96 us at -112.3 dBc at ss_cold, -100.4 dBc at ss_hot, -74.1 dBc at tt and -69.5 dBc at ff_cold (spur_half_ref, limit -50 dBc). At tt and ff_cold it did not fall when the counter stopped, and its source there is not traced; no transistor record of the spectrum has been run with the counter stopped (design notes, Half-reference line from the release counter).
 
 ## Lock
 
@@ -142,4 +144,4 @@ You must supply:
 - decoupling on vdd close to the macro, because the VCO moves with the supply (the supply pushing above) and the loop corrects supply noise only below its bandwidth of about 1 MHz;
 - vtest for the trim, driven only while test_en = 1.
 
-clk_out and clk_out_b are sized for 50 fF each. en = 0 stops the VCO, its buffers, the pump and the bias branches; the supply current in that state is given above.
+clk_out and clk_out_b are sized for 50 fF each. en = 0 stops the VCO, its buffers, the pump and the bias branches. The supply current in that state is given above, under the condition stated below the characteristics table.

@@ -171,4 +171,4 @@ At ss_hot the loop had not reached steady state by the end of the record. vtune'
 
 ### Half-reference line
 
-The largest line of every record is at 12.5 MHz, where both readings agree within 2.1 dB. In the tt records it reads 93 to 110 uV on vtune in each 1 us window from 3 us after the release (20 ps) and 126 to 131 uV (10 ps, reltol 1e-4), and -67.2 to -70.7 dBc over the last 2 us. The line comes from the circuit: the reference edge at the PFD alternates by 4.0 to 4.7 ps between even and odd cycles, with either step and reltol, because the release sequencer's first counter stage keeps toggling on ref after the release (design notes, Half-reference line from the release counter).
+The largest line of every record is at 12.5 MHz, where both readings agree within 2.1 dB. In the tt records it reads 93 to 110 uV on vtune in each 1 us window from 3 us after the release (20 ps) and 126 to 131 uV (10 ps, reltol 1e-4), and -67.2 to -70.7 dBc over the last 2 us. The line comes from the circuit: the reference edge at the PFD alternates by 4.0 to 4.7 ps between even and odd cycles, with either step and reltol, because the release sequencer's first counter stage kept toggling on ref after the release in the sources these records ran on; it now stops once ready is set (design notes, Half-reference line from the release counter).
