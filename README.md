@@ -126,7 +126,7 @@ Loop and lock benches of the same run.
 | cp_match | 120 | 162 s | 1.8 s | |
 | every other bench, the drawn cells' own rows and the faults | 88 | 620 s | 76 s (the controller's testbench) | |
 
-Every bench's time limit is at least twice its longest run in the table: the lock bench has 90 minutes.
+The fresh-clone CI run of commit 6407f23, with the same circuits and benches and the documents changed, took 88.2 minutes and 633 core-minutes on a machine that ran the flow bench in 531 s against 353 s above; its longest runs were lock 3562 s, loop 614 s, release 614 s, flow 531 s, spur 527 s and vctrl 477 s. Every bench's time limit is at least twice its longest run in that slower run: lock 120 minutes, loop 25, vctrl, spur and flow 20, supply 10, and every deck bench the 30 minutes that signoff gives a run.
 
 ## Using it
 

@@ -78,7 +78,7 @@ The reference spur comes from the loop model at steady state (the Reference spur
 
 The spectrum is from the spur bench at tt and the estimates from the lock bench at tt, both in the CI run of commit c2b8d3e. A 6 us transistor record of the whole loop at tt reads the 25 MHz sideband at -95.8 dBc from vtune, 6.2 dB below the model's -89.6 dBc (`make spur-record`, doc/model_records.md, Transistor spur record).
 
-The release sequencer's counter stops once ready is set, so after the release it no longer loads the reference differently on alternate cycles. A counter that kept toggling moved the reference edge at the PFD by about 4 ps every other cycle and made a sideband at half the reference, 12.5 MHz. In the run of the table above the lock bench reads that sideband from vtune in its last 0.96 us at -112.3 dBc at ss_cold, -100.4 dBc at ss_hot, -74.1 dBc at tt and -69.5 dBc at ff_cold (spur_half_ref, limit -50 dBc). At tt and ff_cold it did not fall when the counter stopped, and its source there is not traced; no transistor record of the spectrum has been run with the counter stopped (design notes, Half-reference line from the release counter).
+The release sequencer's counter stops once ready is set, so after the release it no longer loads the reference differently on alternate cycles. A counter that kept toggling moved the reference edge at the PFD by about 4 ps every other cycle and made a sideband at half the reference, 12.5 MHz. In the run of the table above the lock bench reads that sideband from vtune of the transistors (schematic, extracted pump) in its last 0.96 us at -112.3 dBc at ss_cold, -100.4 dBc at ss_hot, -74.1 dBc at tt and -69.5 dBc at ff_cold (spur_half_ref, limit -50 dBc). At tt and ff_cold it did not fall when the counter stopped, and its source there is not traced; no transistor record of the spectrum has been run with the counter stopped (design notes, Half-reference line from the release counter).
 
 ## Lock
 

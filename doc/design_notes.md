@@ -328,6 +328,10 @@ The schematic no longer carries estimated wire loads, because LVS refuses ideal 
 
 The speed is most sensitive to b and b_b. With every capacitor on those two nets scaled by 0.3, the extraction at ss_cold counts up to 1.525 GHz instead of 1.25 GHz. The same scaling on the x and y nodes gives 1.4 GHz, and on clk 1.325 GHz. These come from ngspice runs by hand of the ss_cold deck of the sign-off run on commit 9090f35, with the capacitors scaled in its copy of the extraction.
 
+### Power-down current without the node shunt
+
+With en low, clk_div rests high and rst_div is high, so div5's dynamic nodes half, x_b and y_c have no driven path. The whole-macro decks' 1 GOhm shunt from every node to ground pulls them low, and the supply bench reads 6.49 uA at ff_cold. The power-down deck of `signoff sim signoff/tulsyn.toml supply --corner ff_cold` on commit fb33ad3, run again in ngspice with the shunt taken out of its options, left those nodes at 1.12 to 1.16 V, the gates they drive conducted, and the macro drew 19.4 uA (mean over 100 to 300 ns), against the 10 uA of powerdown_current. Cause: the divider's power-down state rests on the shunt, which a chip does not have. Fix, not built yet: a power-down state that drives those three nodes with en low, in the schematic and in div5's drawing, and a power-down deck without the shunt; until then the README and the datasheet give the condition and powerdown_floating_nodes stands on the pending list.
+
 ## Loop model
 
 ### Switching charge in the model
@@ -382,7 +386,7 @@ The spur record reads the 25 MHz sideband from clk_out's time-interval error and
 
 ### Lock runs timed out in a CI run
 
-A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench has 90 minutes.
+A CI run on a fresh clone let `signoff run` start about 16 ngspice runs on the 8 cores, and each ran at half speed. The four lock runs (about 1200 s of CPU each) were still in their 3 us transient when their 60-minute limit ended them, 70 minutes after they started. `make test` now passes `-j $(nproc)` to `signoff run`, and the lock bench's limit was raised (CI's cost after the levers gives the present one).
 
 ### CI's CPU above the first landing's
 
@@ -390,7 +394,7 @@ The CI run of commit 7749f02 used 436 core-minutes of user CPU (3366 s wall on 8
 
 ### vctrl runs reached their time limit in a CI run
 
-The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches now have 60 minutes, the spur bench 45 and the supply bench 30, and no other simulation runs beside CI.
+The CI run of commit 428ebec shared the machine with a records run on two cores, so ten ngspice runs shared eight cores. Each trim then took 468 to 527 s of CPU and 620 to 715 s of wall time, against 197 to 303 s of CPU in the CI run of commit 7749f02, and the vctrl setting at tt, -40 C, 1.89 V was still in its tuning curve when its 30-minute limit ended it, so the run was stopped there. The benches' figures up to then (lock, loop, cp_match, boost_loops) were unchanged by the load. The loop and vctrl benches were then given 60 minutes, the spur bench 45 and the supply bench 30 (CI's cost after the levers gives the present limits), and no other simulation runs beside CI.
 
 ### Figures that moved between the CI runs of commits a6f8adc and 8c85b9c
 
@@ -434,9 +438,11 @@ The release deck at ff_cold takes 2.2 times the CPU of the other corners (267 to
 
 Three candidates were measured on that run's own decks and not taken. A 50 ps first step in the release deck gave the same step count (its steps follow the local truncation error, about 23 ps on average). A 15 ps largest step in pfd_gain ran 1.1x faster at ff_cold, 30 ps, with the same figures to the fourth digit, too little to matter. The lock deck's 3 us run takes exactly its 20 ps largest step from start to end (161565 points), so a longer step would cut it in proportion, but the trapezoidal rule then reads the tank slower by (2 pi f h)^2/12, about 0.13 % at 20 ps and 0.26 % at 28 ps, and the locked control voltage would move by about 13 mV, more than the 2 mV that a lever may move it.
 
-The fresh-clone CI run of commit cbbe0a6 took 60.1 minutes and 429 core-minutes. Its pfd_gain (2263 s) and vco_start (360 s) benches fell with their levers, but every other bench took more CPU, the benches that hold no circuit of the macro too (flow 353 s against 291 s, the controller's testbench 76 s against 55 s), and the lock bench's 3 us run took 1767 to 2050 s against 1267 to 1437 s with only the release sequencer's two added devices and the wider clock buffer in it. The machine ran about a quarter slower than in the run of commit 599340c, so the two runs' totals do not compare, and only the levers' side-by-side ratios stand. The lock bench's limit is 90 minutes, twice its longest run of 2650 s with margin.
+The fresh-clone CI run of commit cbbe0a6 took 60.1 minutes and 429 core-minutes. Its pfd_gain (2263 s) and vco_start (360 s) benches fell with their levers, but every other bench took more CPU, the benches that hold no circuit of the macro too (flow 353 s against 291 s, the controller's testbench 76 s against 55 s), and the lock bench's 3 us run took 1767 to 2050 s against 1267 to 1437 s with only the release sequencer's two added devices and the wider clock buffer in it. The machine ran about a quarter slower than in the run of commit 599340c, so the two runs' totals do not compare, and only the levers' side-by-side ratios stand. The lock bench's limit was then raised to 90 minutes, twice its longest run of 2650 s with margin.
 
 The first `make layout` for several cells looped over the cells in one shell command, and the test that dry-runs `make lock` in a fresh clone no longer found the pump's Magic command in the dry run (tests/test_make.py failed). Each cell now has its own rule, `layout-CELL`, so the dry run prints each drawing.
+
+The fresh-clone CI run of commit 6407f23, which changed only documents after commit b44d057, took 88.2 minutes and 633 core-minutes against 54.0 minutes and 393 core-minutes for b44d057. The flow bench took 531 s against 341 s and the lock runs 3314 to 3562 s against up to 2508 s, so the machine ran about 1.5 times slower. Its longest runs then passed half of their limits (loop 614 s of a 15-minute limit), so the limits were raised to twice those runs: lock 120 minutes, loop 25, vctrl, spur and flow 20.
 
 ### The next cut to 200 core-minutes
 
